@@ -1,0 +1,30 @@
+# Comtaf: build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF_CONFIG := signoff/comtaf.toml
+
+include mk/logic.mk
+include mk/tables.mk
+
+.PHONY: all taps unit test convert signoff review-r1 review-r7 review-r5 clean
+
+all: cosim
+
+# Tap fractions fitted to the core's DC run at tt (rewrites circuits/comtaf_core.spice)
+taps:
+	$(PYTHON) benches/fit_taps.py
+
+unit: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run $(SIGNOFF_CONFIG)
+
+test: unit logic-check signoff
+
+# A 55.3 MHz sine at tt, with its codes
+convert: cosim
+	signoff sim $(SIGNOFF_CONFIG) sine --corner tt
+
+clean:
+	rm -rf build

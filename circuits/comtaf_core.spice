@@ -1,0 +1,121 @@
+* Comtaf preamplifier core: tapped-load NMOS pair, tail DAC, offset DAC
+
+* One load string
+* Tap fractions are counted from vdd as shares of the string's drop (1 is the drain). The committed values come
+* from `make taps`, which fits them to a DC run of the whole core at tt; the tap at 0.208 is left alone because
+* the tail trim sets the top threshold against it. Segment lengths include the model's 345.8 ohm square of head
+* resistance, so every segment has its intended total resistance at nominal width.
+.subckt comtaf_tap_string vdd t7 t6 t5 t4 t3 t2 t1 d vss
++ rs=3440 a1=0.81309 a2=0.65966 a3=0.53281 a4=0.42749 a5=0.34000 a6=0.26750 a7=0.20800
+.param rsq=56.72 rhead=58.72 dl=0.247
+* 5.73 um poly keeps the head share low and the smallest segment near 220 ohm
+x8 vdd t7 vss sky130_fd_pr__res_high_po_5p73 l={(a7*rs-rhead)/rsq-dl}
+x7 t7 t6 vss sky130_fd_pr__res_high_po_5p73 l={((a6-a7)*rs-rhead)/rsq-dl}
+x6 t6 t5 vss sky130_fd_pr__res_high_po_5p73 l={((a5-a6)*rs-rhead)/rsq-dl}
+x5 t5 t4 vss sky130_fd_pr__res_high_po_5p73 l={((a4-a5)*rs-rhead)/rsq-dl}
+x4 t4 t3 vss sky130_fd_pr__res_high_po_5p73 l={((a3-a4)*rs-rhead)/rsq-dl}
+x3 t3 t2 vss sky130_fd_pr__res_high_po_5p73 l={((a2-a3)*rs-rhead)/rsq-dl}
+x2 t2 t1 vss sky130_fd_pr__res_high_po_5p73 l={((a1-a2)*rs-rhead)/rsq-dl}
+x1 t1 d vss sky130_fd_pr__res_high_po_5p73 l={((1-a1)*rs-rhead)/rsq-dl}
+.ends comtaf_tap_string
+
+.subckt comtaf_core hp hn ibias dp dn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
++ off4 off3 off2 off1 off0 off_b4 off_b3 off_b2 off_b1 off_b0
++ tail4 tail3 tail2 tail1 tail0 tail_b4 tail_b3 tail_b2 tail_b1 tail_b0 centre vdd vss
+
+* Input pair
+* gm/ID = 8 at about 345 uA a side puts ISS/gm at 0.25 V; lvt buys 0.15 V of tail headroom at ss_cold with
+* vcm = 1.15 V, and its larger VT spread only moves the offset, which is trimmed
+xmp dp hp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xmn dn hn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+
+* Loads, four strings a side
+* Four 3.44 kohm strings make RL = 0.86 kohm; taps are tied across the strings of a side
+xlp1 vdd tp7 tp6 tp5 tp4 tp3 tp2 tp1 dp vss comtaf_tap_string
+xlp2 vdd tp7 tp6 tp5 tp4 tp3 tp2 tp1 dp vss comtaf_tap_string
+xlp3 vdd tp7 tp6 tp5 tp4 tp3 tp2 tp1 dp vss comtaf_tap_string
+xlp4 vdd tp7 tp6 tp5 tp4 tp3 tp2 tp1 dp vss comtaf_tap_string
+xln1 vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 dn vss comtaf_tap_string
+xln2 vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 dn vss comtaf_tap_string
+xln3 vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 dn vss comtaf_tap_string
+xln4 vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 dn vss comtaf_tap_string
+
+* Bias reference
+* The bench's 25 uA sets one tail unit; L = 1 keeps the mirror's output resistance up at 0.27 V of Vds
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Tail, fixed part
+* 185 uA sets the bottom of the range
+xmtf1 tf1 ibias vss vss sky130_fd_pr__nfet_01v8 w=74 l=1 nf=8 ad=10.73 as=13.41 pd=9.28 ps=22.26
+* always on, to give the fixed part the same Vds as the switched bits
+xstf tail vdd tf1 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=0.58 ps=8.36
+
+* Tail DAC
+* Binary-weighted steps of 30 uA (W = 12 a step against the reference's 10). The range, 200 uA to 1.13 mA,
+* covers the slow-hot and fast-cold crossings with two codes to spare; each switch passes its bit at about
+* 25 mV at ss_cold
+xmt4 ts4 ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=16 ad=27.84 as=29.58 pd=18.56 ps=52.7
+xst4 tail tail4 ts4 vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=2 ad=2.09 as=4.18 pd=0.58 ps=15.56
+xmt3 ts3 ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=9.28 ps=30.1
+xst3 tail tail3 ts3 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=0.58 ps=8.36
+xmt2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=4.64 ps=18.56
+xst2 tail tail2 ts2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xmt1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
+xst1 tail tail1 ts1 vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xmt0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xst0 tail tail0 ts0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+* Half steps
+* A search leaves its residual on one side of the target, a whole step wide. Half a step of each DAC is
+* switched in once calibration is done (centre high), which centres both residuals.
+xmth th ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsth tail centre th vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmoh osh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsoh dp centre osh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* a switched-off bit's source node is pulled to vss so that it restarts cleanly
+xsd4 ts4 tail_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd3 ts3 tail_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd2 ts2 tail_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd1 ts1 tail_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsd0 ts0 tail_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Offset DAC
+* Units of about 1.3 uA (W/L = 1/2 against the reference's 10/1), so a step is about 1 mV at the input with
+* ISS near 700 uA; L = 2 keeps the unit's current spread near 3 %
+xmo4 os4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3 os3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2 os2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo1 os1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo0 os0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* steering pairs: a set bit pulls its current from dp, a clear one from dn
+xsp4 dp off4 os4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsn4 dn off_b4 os4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsp3 dp off3 os3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn3 dn off_b3 os3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp2 dp off2 os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn2 dn off_b2 os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp1 dp off1 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn1 dn off_b1 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp0 dp off0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn0 dn off_b0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Estimated wire loads
+* The drains run past all 15 comparators, each tap to one
+cwdp dp vss 40f
+cwdn dn vss 40f
+cwt1 tp1 vss 10f
+cwt2 tp2 vss 10f
+cwt3 tp3 vss 10f
+cwt4 tp4 vss 10f
+cwt5 tp5 vss 10f
+cwt6 tp6 vss 10f
+cwt7 tp7 vss 10f
+cwn1 tn1 vss 10f
+cwn2 tn2 vss 10f
+cwn3 tn3 vss 10f
+cwn4 tn4 vss 10f
+cwn5 tn5 vss 10f
+cwn6 tn6 vss 10f
+cwn7 tn7 vss 10f
+cwtail tail vss 20f
+.ends comtaf_core

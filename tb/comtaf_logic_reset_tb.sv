@@ -1,0 +1,69 @@
+// Reset test: every output of comtaf_logic must be known from reset onwards
+
+`timescale 1ns / 1ps
+
+module comtaf_logic_reset_tb;
+
+    logic        clk;
+    logic        rst_n;
+    logic [14:0] therm;
+    logic [3:0]  code;
+    logic [4:0]  offset_trim;
+    logic [4:0]  tail_trim;
+    logic        cal_short;
+    logic        cal_ref;
+    logic        cal_done;
+    logic        cal_error;
+
+    int errors = 0;
+    int checks = 0;
+    int unknown_bits = 0;
+
+    comtaf_logic dut (.*);
+
+    task automatic check_known(input string when);
+        checks++;
+        unknown_bits += $countbits({code, offset_trim, tail_trim, cal_short, cal_ref, cal_done, cal_error}, 'x, 'z);
+        if ($isunknown({code, offset_trim, tail_trim, cal_short, cal_ref, cal_done, cal_error})) begin
+            $display("FAIL %s at %0t: code %b offset_trim %b tail_trim %b flags %b%b%b%b", when,
+                     $time, code, offset_trim, tail_trim, cal_short, cal_ref, cal_done, cal_error);
+            errors++;
+        end
+    endtask
+
+    initial begin
+        clk = 1'b0;
+        rst_n = 1'b1;
+        therm = 15'h007f;
+
+        // Reset with the clock stopped
+        #1 rst_n = 1'b0;
+        #1 check_known("asynchronous reset");
+
+        // Clock running in reset, then calibration
+        fork
+            forever #4 clk = ~clk;
+        join_none
+        repeat (3) @(negedge clk);
+        #1 check_known("reset with clock");
+        @(posedge clk);
+        #1 rst_n = 1'b1;
+
+        repeat (120) begin
+            @(negedge clk);
+            therm = {$urandom} % 2 ? 15'h00ff : 15'h007f;
+            #1 check_known("calibration");
+        end
+        if (!cal_done) begin
+            $display("FAIL cal_done never rose");
+            errors++;
+        end
+
+        $display("logic_reset_failures = %0d", errors);
+        $display("logic_reset_unknown_bits = %0d", unknown_bits);
+        if (errors != 0) $fatal(1, "comtaf_logic_reset_tb: %0d failures in %0d checks", errors, checks);
+        $display("PASS comtaf_logic_reset_tb: %0d checks", checks);
+        $finish;
+    end
+
+endmodule
