@@ -5,8 +5,9 @@ SIGNOFF_CONFIG := signoff/comtaf.toml
 
 include mk/logic.mk
 include mk/tables.mk
+include mk/review.mk
 
-.PHONY: all taps unit test convert signoff review-r1 review-r7 review-r5 clean
+.PHONY: all taps unit test convert signoff crossings clean
 
 all: cosim
 
@@ -28,3 +29,7 @@ convert: cosim
 
 clean:
 	rm -rf build
+
+# Trim search and static figures at the process, supply and temperature crossings
+crossings:
+	signoff run signoff/crossings.toml

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.errors import MeasureError  # noqa: E402
+from measure.power import average_power  # noqa: E402
 from measure.quantizer import code_error, ideal_codes  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
@@ -100,8 +101,7 @@ def main():
         wrong = np.nonzero(codes != ideal_codes(held))[0]
         print(f"samples = {codes.size}")
         print(f"wrong_samples = {wrong.size}")
-        window = (wave.scale >= picked[0]) & (wave.scale <= picked[-1])
-        supply_w = np.trapz(wave["supply"][window], wave.scale[window]) / (picked[-1] - picked[0]) * vdd
+        supply_w = average_power(wave.scale, wave["supply"], vdd, picked[0], picked[-1])
         print(f"analog_power_mw = {supply_w * 1e3:.4f}")
         for index in range(codes.size):
             marker = " *" if index in wrong else ""

@@ -253,6 +253,7 @@ def main():
     print(f"first_offset_trim = {first_offset}")
     print(f"tail_trim = {tail_code}")
     print(f"t14_mv = {final[14] * 1e3:.4f}")
+    print(f"fs_error_lsb = {(final[14] - 0.175) / 0.025:.4f}")
     print(f"t14_next_tail_mv = {next_tail[14] * 1e3:.4f}")
     print(f"worst_comparator_offset_mv = {max(abs(value) for value in offsets) * 1e3:.4f}")
     for k in range(15):

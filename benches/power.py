@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Supply power at 125 MS/s on the sine stimulus: the converter, then the synthesised logic as kit cells.
-
-The converter run is the sine deck with its logic in d_cosim, which draws nothing from vdd. So the logic is
-synthesised to sky130_fd_sc_hd and simulated at transistor level on its own supply, driven by the clock, reset
-and thermometer words of the converter run, and its power is added over the same conversion window.
-"""
+"""Supply power of the converter and its synthesised logic on the sine stimulus at 125 MS/s."""
 
 import argparse
 import os
@@ -174,6 +169,9 @@ def converter_deck(header, netlist, stop_override):
 
 def read_record(path, names, stop):
     wave = read_wrdata(path, len(names), single_scale=True)
+    written = tuple(name if name in ("supply", "ibias_branch") else f"v({name})" for name in names)
+    if wave.names != written:
+        raise BenchError(f"{path} holds {' '.join(wave.names) or 'no vector names'}")
     wave = type(wave)(tuple(names), wave.scale, wave.values)
     if wave.scale[-1] < stop * (1 - 1e-6):
         raise BenchError(f"{path} ends at {wave.scale[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -316,6 +314,8 @@ def logic_deck(header, gates_file, nodes, record, stop):
     kit = [] if includes_kit(Path(header).read_text()) else [f".include {Path(os.environ['PDK_ROOT']) / KIT_SPICE}"]
     deck = ["comtaf power: synthesised logic on its own supply", f".include {header}", *kit,
             f".include {gates_file}",
+            "* KLU factors this many small cells about four times faster than Sparse",
+            ".option klu",
             "vlogic vdd_logic 0 {vdd}",
             "vdrive vdd_drive 0 {vdd}"]
 
@@ -425,7 +425,8 @@ def main():
     if converter.scale[-1] < strobes[-1] + (LATENCY_CYCLES + 0.25) * period:
         raise BenchError("the record ends before the last sample's code")
 
-    # synthesised logic
+    # The d_cosim logic draws nothing from vdd, so we synthesise it to kit cells and rerun it at transistor
+    # level on its own supply, driven by the words of the converter run.
     verilog, synthesis_seconds = synthesise(folder)
     kit = kit_pins(Path(os.environ["PDK_ROOT"]) / KIT_SPICE)
     gates, nodes, cells = gate_netlist(verilog, kit)

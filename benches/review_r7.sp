@@ -4,7 +4,7 @@ Comtaf drain settling after a full-scale step, clocked converter without its log
 * Trim codes from the linearity bench's DC search at each corner
 * The supply tells the corner apart. A temperature check in the control block stops any other corner.
 .param ocode=15
-.param tcode={vdd < 1.7 ? 22 : (vdd > 1.9 ? 8 : 13)}
+.param tcode={vdd < 1.7 ? 22 : (vdd > 1.9 ? 8 : 15)}
 .param o4={floor(ocode/16)} o3={floor(ocode/8)-2*floor(ocode/16)} o2={floor(ocode/4)-2*floor(ocode/8)}
 .param o1={floor(ocode/2)-2*floor(ocode/4)} o0={ocode-2*floor(ocode/2)}
 .param t4={floor(tcode/16)} t3={floor(tcode/8)-2*floor(tcode/16)} t2={floor(tcode/4)-2*floor(tcode/8)}
@@ -41,7 +41,7 @@ vdone cal_done 0 {vdd}
 
 * Input
 * Each threshold gets one cycle at -FS, three at its ideal level T_k and three one LSB above, for k = 0, 3,
-* 7, 11 and 14. Each change comes 1 ns after a strobe.
+* 7, 11 and 14. Each change comes 1 ns after a rising clock edge.
 vsteps diff 0 pwl(0 -0.2 9n -0.2 9.1n -0.175 33n -0.175 33.1n -0.15 57n -0.15 57.1n -0.2 65n -0.2 65.1n -0.1
 + 89n -0.1 89.1n -0.075 113n -0.075 113.1n -0.2 121n -0.2 121.1n 0 145n 0 145.1n 0.025 169n 0.025 169.1n -0.2
 + 177n -0.2 177.1n 0.1 201n 0.1 201.1n 0.125 225n 0.125 225.1n -0.2 233n -0.2 233.1n 0.175 257n 0.175
@@ -61,6 +61,7 @@ bcore3 core3 0 v = v(xadc.tn4) - v(xadc.dp)
 bcore7 core7 0 v = v(xadc.dn) - v(xadc.dp)
 bcore11 core11 0 v = v(xadc.dn) - v(xadc.tp4)
 bcore14 core14 0 v = v(xadc.dn) - v(xadc.tp7)
+bheld held 0 v = v(xadc.hp) - v(xadc.hn)
 btemp temperature 0 v = temper
 
 .control
@@ -77,6 +78,8 @@ let thresholds[4] = 14
 let stepped = vector(5)
 let settled = vector(5)
 let above = vector(5)
+let held_stepped = vector(5)
+let held_settled = vector(5)
 
 * Corner check
 op
@@ -95,28 +98,51 @@ end
 destroy all
 
 * Strobes 7j + 2 (first cycle at T_k), 7j + 4 (third) and 7j + 7 (third at T_k + 1 LSB)
-save v(xadc.clk_latch) v(core0) v(core3) v(core7) v(core11) v(core14)
-tran 50p 281n
+save v(xadc.clk_latch) v(held) v(core0) v(core3) v(core7) v(core11) v(core14)
+tran 50p 284n
 let index = 0
 while index lt 5
   let k = thresholds[index]
   let edge = 7 * index + 2
+  let strobe = -1
   meas tran strobe when v(xadc.clk_latch)=$&half rise=$&edge
+  if strobe lt 0
+    echo "review_r7: a strobe is missing from the transient"
+    quit 1
+  end
   meas tran value find v(core$&k) at=$&strobe
   let stepped[index] = value
+  let early = strobe - 0.5n
+  meas tran value find v(held) at=$&early
+  let held_stepped[index] = value
   let edge = 7 * index + 4
+  let strobe = -1
   meas tran strobe when v(xadc.clk_latch)=$&half rise=$&edge
+  if strobe lt 0
+    echo "review_r7: a strobe is missing from the transient"
+    quit 1
+  end
   meas tran value find v(core$&k) at=$&strobe
   let settled[index] = value
+  let early = strobe - 0.5n
+  meas tran value find v(held) at=$&early
+  let held_settled[index] = value
   let edge = 7 * index + 7
+  let strobe = -1
   meas tran strobe when v(xadc.clk_latch)=$&half rise=$&edge
+  if strobe lt 0
+    echo "review_r7: a strobe is missing from the transient"
+    quit 1
+  end
   meas tran value find v(core$&k) at=$&strobe
   let above[index] = value
   let index = index + 1
 end
 destroy all
 
-echo "k, comparator input at the strobe (mV) after -FS, settled, settled one LSB up, gain, residue (mV), residue at the input (mV)"
+* The held input's own residue is read 0.5 ns before the strobe and printed apart, because the
+* track-and-hold can leave part of the step and starts to track again near the strobe.
+echo "k, comparator input at the strobe (mV) after -FS, settled, settled one LSB up, gain, residue (mV), residue at the input (mV), of which held input (mV)"
 let worst = 0
 let index = 0
 while index lt 5
@@ -127,15 +153,17 @@ while index lt 5
   let gain = (above[index] - settled[index]) / 0.025
   let residue_mv = stepped_mv - settled_mv
   let input_mv = residue_mv / gain
+  let held_mv = (held_stepped[index] - held_settled[index]) * 1000
   if abs(input_mv) gt worst
     let worst = abs(input_mv)
   end
-  echo "$&k  $&stepped_mv  $&settled_mv  $&above_mv  $&gain  $&residue_mv  $&input_mv"
+  echo "$&k  $&stepped_mv  $&settled_mv  $&above_mv  $&gain  $&residue_mv  $&input_mv  $&held_mv"
   echo "stepped_mv_$&k = $&stepped_mv"
   echo "settled_mv_$&k = $&settled_mv"
   echo "gain_$&k = $&gain"
   echo "residue_mv_$&k = $&residue_mv"
   echo "residue_input_mv_$&k = $&input_mv"
+  echo "held_residue_mv_$&k = $&held_mv"
   let index = index + 1
 end
 echo "worst_residue_input_mv = $&worst"

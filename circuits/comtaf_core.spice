@@ -51,19 +51,19 @@ xmtf1 tf1 ibias vss vss sky130_fd_pr__nfet_01v8 w=74 l=1 nf=8 ad=10.73 as=13.41 
 xstf tail vdd tf1 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=0.58 ps=8.36
 
 * Tail DAC
-* Binary-weighted steps of 30 uA (W = 12 a step against the reference's 10). The range, 200 uA to 1.13 mA,
+* Binary-weighted steps of 30 uA (W = 12 a step against the reference's 10). The range, 185 uA to 1.12 mA,
 * covers the slow-hot and fast-cold crossings with two codes to spare; each switch passes its bit at about
-* 25 mV at ss_cold
+* 27 mV at ss_cold
 xmt4 ts4 ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=16 ad=27.84 as=29.58 pd=18.56 ps=52.7
-xst4 tail tail4 ts4 vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=2 ad=2.09 as=4.18 pd=0.58 ps=15.56
+xst4 tail tail4 ts4 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=0.58 ps=19.16
 xmt3 ts3 ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=9.28 ps=30.1
-xst3 tail tail3 ts3 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=0.58 ps=8.36
+xst3 tail tail3 ts3 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=0.58 ps=10.16
 xmt2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=4.64 ps=18.56
-xst2 tail tail2 ts2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xst2 tail tail2 ts2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xmt1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
-xst1 tail tail1 ts1 vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xst1 tail tail1 ts1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
 xmt0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xst0 tail tail0 ts0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xst0 tail tail0 ts0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
 * Half steps
 * A search leaves its residual on one side of the target, a whole step wide. Half a step of each DAC is
 * switched in once calibration is done (centre high), which centres both residuals.

@@ -3,12 +3,13 @@
 .subckt comtaf_th vinp vinn vcm hp hn in_on in_on_b sh_on sh_on_b vdd vss
 
 * Input switches
-* 300 ohm or less from 1.05 to 1.25 V at ss_cold, so the 350 fF hold node tracks a 55 MHz input with 0.1 ns
-* of delay on both sides alike; the PMOS carries most of it at vcm = 1.15 V
-xnip vinp in_on hp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
-xpip vinp in_on_b hp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-xnin vinn in_on hn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
-xpin vinn in_on_b hn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+* At ss_cold with a 1.62 V supply a standard NMOS is off at 1.15 V and a standard PMOS has little
+* overdrive, so both are lvt. Their size balances tracking at ss_cold (a 200 mV peak holds at 199 mV)
+* against the signal-dependent hold step at ff_hot (208 mV)
+xnip vinp in_on hp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpip vinp in_on_b hp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xnin vinn in_on hn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin vinn in_on_b hn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * Calibration short
 * Both hold nodes go to vcm through equal gates; they only need to settle within one track phase

@@ -2,15 +2,15 @@
 .subckt comtaf_strongarm inp inn clk xp xn vdd vss
 
 * tail and bleeder
-XMtail common clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so the pair integrates near gm/ID 10; twice the width bought only 70 ps at ss_cold
+XMtail common clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow keeps the pair weakly driven; twice the width bought only 70 ps at ss_cold
 * The bleeder sinks a few uA from the common node while the latch resets. Left
 * floating, that node creeps up in subthreshold for the whole reset phase and
 * drags about 0.7 uA out of each input through Cgs, which turns the 600 ohm
 * difference between a drain and a tap into an offset.
-XMbleed common vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 60 kohm, a 0.5 ns settling constant for the common node at 8 uW
+XMbleed common vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks about 8 uA in reset, about 7 uW at tt
 
 * input pair, four 5 um fingers each
-XMinp dp inp common vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=4.6 as=5.2 pd=21.84 ps=32.08 $ 20 um2 sets the pair's offset sigma to 1.06 mV
+XMinp dp inp common vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=4.6 as=5.2 pd=21.84 ps=32.08 $ 20 um2 sets the pair offset sigma to about 1.1 mV
 XMinn dn inn common vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=4.6 as=5.2 pd=21.84 ps=32.08 $ matches XMinp
 
 * cross-coupled pairs

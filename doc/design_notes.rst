@@ -28,3 +28,36 @@ The linearity bench at tt still ends near +1 mV, a full step (12 mismatch sample
 bit-4 unit group carries more than sixteen units' current because its switch runs at another Vds, so the
 15-to-16 step is larger than the others. This is inside the offset limit and is left for the DAC's layout
 pass, where the unit switches will be matched.
+
+Track-and-hold lost a fifth of the signal at ss_cold
+----------------------------------------------------
+
+With standard-VT gates the held sine at ss_cold peaked near 165 mV for a 200 mV input (T/H and clock
+generator alone, 55.3 MHz, ``build/dev`` deck), and the whole-converter sine at ss_cold held only 123 mV. At
+1.62 V and -40 C the NMOS of each gate is off at 1.15 V and the PMOS has little overdrive. Both are now lvt
+(PMOS 12/0.35, NMOS 4/0.15), which holds 199 mV at ss_cold. Wider gates tracked better still but made the
+signal-dependent hold step grow to 12 % at ff_hot.
+
+Comparator switches opened after the strobe
+-------------------------------------------
+
+In the whole converter at tt the comparator switch phase crossed half supply 161 ps after the strobe (the R1
+review run, ``make review-r1``), so the latches' kick reached the drains and taps, and the clocked top
+transition sat 14.9 mV below the DC one. One clkbuf_4 drove 30 switch gates and 60 fF of wire, and the
+latches' kick coupled back into that net. An earlier check of the clock generator alone, without the
+comparators, had shown the phase 80 ps ahead. The switch phase now has a clkbuf_16 and the strobe a
+clkdlybuf4s25 delay, which puts the switch phase at three quarters of the supply 144 ps (ff_hot) to 375 ps
+(ss_cold) ahead of the strobe in the whole converter (``build/dev`` timing deck).
+
+Tracking started before the strobe
+----------------------------------
+
+With the longer strobe delay the track phase, timed by its own delay cell from the clock, began 129 ps
+before the strobe at tt (R1 review run). The track phase is now taken from the strobe through one buffer,
+so tracking starts 0.45 ns after the strobe at tt and the hold starts about 1.1 ns after clk falls.
+
+Tail switch drop over budget
+----------------------------
+
+The bit-4 tail switch dropped 34 mV at ss_cold with the top code (``make review-r5``), over the 30 mV
+budget. Every tail switch is now 1.25 times wider, and the drop is 27 mV.

@@ -1,0 +1,31 @@
+# Design review runs outside CI, each corner's printout and ngspice log kept in build/review
+
+REVIEW_CONFIG := benches/review.toml
+REVIEW_OUT := build/review
+
+# Every corner runs even after a failure, and the target fails at the end if any corner did.
+# $(1) bench, $(2) corners, $(3) more options
+define review_run
+	@mkdir -p $(REVIEW_OUT); \
+	failed=""; \
+	for corner in $(2); do \
+	  echo "signoff sim $(REVIEW_CONFIG) $(1) --corner $$corner --samples 0 $(3)"; \
+	  signoff sim $(REVIEW_CONFIG) $(1) --corner $$corner --samples 0 $(3) > $(REVIEW_OUT)/$(1)_$$corner.txt 2>&1 \
+	    || failed="$$failed $$corner"; \
+	  cat $(REVIEW_OUT)/$(1)_$$corner.txt; \
+	  cp build/signoff/review.sim.$(1)/spec/$(1)/$$corner/run.log $(REVIEW_OUT)/$(1)_$$corner.log \
+	    || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "$(1) failed at:$$failed"; exit 1; fi
+endef
+
+.PHONY: review-r1 review-r7 review-r5
+
+review-r1:
+	$(call review_run,review_r1,tt)
+
+review-r7:
+	$(call review_run,review_r7,ss_cold ff_hot)
+
+review-r5:
+	$(call review_run,review_r5,ss_cold ff_cold,--schematic)
