@@ -7,7 +7,7 @@ include mk/logic.mk
 include mk/tables.mk
 include mk/review.mk
 
-.PHONY: all taps unit test convert signoff crossings clean
+.PHONY: all taps unit test convert signoff clean
 
 all: cosim
 
@@ -18,18 +18,17 @@ taps:
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, the locked one first
 signoff: cosim
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run signoff/crossings.toml
 
 test: unit logic-check signoff
 
 # A 55.3 MHz sine at tt, with its codes
 convert: cosim
 	signoff sim $(SIGNOFF_CONFIG) sine --corner tt
+	grep '^# sample' build/signoff/comtaf.sim.sine/spec/sine/tt/post.log
 
 clean:
 	rm -rf build
-
-# Trim search and static figures at the process, supply and temperature crossings
-crossings:
-	signoff run signoff/crossings.toml

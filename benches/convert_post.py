@@ -17,7 +17,7 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 SIGNALS = ["held", "clk_latch", "code0", "code1", "code2", "code3", "cal_done", "cal_error",
            "off0", "off1", "off2", "off3", "off4", "tail0", "tail1", "tail2", "tail3", "tail4",
-           "rst_n", "supply"]
+           "rst_n", "supply", "diff", "in_on"]
 LATENCY_CYCLES = 2
 
 
@@ -57,7 +57,8 @@ def main():
     if wave.names and list(wave.names) != ["held", "v(xadc.clk_latch)", "v(code0)", "v(code1)", "v(code2)",
                                            "v(code3)", "v(cal_done)", "v(cal_error)", "v(off0)", "v(off1)",
                                            "v(off2)", "v(off3)", "v(off4)", "v(tail0)", "v(tail1)", "v(tail2)",
-                                           "v(tail3)", "v(tail4)", "v(rst_n)", "supply"]:
+                                           "v(tail3)", "v(tail4)", "v(rst_n)", "supply", "v(diff)",
+                                           "v(xadc.in_on)"]:
         raise MeasureError(f"wave.txt holds {', '.join(wave.names)}")
     wave = type(wave)(tuple(SIGNALS), wave.scale, wave.values)
     level = vdd / 2
@@ -87,6 +88,16 @@ def main():
     if picked[0] < done[0]:
         raise MeasureError("the record starts before cal_done")
     held = np.interp(picked, wave.scale, wave["held"])
+
+    # bench input at the end of each sample's track phase, for input-referred figures
+    track_ends = rising_edges(wave.scale, -wave["in_on"], -level)
+    sampled = []
+    for time in picked:
+        before = track_ends[track_ends < time]
+        if before.size == 0:
+            raise MeasureError(f"no track phase ends before the strobe at {time * 1e9:.2f} ns")
+        sampled.append(np.interp(before[-1], wave.scale, wave["diff"]))
+    sampled = np.array(sampled)
     codes = word(wave, [f"code{b}" for b in range(4)], picked + LATENCY_CYCLES * period, level)
 
     print(f"cal_cycles = {cal_cycles}")
@@ -108,12 +119,15 @@ def main():
             print(f"# sample {index} held_mv {held[index] * 1e3:+8.3f} code {codes[index]:2d}"
                   f" ideal {int(ideal_codes(held[index])[0]):2d}{marker}")
     else:
+        # offset and full scale are referred to the bench input, as the reference was applied there
         split = args.split
-        near_zero = transition(held[:split], codes[:split], 8)
-        near_top = transition(held[split:], codes[split:], 15)
+        near_zero = transition(sampled[:split], codes[:split], 8)
+        near_top = transition(sampled[split:], codes[split:], 15)
         print(f"offset_mv = {near_zero * 1e3:.3f}")
         print(f"t14_mv = {near_top * 1e3:.3f}")
         print(f"fs_error_lsb = {(near_top - 0.175) / 0.025:.4f}")
+        print(f"offset_held_mv = {transition(held[:split], codes[:split], 8) * 1e3:.3f}")
+        print(f"t14_held_mv = {transition(held[split:], codes[split:], 15) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -61,3 +61,30 @@ Tail switch drop over budget
 
 The bit-4 tail switch dropped 34 mV at ss_cold with the top code (``make review-r5``), over the 30 mV
 budget. Every tail switch is now 1.25 times wider, and the drop is 27 mV.
+
+Comparator budgets not all met
+------------------------------
+
+The comparator's own benches (``benches/comparator.sp`` and ``benches/comparator_offset.sp``, 12 samples a
+corner) meet the plan's decision time (1.93 ns at 1 mV at ss_cold) but miss four of its budgets. The input
+capacitance through the closed switch is 70 to 82 fF against 50 fF, because the 20 um2 input pair that holds
+the offset down sets it. The offset sigma is 1.21, 1.13 and 1.39 mV at tt, ss_cold and ff_hot against 1.3 mV.
+The power at tt is 52.3 uW against about 50 uW, of which 7 uW is the weak pull-down that keeps the latch's
+tail node from creeping up in reset. At ss_cold a decision moves the next one by 0.7 to 1.05 mV, because
+the floating gates drop about 0.5 V during evaluation and must recover through the switch.
+
+The switches also add an offset that depends on the two source impedances: with 900 ohm on one input and
+300 ohm on the other and no node capacitance, the offset is -4.3 mV at tt and -9.8 mV at ff_hot, and zero
+with equal impedances. With the drain's and the tap's capacitances added (700 fF and 90 fF) it is +1.5 and
++3.3 mV. The linearity bench measures every comparator at its own resistances, so this offset is in its
+transitions, and the calibration trims it out of the top transition in the converter.
+
+Drain settling after the switches reconnect
+-------------------------------------------
+
+When the comparator switches reconnect after reset, the gates, pulled about 0.8 V down during evaluation,
+share their charge with the drains, and each drain carries eight of them. The R7 review run (``make
+review-r7``, before the clock phases were fixed) found up to 7.6 mV of input-referred residue at the next
+strobe at ss_cold and 5.4 mV at ff_hot, against a budget of about 1 mV. The drain recovers with a time
+constant near 1.1 ns at ss_cold against the plan's 0.6 ns. This is open. The ways out are a smaller input
+pair (which costs offset), precharging the gates before they reconnect, or a lighter drain.

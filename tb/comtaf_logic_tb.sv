@@ -293,6 +293,7 @@ module comtaf_logic_tb;
         run_case("reference_4_late", 5.0, 1.10, 4, -200.0, 1'b1, 1'b0);
         run_case("reference_8_late", 5.0, 1.10, 8, 0.0, 1'b1, 1'b0);
         run_case("reference_11_late", 5.0, 1.10, 11, -200.0, 1'b1, 1'b0);
+        run_case("full_scale_before_reference", 5.0, 0.86, 11, 200.0, 1'b1, 1'b0);
         run_case("reference_13_late", 5.0, 1.10, 13, -200.0, 1'b0, 1'b1);
         run_case("reference_missing", 5.0, 1.10, NEVER, 0.0, 1'b0, 1'b1);
 
