@@ -24,8 +24,8 @@ VCM = 1.15
 RL_OHM = 860.0
 RESET_CODE = 16
 SWEEP = (-0.25, 0.25, 0.00025)
-BISECTION_ROUNDS = 9
-BRACKET_V = 0.01
+BISECTION_ROUNDS = 11
+BRACKET_V = 0.03
 
 # comparator k reads (inp, inn)
 INPUTS = [(f"tn{7 - k}", "dp") for k in range(7)] + [("dn", "dp")] + [("dn", f"tp{k - 7}") for k in range(8, 15)]

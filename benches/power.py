@@ -27,7 +27,8 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.li
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DONT_USE = ["sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*"]
 ADC_KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"]
-PWL_TOLERANCE_V = 0.005
+EDGE_S = 100e-12
+EDGE_GRID_S = 50e-12
 
 THERM = [f"therm{k}" for k in range(15)]
 CODE = [f"code{b}" for b in range(4)]
@@ -279,30 +280,35 @@ def gate_netlist(verilog, pins):
 
 # logic run
 
-def simplified(time, values, tolerance):
-    """Indices of a piecewise-linear fit within tolerance (Ramer-Douglas-Peucker in the value only)."""
-    keep = np.zeros(time.size, dtype=bool)
-    keep[[0, -1]] = True
-    stack = [(0, time.size - 1)]
-    while stack:
-        first, last = stack.pop()
-        if last - first < 2:
-            continue
-        inner = np.arange(first + 1, last)
-        line = np.interp(time[inner], time[[first, last]], values[[first, last]])
-        error = np.abs(values[inner] - line)
-        worst = int(np.argmax(error))
-        if error[worst] > tolerance:
-            split = first + 1 + worst
-            keep[split] = True
-            stack += [(first, split), (split, last)]
-    return np.nonzero(keep)[0]
+def clean_edges(time, values, level):
+    """Start state and mid-level crossings of a digital waveform, on a grid, without glitches shorter than an edge."""
+    above = values > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    crossings = time[index] + fraction * (time[index + 1] - time[index])
+    kept = []
+    for tick in np.rint(crossings / EDGE_GRID_S).astype(int):
+        if kept and tick - kept[-1] <= round(EDGE_S / EDGE_GRID_S):
+            kept.pop()
+        else:
+            kept.append(int(tick))
+    edges = [tick * EDGE_GRID_S for tick in kept]
+    high = bool(above[0])
+    while edges and edges[0] - EDGE_S / 2 <= time[0]:
+        edges.pop(0)
+        high = not high
+    return high, edges
 
 
-def pwl_source(name, node, time, values):
-    index = simplified(time, values, PWL_TOLERANCE_V)
-    index = index[np.concatenate([[True], np.diff(time[index]) > 0])]
-    pairs = [f"{time[i]:.7e} {values[i]:.4f}" for i in index]
+def pwl_source(name, node, time, values, vdd):
+    high, edges = clean_edges(time, values, vdd / 2)
+    level = vdd if high else 0.0
+    points = [(time[0], level)]
+    for crossing in edges:
+        points.append((crossing - EDGE_S / 2, level))
+        level = vdd - level
+        points.append((crossing + EDGE_S / 2, level))
+    pairs = [f"{moment:.7e} {value:.4f}" for moment, value in points]
     lines = [f"{name} {node} 0 pwl("]
     for start in range(0, len(pairs), 6):
         lines.append("+ " + " ".join(pairs[start:start + 6]))
@@ -310,19 +316,22 @@ def pwl_source(name, node, time, values):
     return lines
 
 
-def logic_deck(header, gates_file, nodes, record, stop):
+def logic_deck(header, gates_file, nodes, record, stop, vdd):
     kit = [] if includes_kit(Path(header).read_text()) else [f".include {Path(os.environ['PDK_ROOT']) / KIT_SPICE}"]
     deck = ["comtaf power: synthesised logic on its own supply", f".include {header}", *kit,
             f".include {gates_file}",
-            "* KLU factors this many small cells about four times faster than Sparse",
-            ".option klu",
+            "* KLU factors this many small cells about four times faster than Sparse. Gear because the",
+            "* trapezoidal rule rang on the supply and once flipped a code flop in a 0.7 ns step.",
+            ".option klu method=gear",
             "vlogic vdd_logic 0 {vdd}",
             "vdrive vdd_drive 0 {vdd}"]
 
     # Inputs from the converter run, each through a kit buffer on the drive supply. The clock instead goes
     # through a clkbuf_4 on the logic supply, which stands in for the clock tree that the flow would add.
+    # Every input is rebuilt as clean 100 ps edges at its crossings on a 50 ps grid, because each PWL corner
+    # is a breakpoint and the recorded edges, wiggles included, cut the time step to about 80 ps.
     for name in LOGIC_INPUTS:
-        deck += pwl_source(f"v{name}", f"{name}_pwl", record.scale, record[name])
+        deck += pwl_source(f"v{name}", f"{name}_pwl", record.scale, record[name], vdd)
         if name == "clk":
             deck.append("xclock clk_pwl 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_4")
         else:
@@ -432,7 +441,7 @@ def main():
     gates, nodes, cells = gate_netlist(verilog, kit)
     folder.joinpath("logic_gates.spice").write_text(gates)
     _, logic_seconds = run(folder, "logic", logic_deck(header, folder / "logic_gates.spice", nodes, converter,
-                                                      converter.scale[-1]))
+                                                      converter.scale[-1], vdd))
     logic = read_record(folder / "logic.txt", LOGIC_SIGNALS, converter.scale[-1])
     check_logic(converter, logic, strobes + LATENCY_CYCLES * period, level, period)
 

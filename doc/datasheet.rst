@@ -101,4 +101,94 @@ Ports
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures are from the schematic (transistors with estimated wire loads), from ``signoff run
+signoff/comtaf.toml`` at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistors) and ff_hot (1.98 V,
+125 C, fast resistors). No layout is drawn yet, and the real-number model is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Calibration, cycles from reset release
+     - at most 100
+     - 89
+     - 89
+     - 89
+     - cal
+   * - Tail code chosen by the calibration
+     - 2 to 29
+     - 21
+     - 26
+     - 19
+     - cal
+   * - Offset after calibration
+     - +-6 mV
+     - 0.07 mV
+     - 0.11 mV
+     - 0.06 mV
+     - cal
+   * - Full-scale error after calibration
+     - +-0.5 LSB
+     - -0.03 LSB
+     - -0.07 LSB
+     - 0.00 LSB
+     - cal
+   * - Worst code error, 55.3 MHz sine at 125 MS/s
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - sine
+   * - Worst code error, full-scale ramp, and missing codes
+     - 1 LSB, none
+     - 1 LSB, none
+     -
+     -
+     - ramp
+   * - DNL after the trim search, worst over 12 mismatch samples
+     - 0.5 LSB
+     - 0.20 LSB
+     - 0.13 LSB
+     - 0.42 LSB
+     - linearity
+   * - INL, endpoint line, worst over 12 mismatch samples
+     - 0.5 LSB
+     - 0.23 LSB
+     - 0.18 LSB
+     - 0.48 LSB
+     - linearity
+   * - Offset before trim, range over 12 mismatch samples
+     - printed only
+     - -5.1 to 1.7 mV
+     - -4.9 to 2.4 mV
+     - -5.5 to 0.8 mV
+     - linearity
+   * - Converter supply power at 125 MS/s, without the logic
+     - 
+     - 2.48 mW
+     - 2.26 mW
+     - 2.85 mW
+     - sine
+   * - Supply power with the logic as kit cells
+     - 4.5 mW
+     - 2.76 mW
+     -
+     -
+     - power
+   * - Worst code error, 55.3 MHz sine at 200 MS/s (stretch)
+     - 1 LSB
+     - 3 LSB
+     -
+     -
+     - sine_fast
+
+The held input is referred to in the sine and ramp figures, as the specification asks. The calibration
+figures are referred to the bench's input, where the reference is applied, so the track-and-hold's gain
+(1.047 at tt) is trimmed out with the rest. The mismatch figures are from 12-sample runs of the linearity
+bench at each corner (``signoff sim signoff/comtaf.toml linearity --corner C``), made after its comparator
+bracket was widened (see the design notes).

@@ -83,8 +83,39 @@ Drain settling after the switches reconnect
 -------------------------------------------
 
 When the comparator switches reconnect after reset, the gates, pulled about 0.8 V down during evaluation,
-share their charge with the drains, and each drain carries eight of them. The R7 review run (``make
-review-r7``, before the clock phases were fixed) found up to 7.6 mV of input-referred residue at the next
-strobe at ss_cold and 5.4 mV at ff_hot, against a budget of about 1 mV. The drain recovers with a time
-constant near 1.1 ns at ss_cold against the plan's 0.6 ns. This is open. The ways out are a smaller input
-pair (which costs offset), precharging the gates before they reconnect, or a lighter drain.
+share their charge with the drains, and each drain carries eight of them. The R7 review run, made while
+the switches still opened after the strobe, found up to 7.6 mV of input-referred residue at the next strobe
+at ss_cold and 5.4 mV at ff_hot, against a budget of about 1 mV. With the clock phases fixed, the same run
+(``make review-r7``) gives at most 0.89 mV at ss_cold and 2.0 mV at ff_hot (threshold 11), so ff_hot is
+still over. The ways out are a smaller input pair (which costs offset), precharging the gates before they
+reconnect, or a lighter drain.
+
+Clocked transitions differ from the DC ones
+-------------------------------------------
+
+With the clock phases fixed, the R1 run at tt (``make review-r1``) still puts the clocked top transition
+24.6 mV below the DC one from the linearity bench. About 7 mV of it is the track-and-hold's gain of 1.047,
+which the linearity bench leaves out. The rest is charge that each comparator's switch leaves on its own
+gate when it opens, which depends on the two nodes it reads, a drain with eight switches against a tap
+with one. The calibration trims it out of the top transition, and the ramp and sine rows hold, but the
+inner transitions move by other amounts. Dummy switches on a complementary switch phase from the clock
+generator would cancel most of this charge. They change the comparator's and the clock generator's ports,
+so they are left for the next revision, together with a model agreement row that will measure the
+clocked transitions.
+
+Comparator offsets outside the linearity bench's bracket
+---------------------------------------------------------
+
+The linearity bench bisected each comparator's offset within +-10 mV, which held for the first comparator.
+The final comparator's switches add up to 12 mV at the comparator input where its two source impedances
+differ, and 12 of the 36 mismatch runs of the first whole sign-off run stopped with the offset outside the
+bracket. The bracket is now +-30 mV with two more bisection rounds, and the ff_hot run then finished all
+12 samples (``signoff sim signoff/comtaf.toml linearity --corner ff_hot``).
+
+Sine at 200 MS/s misses by 3 LSB
+--------------------------------
+
+The stretch run at 200 MS/s (sine_fast bench, tt) calibrates and converts, but its worst sample is 3 LSB
+from the ideal code. At 5 ns the clock generator's fixed delays leave the preamplifier about 1.9 ns between
+the hold and the strobe at tt, against 3.4 ns at 125 MS/s (timing deck in ``build/dev``). The cause has not
+been analysed further, and the row gates nothing.

@@ -19,8 +19,9 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - Strobe kickback of eight latch inputs lands on each drain while each tap carries one, so at tt the top
        comparator sees its drain 0.28 V below its tap and the gain search rails.
      - serious
-     - PMOS input switches in every comparator open about 100 ps before the strobe and close after reset, so the
-       strobe charge lands on the comparator's own gates.
+     - PMOS input switches in every comparator open 140 to 380 ps before the strobe and close after reset, so
+       the strobe charge lands on the comparator's own gates. Still open: the switches' own charge moves the
+       clocked top transition 24.6 mV below the DC one at tt, which the calibration trims out.
      - ``make review-r1``: th, core and 15 comparators clocked at tt, held input stepped through +175 mV
        +-2 LSB, printing v(dn) - v(tp7) at the strobe; the ramp bench.
    * - R2
@@ -53,12 +54,13 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - CI exceeds 30 minutes at the plan's own caps.
      - serious
      - Whole-converter deck at most 5 CPU-minutes, a linearity sample at most 1.5, faults aimed at cheap items.
-     - Timing table in ``doc/timing.rst``, from the CI log.
+     - Timing table in ``doc/timing.rst``, from a whole sign-off run. Missed: a deck takes 19 to 29 minutes.
    * - R7
      - The drain time constant with taps is 0.75 to 0.94 ns, and the reset kick leaves 2 to 6 mV at the next
        strobe.
      - serious
-     - Elmore constant at most 0.6 ns at ss_cold; kickback residue kept as its own error term.
+     - Elmore constant at most 0.6 ns at ss_cold; kickback residue kept as its own error term. Still open:
+       the residue is at most 0.89 mV at ss_cold but 2.0 mV at ff_hot.
      - ``make review-r7``: clocked core and comparators at ss_cold and ff_hot, stepping from -FS to each
        threshold and reading each comparator's differential at the strobe.
    * - R8
@@ -66,7 +68,8 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - serious
      - Transistor transitions from the clocked converter at the calibration's codes, bisected on held DC
        inputs; the model run at the same codes.
-     - ``model_agreement`` row, once the model exists, with a planted dynamic-only comparator fault.
+     - ``model_agreement`` row, once the model exists, with a planted dynamic-only comparator fault. Not built
+       yet.
    * - R9
      - The logic runs in d_cosim and draws nothing from vdd, so the power row leaves it out.
      - moderate
@@ -89,7 +92,7 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - moderate
      - Tail code 0 during a reference check that waits for three successive bit-14 ones; cal_error on a
        time-out or a railed code.
-     - Logic bench cases with the reference late and missing, and railed trims.
+     - Logic bench cases with the reference 4, 8, 11 and 13 cycles late and missing, and railed trims.
    * - R13
      - One tail code moves the top transition 0.16 to 0.18 LSB at ff_hot, and an uncentred search leaves up to a
        full step.
@@ -101,11 +104,12 @@ of the runs themselves are in ``doc/review_runs.rst``.
        when cold and slow silicon when hot need more and less current than either.
      - serious
      - The range comes from DC runs of the core at ff_cold and ss_hot too, with two codes to spare at each end.
-     - ``cal`` bench at the crossings, recorded outside CI.
+     - ``signoff/crossings.toml``: the linearity bench's trim search at ff_cold, ss_hot, ff_hot at 1.62 V and
+       ss_cold at 1.98 V, with rows for two spare tail codes, full scale, offset, DNL and INL.
    * - C2
      - The reference check accepts a user's full-scale input that is still present when cal_ref rises, and the
        gain is trimmed to it.
      - serious
      - The logic waits 13 cycles after cal_ref rises before it looks for three successive bit-14 ones; the
        reference must be settled by then.
-     - Logic bench case with a full-scale input before the reference.
+     - Logic bench case with the input at +200 mV until the reference arrives 11 cycles after cal_ref.

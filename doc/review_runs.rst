@@ -4,8 +4,15 @@ Review runs
 Findings R1, R5 and R7 of the design review are checked on the transistor circuits by the decks in
 ``benches/review.toml``. They run outside CI, and ``make review-r1``, ``make review-r5`` and
 ``make review-r7`` repeat them, keeping each corner's printout and ngspice log in ``build/review``. Every
-figure below comes from the schematic, from the runs named in each section. The circuits were those with lvt
-track-and-hold gates and the clkdlybuf4s25 strobe delay.
+figure below comes from the schematic, from the runs named in each section. These runs were made after three
+changes to the circuits. The comparator switch phase now has a clkbuf_16 driver and the strobe a
+clkdlybuf4s25 delay, the track phase is taken from the strobe through one buffer, and every tail DAC switch
+is 1.25 times wider. The printouts shorten long lists of figures, so some figures are read from the ngspice
+logs, as each section says.
+
+The limits are those of ``benches/review.toml``. T14 may move by at most +-12.5 mV (half an LSB) and the
+residue by at most 1 mV at the input, both placeholders until the review's rows are set. The R5 limits are
+at least 0.05 V of tail margin, at least 0.1 V of pair margin and at most 0.03 V of switch drop.
 
 Clocked fixture
 ---------------
@@ -38,8 +45,11 @@ is not that of tt, ss_cold or ff_hot.
      - 8
      - 175.99
 
-Note that the linearity bench trims the core alone, so the track-and-hold's gain is not trimmed out here as
-it is by the calibration in the converter.
+These linearity runs were made before the tail switches were widened and have not been repeated, so the
+decks still hold these codes and the R1 deck still compares against this T14. At tt the core's own DC
+crossing of dn - tp7, which the R1 deck measures, moved only from 181.4 to 181.5 mV across the changes.
+The codes at ss_cold and ff_hot were not checked again. Note also that the linearity bench trims the core
+alone, so the track-and-hold's gain is not trimmed out here as it is by the calibration in the converter.
 
 R1 strobe kickback
 ------------------
@@ -47,7 +57,9 @@ R1 strobe kickback
 ``signoff sim benches/review.toml review_r1 --corner tt --samples 0`` holds the input for three cycles at
 each of 125 to 225 mV and reads the third strobe. The strobe is the rising edge of clk_latch at half supply.
 The DC column is the core's own transfer with the clock held high (hold nodes tracking, comparator switches
-open). The deck then bisects T14 on held levels (six rounds of three cycles, 0.4 mV resolution).
+open). The deck then bisects T14 on held levels in six rounds, each reading the second strobe, which gives
+0.4 mV resolution. The printout ends within the 175 mV row, so the rest of the table, the clock phases and
+the clocked T14 are read from the ngspice log.
 
 .. list-table:: v(dn) - v(tp7) and comparator 14 at tt (mV)
    :header-rows: 1
@@ -59,70 +71,84 @@ open). The deck then bisects T14 on held levels (six rounds of three cycles, 0.4
      - At the strobe
      - 0.1 ns after
      - Gates at the strobe
+     - Gates 0.1 ns after
      - therm14
    * - 125
      - 130.2
-     - -62.8
-     - -54.5
-     - -19.3
-     - -64.4
-     - -26.3
+     - -62.9
+     - -54.2
+     - -21.4
+     - -40.4
+     - -28.0
+     - -23.1
      - 0
    * - 150
      - 156.3
-     - -33.5
-     - -24.2
-     - 9.8
-     - -39.0
-     - 2.0
-     - 0
+     - -33.6
+     - -23.7
+     - 14.5
+     - -7.6
+     - 1.4
+     - 1.1
+     - 1
    * - 175
      - 182.4
-     - -6.5
-     - 3.4
-     - 36.5
-     - -15.7
-     - 28.1
+     - -6.6
+     - 4.1
+     - 40.6
+     - 19.3
+     - 28.3
+     - 23.3
      - 1
    * - 200
      - 208.6
      - 17.7
-     - 27.8
-     - 60.4
-     - 5.1
-     - 51.3
+     - 28.8
+     - 67.1
+     - 44.7
+     - 52.4
+     - 43.1
      - 1
    * - 225
-     - 234.9
-     - 38.8
-     - 48.6
-     - 80.8
-     - 23.1
-     - 71.2
+     - 234.8
+     - 38.7
+     - 49.9
+     - 89.5
+     - 66.3
+     - 73.0
+     - 60.0
      - 1
 
-The clocked T14 is 158.8 mV against 173.66 mV from the linearity bench, 14.9 mV (0.59 LSB) low. The
-core's own DC crossing of dn - tp7 is 181.4 mV, and comparator 14's offset from its own bench accounts for
-the difference to 173.66 mV. The review's failing case, a drain 0.28 V below its tap and T14 2.7 LSB off,
-does not occur. The concern still holds in part, for three reasons:
+The comparator switches now open before the strobe. clk_sample crosses half supply 263 ps and 0.75 vdd
+191 ps ahead of the strobe, where before the changes it crossed half supply 161 ps after it. in_on rises
+452 ps after the strobe, where it rose 129 ps before it, so the hold nodes no longer start to track before
+the decision. The latches' kick still pulls dn - tp7 down by 19 to 23 mV within 0.1 ns of the strobe
+(45 to 58 mV before the changes), and comparator 14's gates, now cut off from the core, move less.
 
-- The track-and-hold holds 182.4 mV for 175 mV (gain 1.047 from 125 to 225 mV), which moves T14 down by
-  about 7 mV. The calibration in the converter would absorb this gain, so the other 8 mV are the ones
-  that matter.
-- Just before the clock rises, dn - tp7 is 8 to 10 mV above its DC value. The held gain error explains 6
-  to 8 mV of it, and about 2 mV is the drain not yet recovered from the kick it takes when the switches
-  close after reset.
-- The comparator switches are not open at the strobe. clk_sample crosses half supply 161 ps after the
-  strobe and 0.75 vdd 378 ps after it, and in_on rises 129 ps before the strobe. The clock edge moves
-  dn - tp7 up by about 33 mV before the strobe, and the latch then pulls it 45 to 58 mV down within
-  0.1 ns, so the strobe charge still reaches the core. This is the likely source of the other 8 mV.
+The clocked T14 is 149.0 mV against 173.66 mV from the linearity bench, so it sits 24.6 mV (0.99 LSB) low.
+Before the changes it was 14.9 mV low. The core's own DC crossing of dn - tp7 is 181.5 mV, and comparator
+14's offset from its own bench accounts for the difference to 173.66 mV. The track-and-hold holds 182.4 mV
+for 175 mV (gain 1.046 from 125 to 225 mV), which moves T14 down by about 7 mV. The calibration in the
+converter would absorb this part. We put the rest down to the clock edges, as the design notes do. Between
+the rising clock and the strobe, dn - tp7 rises by 33 to 40 mV, and the gates that the comparator holds lie
+6.7 to 16.5 mV below it at the strobe. At 150 mV the gates are already 35 mV above the drain's DC value,
+and therm14 is 1 there. The charge that each switch leaves on its gates as it opens depends on the two nodes
+it reads, a drain with eight switches against a tap with one, so it moves each threshold by its own amount.
+
+The concern holds. The review's failing case, a drain 0.28 V below its tap and T14 2.7 LSB off, does not
+occur, since dn - tp7 stays between -21 and +90 mV at the strobe. But the r1_t14_shift row misses its
++-12.5 mV limit by 12.1 mV, and the shift has grown since the switches were made to open before the strobe.
+The calibration trims the top transition in the converter, so what is left matters through the inner
+transitions, which this deck does not measure.
 
 R5 common mode at ss_cold
 -------------------------
 
-``signoff sim benches/review.toml review_r5 --corner ss_cold --schematic`` and the same at ff_cold take the
-DC operating point of the core at the top tail code, 1.15 V common mode and -200, 0 and +200 mV. Voltages
-are in V, and the pair margin is Vds - Vdsat of the side that carries the current.
+``signoff sim benches/review.toml review_r5 --corner ss_cold --samples 0 --schematic`` and the same at
+ff_cold take the DC operating point of the core at the top tail code, with every offset bit set and the half
+steps on, at 1.15 V common mode and -200, 0 and +200 mV. Voltages are in V, and the pair margin is Vds -
+Vdsat of the side that carries the current. The printouts give only the worst of the three inputs, so the
+rows are read from the ngspice logs.
 
 .. list-table:: Core headroom at tail code 31
    :header-rows: 1
@@ -131,55 +157,55 @@ are in V, and the pair margin is Vds - Vdsat of the side that carries the curren
      - Input
      - Tail
      - Bit-4 Vds - Vdsat
-     - Switch drop
+     - Switch drop (mV)
      - Pair margin
      - ISS (mA)
    * - ss_cold
      - +0.2
-     - 0.293
-     - 0.150
-     - 0.034
+     - 0.292
+     - 0.157
+     - 27.3
      - 0.211 (P)
-     - 1.080
+     - 1.081
    * - ss_cold
      - -0.2
      - 0.293
-     - 0.151
-     - 0.034
-     - 0.242 (N)
-     - 1.080
+     - 0.157
+     - 27.3
+     - 0.241 (N)
+     - 1.081
    * - ss_cold
      - 0
      - 0.282
-     - 0.141
-     - 0.033
-     - 0.609, 0.640
-     - 1.078
+     - 0.147
+     - 26.7
+     - 0.608, 0.639
+     - 1.079
    * - ff_cold
      - +0.2
      - 0.339
-     - 0.210
-     - 0.022
+     - 0.215
+     - 17.9
      - 0.152 (P)
-     - 1.079
+     - 1.080
    * - ff_cold
      - -0.2
      - 0.340
-     - 0.211
-     - 0.022
-     - 0.189 (N)
-     - 1.079
+     - 0.216
+     - 17.9
+     - 0.188 (N)
+     - 1.080
    * - ff_cold
      - 0
      - 0.329
-     - 0.201
-     - 0.022
+     - 0.205
+     - 17.6
      - 0.557, 0.595
-     - 1.077
+     - 1.078
 
-The concern is met. The tail source keeps at least 0.14 V above Vdsat (50 mV needed) and the pair at least
-0.15 V (0.1 V needed). The bit-4 switch drops 34 mV at ss_cold, 4 mV over the 30 mV allowed for the tail
-legs.
+The concern is met at both corners, and all three rows pass. The tail source keeps at least 0.147 V above
+Vdsat (0.05 V needed) and the pair at least 0.152 V (0.1 V needed). The bit-4 switch drops at most 27.3 mV
+at ss_cold, inside the 30 mV allowed, where it dropped 34 mV before the tail switches were widened.
 
 R7 drain settling
 -----------------
@@ -189,7 +215,7 @@ input at -200 mV for one cycle, then at T_k = (k - 7) x 25 mV for three cycles a
 three more. The comparator's input differential at the core is read at the strobe of the first cycle at
 T_k (stepped) and of the third (settled). The local gain is the change of the settled value over one LSB,
 and the residue is stepped minus settled. The held input's own residue, read 0.5 ns before the strobe, is
-given apart.
+given apart. The printouts end within the k = 14 row, so the rest of that row is read from the ngspice logs.
 
 .. list-table:: Residue after a step from -FS
    :header-rows: 1
@@ -204,88 +230,97 @@ given apart.
      - Held input (mV)
    * - 0
      - ss_cold
-     - -44.35
-     - -44.87
-     - 1.669
-     - 0.51
-     - 0.31
+     - -11.04
+     - -10.91
+     - 1.619
+     - -0.13
+     - -0.08
      - -0.02
    * - 3
      - ss_cold
-     - -30.17
-     - -29.15
-     - 2.394
-     - -1.02
-     - -0.43
-     - 0.05
+     - -6.19
+     - -5.87
+     - 2.305
+     - -0.33
+     - -0.14
+     - 0.04
    * - 7
      - ss_cold
-     - -7.04
-     - 0.24
-     - 3.506
-     - -7.28
-     - -2.08
-     - 0.22
+     - -0.78
+     - -0.05
+     - 3.423
+     - -0.73
+     - -0.21
+     - 0.19
    * - 11
      - ss_cold
-     - 17.00
-     - 29.31
-     - 2.240
-     - -12.30
-     - -5.49
-     - 0.35
+     - 4.73
+     - 5.77
+     - 2.204
+     - -1.04
+     - -0.47
+     - 0.29
    * - 14
      - ss_cold
-     - 33.54
-     - 44.92
-     - 1.491
-     - -11.38
-     - -7.63
-     - 0.33
+     - 9.52
+     - 10.80
+     - 1.450
+     - -1.29
+     - -0.89
+     - 0.24
    * - 0
      - ff_hot
-     - -8.25
-     - -8.34
-     - 0.596
-     - 0.08
-     - 0.14
-     - 0.00
+     - -91.92
+     - -91.93
+     - 0.736
+     - 0.01
+     - 0.01
+     - 0.01
    * - 3
      - ff_hot
-     - -7.11
-     - -6.72
-     - 0.934
-     - -0.39
-     - -0.42
-     - 0.04
+     - -63.59
+     - -63.32
+     - 1.182
+     - -0.27
+     - -0.23
+     - 0.03
    * - 7
      - ff_hot
-     - -5.07
-     - 0.04
-     - 1.447
-     - -5.10
-     - -3.53
-     - 0.15
+     - -2.16
+     - 0.00
+     - 1.815
+     - -2.16
+     - -1.19
+     - 0.11
    * - 11
      - ff_hot
-     - 2.11
-     - 6.87
-     - 0.875
-     - -4.76
-     - -5.44
-     - 0.24
+     - 61.31
+     - 63.49
+     - 1.095
+     - -2.19
+     - -2.00
+     - 0.17
    * - 14
      - ff_hot
-     - 7.15
-     - 8.59
-     - 0.514
-     - -1.44
-     - -2.80
-     - 0.23
+     - 91.10
+     - 91.76
+     - 0.626
+     - -0.66
+     - -1.06
+     - 0.16
 
-The concern holds. The residue reaches 7.6 mV at the input at ss_cold (T14) and 5.4 mV at ff_hot (T11),
-while the error budget allows 1 mV each for shape drift and trim residuals and has no term for it. The
-held input is settled within 0.4 mV, so the residue is the core's. It grows with the swing of dn, which
-carries eight comparator inputs. The comparators on the P drain (k = 0 and 3) keep within 0.5 mV. Note
-that the settled values are not zero at T_k, because the switch clock edge moves the core just before the
-strobe (see R1). That part is the same in every cycle and drops out of the residue.
+The concern holds at ff_hot. The r7_residue row is met at ss_cold, where the residue reaches 0.89 mV at the
+input (T14), and missed at ff_hot, where it reaches 2.00 mV (T11) and T7 and T14 are over 1 mV as well.
+Before the changes the residue reached 7.6 mV at ss_cold and 5.4 mV at ff_hot. The held input is within
+0.3 mV of its settled value, so the residue is the core's. It is largest on the comparators that read dn
+(k = 7, 11 and 14), which see the largest steps, and the comparators on the P drain (k = 0 and 3) keep
+within 0.25 mV.
+
+Two points limit what the table says. The deck reads the core's nodes at the strobe, but the comparators
+now hold their gates from the moment the switches open, which was 263 ps before the strobe at tt in the R1
+run and was not measured at ss_cold or ff_hot. The drains have had less time to settle at that moment, so
+the residue that the comparators hold may be larger than the table shows. The residue at the gates was not
+measured. Also, the settled values are not zero at T_k, because the clock edges move the core before the
+strobe (see R1) and the trims come from the DC bench. At ff_hot they reach 92 mV at T0 and T14, against
+11 mV at ss_cold, and the run does not show why. This offset is the same in every cycle and drops out of
+the residue.

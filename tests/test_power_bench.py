@@ -79,22 +79,33 @@ def test_gate_netlist_refuses(body, ports, message):
         power.gate_netlist(mapped(body, ports), PINS)
 
 
-def test_simplified_stays_within_tolerance():
-    time = np.linspace(0, 100e-9, 5001)
-    values = 1.8 * (np.sin(2 * np.pi * time / 16e-9) > 0.3) + 0.002 * np.sin(2 * np.pi * time / 3e-9)
-    values = np.convolve(values, np.ones(9) / 9, mode="same")
-    kept = power.simplified(time, values, 0.005)
-    assert kept[0] == 0 and kept[-1] == time.size - 1
-    assert kept.size < time.size / 10
-    assert np.max(np.abs(np.interp(time, time[kept], values[kept]) - values)) <= 0.005
+def test_clean_edges_snap_to_the_grid_and_drop_glitches():
+    time = np.array([0.0, 1.00e-9, 1.10e-9, 3.00e-9, 3.04e-9, 3.08e-9, 3.12e-9, 5.0e-9, 5.1e-9, 8e-9])
+    values = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    high, edges = power.clean_edges(time, values, 0.9)
+    assert not high
+    assert edges == pytest.approx([1.05e-9, 5.05e-9])
 
 
-def test_pwl_source_lists_increasing_times():
-    time = np.array([0.0, 1e-9, 1e-9, 2e-9, 3e-9])
-    lines = power.pwl_source("vx", "x", time, np.array([0.0, 0.0, 1.8, 1.8, 0.0]))
-    assert lines[0] == "vx x 0 pwl("
-    numbers = [float(word) for line in lines[1:-1] for word in line[2:].split()]
-    assert np.all(np.diff(numbers[0::2]) > 0)
+def test_clean_edges_fold_an_edge_at_the_start_into_the_state():
+    time = np.array([0.0, 0.05e-9, 4e-9, 4.1e-9, 8e-9])
+    values = np.array([0.9, 1.8, 1.8, 0.0, 0.0])
+    high, edges = power.clean_edges(time, values, 0.9)
+    assert high
+    assert edges == pytest.approx([4.05e-9])
+
+
+def test_pwl_source_gives_clean_edges():
+    time = np.linspace(0, 40e-9, 4001)
+    values = 1.8 * (np.sin(2 * np.pi * time / 16e-9 + 0.3) > 0) + 0.01 * np.sin(2 * np.pi * time / 0.37e-9)
+    lines = power.pwl_source("vx", "x", time, values, 1.8)
+    assert lines[0] == "vx x 0 pwl(" and lines[-1] == "+ )"
+    numbers = np.array([float(word) for line in lines[1:-1] for word in line[2:].split()])
+    moments, levels = numbers[0::2], numbers[1::2]
+    assert np.all(np.diff(moments) > 0)
+    assert set(levels) == {0.0, 1.8}
+    assert moments.size == 1 + 2 * 5
+    assert np.diff(moments)[1::2] == pytest.approx(np.full(5, 100e-12))
 
 
 def test_inline_expands_includes_and_root(tmp_path):

@@ -25,7 +25,28 @@ Every figure below is from the schematic (transistors, with estimated wire loads
 run that made it. The rows that are not met yet, and every part not built yet, are listed in `signoff/pending`,
 which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corners | Kind | Run |
+|---|---|---|---|---|---|
+| Ramp, worst code error against the held input | at most 1 LSB | 1 LSB, no missing code | tt | schematic | ramp bench |
+| 55.3 MHz sine at 125 MS/s, worst code error | at most 1 LSB | 1 LSB at tt, ss_cold and ff_hot | all three | schematic | sine bench |
+| Calibration cycles after reset release | at most 100 | 89 | all three | schematic | cal bench |
+| Offset after calibration, input-referred | within +-6 mV | 0.06 to 0.11 mV | all three | schematic | cal bench |
+| Full-scale error after calibration | within +-0.5 LSB | -0.07 to 0.00 LSB | all three | schematic | cal bench |
+| DNL, worst, after the trim search | at most 0.5 LSB | 0.017 to 0.037 LSB; over 12 mismatch samples up to 0.20 (tt), 0.13 (ss_cold), 0.42 (ff_hot) | all three | schematic | linearity bench |
+| INL, worst, endpoint line | at most 0.5 LSB | 0.027 to 0.059 LSB; over 12 mismatch samples up to 0.23 (tt), 0.18 (ss_cold), 0.48 (ff_hot) | all three | schematic | linearity bench |
+| Offset after the trim search, mismatch | within +-6 mV | -0.8 to 0.9 mV | all three | schematic | linearity bench |
+| Offset before trim, printed only | none | -5.5 to 2.4 mV over the mismatch samples | all three | schematic | linearity bench |
+| Supply power at 125 MS/s, 55.3 MHz sine | at most 4.5 mW | 2.76 mW: converter 2.48 (ibias branch 0.05 of it), logic as 338 kit cells 0.28 | tt | schematic | power bench |
+| Thermometer word at every code's centre | no wrong bit | none wrong | tt | schematic | levels bench |
+| Logic bench failures, reset test unknown bits | 0 and 0 | 0 and 0 | none | RTL | logic bench |
+| Stretch: 55.3 MHz sine at 200 MS/s | at most 1 LSB (printed only) | 3 LSB, missed | tt | schematic | sine_fast bench |
+| ENOB, model agreement, flow | see the specification | not built yet | | model | listed in signoff/pending |
+
+The figures come from `signoff run signoff/comtaf.toml` on a clean clone with 8 cores, and the mismatch
+figures from 12-sample runs of the linearity bench at each corner (`signoff sim signoff/comtaf.toml
+linearity --corner C`), made after its comparator bracket was widened to +-30 mV. The trim search of the
+linearity bench also runs at four crossings of process, supply, temperature and passives
+(`signoff run signoff/crossings.toml`), where it picks tail codes 6 to 25 of 0 to 31.
 
 ## Getting started
 
