@@ -55,11 +55,14 @@ Calibration
      - cal_done high
 
 The offset DAC steers 31 units of about 1.3 uA between the two drains (a step near 1 mV at the input at tt).
-The tail DAC adds 31 steps of 30 uA to a fixed 185 uA, which covers the current needed at every process and
-temperature pair with two codes to spare. A higher tail code raises every threshold. When calibration is done,
-half a step of each DAC is switched in, which centres both searches' residuals. cal_error rises when a search
-ends on its first or last code or when the reference never arrives. The reference must be settled within 12
-cycles of cal_ref rising.
+The tail DAC adds 31 steps of 30 uA to a fixed 185 uA, which covers the current that the DC trim search needs
+at every process and temperature pair with two codes to spare. A higher tail code raises every threshold. When calibration is done,
+half a step of each DAC is switched in, which centres both searches' residuals. cal_error rises when a
+search ends on its first or last code or when the reference never arrives. The reference must be settled
+within 12 cycles of cal_ref rising.
+
+The converter has no feedback amplifier and no self-biased block (the tail bias comes from the system's
+25 uA), so it has no stability or start-up figures.
 
 Ports
 -----

@@ -103,6 +103,12 @@ generator would cancel most of this charge. They change the comparator's and the
 so they are left for the next revision, together with a model agreement row that will measure the
 clocked transitions.
 
+The same charge makes the whole-converter calibration choose higher tail codes than the DC trim search:
+21 against 15 at tt, 26 against 22 at ss_cold and 19 against 8 at ff_hot (cal and linearity benches). At
+ff_cold, where the DC search picks 25, the whole-converter calibration picks 27 and ends with a full-scale
+error of -0.07 LSB and an offset of 0.08 mV (``signoff sim benches/review.toml cal --corner ff_cold``), so
+four codes are left at the top.
+
 Comparator offsets outside the linearity bench's bracket
 ---------------------------------------------------------
 

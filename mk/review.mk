@@ -29,3 +29,12 @@ review-r7:
 
 review-r5:
 	$(call review_run,review_r5,ss_cold ff_cold,--schematic)
+
+.PHONY: review-comparator review-crossings
+
+review-comparator:
+	$(call review_run,comparator,tt ss_cold ff_hot)
+	signoff sim $(REVIEW_CONFIG) comparator_offset --corner tt --samples 12
+
+review-crossings:
+	$(call review_run,cal,ff_cold ss_hot)

@@ -69,4 +69,5 @@ everything that failed is on the pending list.
 | `make taps` | Refits the tap fractions to the core's DC run at tt and rewrites them in the core |
 | `make tables` | Regenerates the gm/ID tables in `tables/` |
 | `make review-r1`, `review-r5`, `review-r7` | Review runs outside CI (`doc/review_runs.rst`) |
+| `make review-comparator`, `review-crossings` | The comparator's own benches, and the whole-converter calibration at ff_cold and ss_hot |
 | `make signoff` | `signoff run signoff/comtaf.toml` |
