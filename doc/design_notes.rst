@@ -107,7 +107,7 @@ The same charge makes the whole-converter calibration choose higher tail codes t
 21 against 15 at tt, 26 against 22 at ss_cold and 19 against 8 at ff_hot (cal and linearity benches). At
 ff_cold, where the DC search picks 25, the whole-converter calibration picks 27 and ends with a full-scale
 error of -0.07 LSB and an offset of 0.08 mV (``signoff sim benches/review.toml cal --corner ff_cold``), so
-four codes are left at the top.
+four codes are left at the top. At ss_hot it picks 14 and ends at -0.03 LSB and 0.11 mV.
 
 Comparator offsets outside the linearity bench's bracket
 ---------------------------------------------------------

@@ -105,7 +105,9 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - serious
      - The range comes from DC runs of the core at ff_cold and ss_hot too, with two codes to spare at each end.
      - ``signoff/crossings.toml``: the linearity bench's trim search at ff_cold, ss_hot, ff_hot at 1.62 V and
-       ss_cold at 1.98 V, with rows for two spare tail codes, full scale, offset, DNL and INL.
+       ss_cold at 1.98 V, with rows for two spare tail codes, full scale, offset, DNL and INL. ``make
+       review-crossings``: the whole-converter calibration at ff_cold (tail code 27, -0.07 LSB) and ss_hot
+       (tail code 14, -0.03 LSB), run once.
    * - C2
      - The reference check accepts a user's full-scale input that is still present when cal_ref rises, and the
        gain is trimmed to it.
