@@ -179,7 +179,7 @@ signoff/comtaf.toml`` at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistor
      - sine
    * - Supply power with the logic as kit cells
      - 4.5 mW
-     - 2.76 mW
+     - 2.77 mW
      -
      -
      - power

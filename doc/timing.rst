@@ -60,6 +60,6 @@ configuration runs four linearity samples in about 3 minutes.
 
 The whole CI run is therefore set by the power bench, whose logic run alone takes about 27 minutes of the
 44. The first whole run, with the planted circuit fault still aimed at the ramp bench, took 80 minutes on 8
-cores. The fault now aims at the levels bench, which takes under a minute, so a run takes about an hour,
-against the 30 minutes the plan aimed at. A lighter comparator model for the decks is not an option,
+cores. The fault now aims at the levels bench, which takes under a minute, and the whole ``.ci/run`` on a
+clean clone then took 54.5 minutes (256 CPU-minutes), against the 30 minutes the plan aimed at. A lighter comparator model for the decks is not an option,
 because the rows must be met by transistors.

@@ -36,7 +36,7 @@ which CI prints.
 | INL, worst, endpoint line | at most 0.5 LSB | 0.027 to 0.059 LSB; over 12 mismatch samples up to 0.23 (tt), 0.18 (ss_cold), 0.48 (ff_hot) | all three | schematic | linearity bench |
 | Offset after the trim search, mismatch | within +-6 mV | -0.8 to 0.9 mV | all three | schematic | linearity bench |
 | Offset before trim, printed only | none | -5.5 to 2.4 mV over the mismatch samples | all three | schematic | linearity bench |
-| Supply power at 125 MS/s, 55.3 MHz sine | at most 4.5 mW | 2.76 mW: converter 2.48 (ibias branch 0.05 of it), logic as 338 kit cells 0.28 | tt | schematic | power bench |
+| Supply power at 125 MS/s, 55.3 MHz sine | at most 4.5 mW | 2.77 mW: converter 2.48 (ibias branch 0.05 of it), logic as 338 kit cells 0.29 | tt | schematic | power bench |
 | Thermometer word at every code's centre | no wrong bit | none wrong | tt | schematic | levels bench |
 | Logic bench failures, reset test unknown bits | 0 and 0 | 0 and 0 | none | RTL | logic bench |
 | Stretch: 55.3 MHz sine at 200 MS/s | at most 1 LSB (printed only) | 3 LSB, missed | tt | schematic | sine_fast bench |
