@@ -20,14 +20,16 @@ below what a mirror at the top tail code needs. The pair is now nfet_01v8_lvt, w
 at ss_cold with the top code and leaves the bit-4 source 0.14 V above its Vdsat (``make review-r5``). The
 lvt's larger VT mismatch only moves the offset, which is trimmed.
 
-Offset search residual is not centred
--------------------------------------
+Search residuals were not centred
+---------------------------------
 
-The offset DAC carries one fixed unit into dp so that the search's residual lies within half a step of zero.
-The linearity bench at tt still ends near +1 mV, a full step (12 mismatch samples from 0.14 to 0.98 mV). The
-bit-4 unit group carries more than sixteen units' current because its switch runs at another Vds, so the
-15-to-16 step is larger than the others. This is inside the offset limit and is left for the DAC's layout
-pass, where the unit switches will be matched.
+The first core carried a fixed half step in both DACs (one offset unit into dp, half a tail step in the fixed
+tail), meant to centre each search's residual. The linearity bench at tt still ended with the offset near
++1 mV, a whole step (12 mismatch samples from 0.14 to 0.98 mV), and the top transition always below 175 mV.
+A DC run of the offset DAC showed even steps of 1.03 mV, so the DAC was not the cause. A fixed half step
+moves the point that the search itself finds, so the search simply lands one half step elsewhere and the
+residual keeps its one-sided range. The half steps are now switched in by cal_done, after both searches.
+The offset at tt then ends at -0.02 mV (12 samples from -0.41 to 0.51 mV, linearity bench).
 
 Track-and-hold lost a fifth of the signal at ss_cold
 ----------------------------------------------------
@@ -125,3 +127,29 @@ The stretch run at 200 MS/s (sine_fast bench, tt) calibrates and converts, but i
 from the ideal code. At 5 ns the clock generator's fixed delays leave the preamplifier about 1.9 ns between
 the hold and the strobe at tt, against 3.4 ns at 125 MS/s (timing deck in ``build/dev``). The cause has not
 been analysed further, and the row gates nothing.
+
+Failures in the benches and the build
+-------------------------------------
+
+These cost time rather than performance, and each has its fix in place.
+
+- The d_cosim library build wrote a hidden ``.so`` and exited 0 when Verilator failed, because vlnggen only
+  names its output after ``.v`` sources. The make rule builds in an empty folder of its own and insists on
+  exactly one library there. Two builds at once shared a folder and one failed, so the folder now carries
+  the process number.
+- The first logic bench passed a mutant that took its votes one cycle early, because a random bad vote is
+  masked by the majority of three. The bench now marks every sample taken too soon after a trim change and
+  inverts its decision.
+- The first comparator drove the NAND latch straight from the StrongARM outputs and showed over 1 mV of
+  hysteresis, because a NAND input loads its node more while its other input is high. Two buf_1 cells now
+  give both outputs the same load. The tail node, left floating in reset, crept up and pulled about 0.7 uA
+  out of each input, so a weak bleeder now holds it down. Latch lengths of 0.5 and 0.3 um gave a 2.96 ns
+  decision at 1 mV at ss_cold, and 0.25 and 0.15 um give 1.93 ns. A standard PMOS input switch was
+  43 kohm at ss_cold, so the switches are lvt.
+- The converter post script used ``numpy.trapz``, which numpy 2 no longer has, so the first runs gave no
+  figure. It now uses the project's own trapezoidal average.
+- The power bench's logic run first showed one wrong code out of 64: the trapezoidal rule rang on the logic
+  supply and flipped a flop mid-cycle. It now integrates with Gear, and rebuilds the recorded inputs as
+  clean 100 ps edges, which cut the breakpoints from about 17,000 to a few hundred.
+- The device tables first gave an fT 15 % high, because BSIM4's cgg leaves out the overlap capacitances.
+  fT now adds them.
