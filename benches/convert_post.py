@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.errors import MeasureError  # noqa: E402
 from measure.power import average_power  # noqa: E402
 from measure.quantizer import code_error, ideal_codes  # noqa: E402
+from measure.waveform import rising_edges, word  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 SIGNALS = ["held", "clk_latch", "code0", "code1", "code2", "code3", "cal_done", "cal_error",
@@ -20,17 +21,6 @@ SIGNALS = ["held", "clk_latch", "code0", "code1", "code2", "code3", "cal_done", 
            "rst_n", "supply", "diff", "in_on"]
 LATENCY_CYCLES = 2
 
-
-def rising_edges(time, values, level):
-    above = values > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def word(wave, names, time, level):
-    bits = [np.interp(time, wave.scale, wave[name]) > level for name in names]
-    return sum(bit.astype(int) << position for position, bit in enumerate(bits))
 
 
 def transition(held, codes, code_above):

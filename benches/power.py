@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from measure.errors import MeasureError  # noqa: E402
 from measure.power import average_power  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
+from measure.waveform import rising_edges, word  # noqa: E402
 
 SINE_DECK = ROOT / "benches" / "sine.sp"
 SIGNOFF_CONFIG = ROOT / "signoff" / "comtaf.toml"
@@ -350,17 +351,6 @@ def logic_deck(header, gates_file, nodes, record, stop, vdd):
 
 
 # checks
-
-def rising_edges(time, values, level):
-    above = values > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def word(wave, names, time, level):
-    bits = [np.interp(time, wave.scale, wave[name]) > level for name in names]
-    return sum(np.asarray(bit).astype(int) << position for position, bit in enumerate(bits))
 
 
 def edge_near(edges, time, period):
