@@ -18,12 +18,12 @@ if $library < 0
 end
 fclose $library
 
-save v(xadc.hp) v(xadc.hn) v(xadc.clk_latch) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_error) v(off0) v(off1) v(off2) v(off3) v(off4) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(rst_n) i(vdd) v(diff) v(xadc.in_on)
+save v(xadc.hp) v(xadc.hn) v(xadc.clk_latch) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_error) v(off0) v(off1) v(off2) v(off3) v(off4) v(off5) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(rst_n) i(vdd) v(diff) v(xadc.in_on)
 tran 1n 1296n
 set wr_vecnames
 set wr_singlescale
 let held = v(xadc.hp) - v(xadc.hn)
 let supply = -i(vdd)
-wrdata wave.txt held v(xadc.clk_latch) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_error) v(off0) v(off1) v(off2) v(off3) v(off4) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(rst_n) supply v(diff) v(xadc.in_on)
+wrdata wave.txt held v(xadc.clk_latch) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_error) v(off0) v(off1) v(off2) v(off3) v(off4) v(off5) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(rst_n) supply v(diff) v(xadc.in_on)
 .endc
 .end

@@ -7,9 +7,9 @@
 .include benches/logic_xspice.inc
 xadc vinp vinn vcm ibias clk
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ off4 off3 off2 off1 off0 tail4 tail3 tail2 tail1 tail0 cal_short cal_done vdd 0 comtaf_adc
++ off5 off4 off3 off2 off1 off0 tail4 tail3 tail2 tail1 tail0 cal_short cal_done vdd 0 comtaf_adc
 xlogic clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11
-+ therm12 therm13 therm14 code0 code1 code2 code3 off0 off1 off2 off3 off4 tail0 tail1 tail2 tail3 tail4
++ therm12 therm13 therm14 code0 code1 code2 code3 off0 off1 off2 off3 off4 off5 tail0 tail1 tail2 tail3 tail4
 + cal_short cal_ref cal_done cal_error vdd 0 comtaf_logic_xspice
 
 * Supply and bias

@@ -2,12 +2,12 @@
 
 .subckt comtaf_adc vinp vinn vcm ibias clk
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ off4 off3 off2 off1 off0 tail4 tail3 tail2 tail1 tail0 cal_short cal_done vdd vss
++ off5 off4 off3 off2 off1 off0 tail4 tail3 tail2 tail1 tail0 cal_short cal_done vdd vss
 
 xth vinp vinn vcm hp hn in_on in_on_b sh_on sh_on_b vdd vss comtaf_th
 
 xcore hp hn ibias dp dn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
-+ offi4 offi3 offi2 offi1 offi0 offb4 offb3 offb2 offb1 offb0
++ offi5 offi4 offi3 offi2 offi1 offi0 offb5 offb4 offb3 offb2 offb1 offb0
 + taili4 taili3 taili2 taili1 taili0 tailb4 tailb3 tailb2 tailb1 tailb0 centre vdd vss comtaf_core
 
 xclk clk cal_short_i clk_latch clk_sample in_on in_on_b sh_on sh_on_b vdd vss comtaf_clock_gen
@@ -49,6 +49,8 @@ xbq14 q14 vss vss vdd vdd therm14 sky130_fd_sc_hd__buf_1
 
 * Trim and control inputs
 * Every code bit arrives through a buffer and leaves in both polarities, so no outside driver reaches the DACs
+xboff5 off5 vss vss vdd vdd offi5 sky130_fd_sc_hd__buf_1
+xioff5 offi5 vss vss vdd vdd offb5 sky130_fd_sc_hd__inv_1
 xboff4 off4 vss vss vdd vdd offi4 sky130_fd_sc_hd__buf_1
 xioff4 offi4 vss vss vdd vdd offb4 sky130_fd_sc_hd__inv_1
 xboff3 off3 vss vss vdd vdd offi3 sky130_fd_sc_hd__buf_1
@@ -71,4 +73,23 @@ xbtail0 tail0 vss vss vdd vdd taili0 sky130_fd_sc_hd__buf_1
 xitail0 taili0 vss vss vdd vdd tailb0 sky130_fd_sc_hd__inv_1
 xbcs cal_short vss vss vdd vdd cal_short_i sky130_fd_sc_hd__buf_1
 xbcd cal_done vss vss vdd vdd centre sky130_fd_sc_hd__buf_1
+
+* Estimated wire loads
+* The drains run past all 15 comparators, each tap to one comparator
+cwdp dp vss 40f
+cwdn dn vss 40f
+cwt1 tp1 vss 10f
+cwt2 tp2 vss 10f
+cwt3 tp3 vss 10f
+cwt4 tp4 vss 10f
+cwt5 tp5 vss 10f
+cwt6 tp6 vss 10f
+cwt7 tp7 vss 10f
+cwn1 tn1 vss 10f
+cwn2 tn2 vss 10f
+cwn3 tn3 vss 10f
+cwn4 tn4 vss 10f
+cwn5 tn5 vss 10f
+cwn6 tn6 vss 10f
+cwn7 tn7 vss 10f
 .ends comtaf_adc

@@ -20,7 +20,7 @@ x1 t1 d vss sky130_fd_pr__res_high_po_5p73 l={((1-a1)*rs-rhead)/rsq-dl}
 .ends comtaf_tap_string
 
 .subckt comtaf_core hp hn ibias dp dn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
-+ off4 off3 off2 off1 off0 off_b4 off_b3 off_b2 off_b1 off_b0
++ off5 off4 off3 off2 off1 off0 off_b5 off_b4 off_b3 off_b2 off_b1 off_b0
 + tail4 tail3 tail2 tail1 tail0 tail_b4 tail_b3 tail_b2 tail_b1 tail_b0 centre vdd vss
 
 * Input pair
@@ -45,8 +45,8 @@ xln4 vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 dn vss comtaf_tap_string
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Tail, fixed part
-* 185 uA sets the bottom of the range
-xmtf1 tf1 ibias vss vss sky130_fd_pr__nfet_01v8 w=74 l=1 nf=8 ad=10.73 as=13.41 pd=9.28 ps=22.26
+* 180 uA sets the bottom of the range; twelve 6/1 units of the tail array
+xmtf1 tf1 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=12 ad=10.4 as=12.2 pd=3.48 ps=16.1
 * always on, to give the fixed part the same Vds as the switched bits
 xstf tail vdd tf1 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=0.58 ps=8.36
 
@@ -80,14 +80,18 @@ xsd1 ts1 tail_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xsd0 ts0 tail_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Offset DAC
-* Units of about 1.3 uA (W/L = 1/2 against the reference's 10/1), so a step is about 1 mV at the input with
-* ISS near 700 uA; L = 2 keeps the unit's current spread near 3 %
-xmo4 os4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3 os3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2 os2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo1 os1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Units of about 1.25 uA (W/L = 1/2 against the reference's 10/1), so a step is about 1 mV at the input with
+* ISS near 700 uA. Six bits span +-22 mV at ss_cold. L = 2 keeps the unit's current spread near 3 %, and
+* each bit is one device as wide as its units, so its mismatch falls with its area as the drawn array's does.
+xmo5 os5 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=32 ad=4.64 as=4.93 pd=9.28 ps=11.9
+xmo4 os4 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
+xmo3 os3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
+xmo2 os2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
+xmo1 os1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
 xmo0 os0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * steering pairs: a set bit pulls its current from dp, a clear one from dn
+xsp5 dp off5 os5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsn5 dn off_b5 os5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xsp4 dp off4 os4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsn4 dn off_b4 os4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsp3 dp off3 os3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -99,23 +103,4 @@ xsn1 dn off_b1 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xsp0 dp off0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn0 dn off_b0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Estimated wire loads
-* The drains run past all 15 comparators, each tap to one
-cwdp dp vss 40f
-cwdn dn vss 40f
-cwt1 tp1 vss 10f
-cwt2 tp2 vss 10f
-cwt3 tp3 vss 10f
-cwt4 tp4 vss 10f
-cwt5 tp5 vss 10f
-cwt6 tp6 vss 10f
-cwt7 tp7 vss 10f
-cwn1 tn1 vss 10f
-cwn2 tn2 vss 10f
-cwn3 tn3 vss 10f
-cwn4 tn4 vss 10f
-cwn5 tn5 vss 10f
-cwn6 tn6 vss 10f
-cwn7 tn7 vss 10f
-cwtail tail vss 20f
 .ends comtaf_core
