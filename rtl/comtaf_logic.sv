@@ -2,9 +2,9 @@
 //
 // After reset we trim the preamplifier offset with the inputs shorted, check
 // that the +175 mV reference has arrived, trim the tail current against it,
-// and touch up the offset again around its first result. Each trim bit is a
-// successive-approximation trial decided by a majority of three comparator
-// decisions. In parallel the thermometer word is counted into a binary code.
+// and touch up the offset again in a window around its first result. Each
+// trim bit is a successive-approximation trial settled by one comparator
+// decision. In parallel the thermometer word is counted into a binary code.
 //
 // Every register is clocked on the falling edge of clk. The track-and-hold
 // samples about 0.4 ns after falling edge n, the comparators strobe that
@@ -12,27 +12,33 @@
 // shows it after falling edge n+2. So code lags the sampling edge by exactly
 // two clock cycles.
 //
-// A trim written at falling edge m first reaches the searches in therm_q at
-// edge m+2, from the sample taken just after edge m (only half a cycle of
-// settling before its strobe). We treat edges m+1 and m+2 as the two settle
-// cycles and vote at edges m+3, m+4 and m+5, which see the samples taken
-// after edges m+1, m+2 and m+3. Each of those was sampled a full cycle or
-// more after the trim changed and strobed 1.5 cycles or more after it. The
-// next trial is written at edge m+5 together with the last vote.
+// A trim written at falling edge m is decided at edge m+3, where therm_q holds
+// the sample taken after edge m+1. That sample had a full cycle of settling
+// after the trim changed and was strobed about 12 ns after it. We skip the
+// sample taken after edge m, because it was held only 0.4 ns after the change.
+// The next trial is written at the decision edge.
 //
-// Counting falling edges from the release of rst_n (edge 1 is the first),
-// the reset synchronizer takes edges 1 and 2, the offset search decides at
-// edges 9 to 29, the reference check reads at edges 43 to 45, the gain search
-// decides at edges 50 to 70, the touch-up decides at edges 79 to 89, and
-// cal_done rises at edge 89. When the reference check fails, the gain search
-// is skipped and cal_done rises at edge 64.
+// Counting falling edges from the release of rst_n (edge 1 is the first):
+//   edges 1 and 2    reset synchronizer
+//   edge 4           first offset trial (code 32, the reset value)
+//   edges 7 to 22    offset decisions, every third edge
+//   edge 22          short off, cal_ref up, tail_trim 0
+//   edges 36 to 38   reference check reads bit 14 (samples taken 12 to 14
+//                    cycles after cal_ref rose)
+//   edges 41 to 53   gain decisions, every third edge
+//   edge 53          short on, cal_ref down
+//   edge 57          first touch-up trial, so the shorted input has settled
+//                    for five cycles by the first decision sample
+//   edges 60 to 66   touch-up decisions, cal_done rises at edge 66
+// When the reference check fails, the gain search is skipped, the short goes
+// back on at edge 38 and cal_done rises at edge 51.
 
 module comtaf_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [14:0] therm,
     output logic [3:0]  code,
-    output logic [4:0]  offset_trim,
+    output logic [5:0]  offset_trim,
     output logic [4:0]  tail_trim,
     output logic        cal_short,
     output logic        cal_ref,
@@ -50,7 +56,8 @@ module comtaf_logic (
         DONE
     } phase_t;
 
-    localparam logic [4:0] MID_CODE = 5'd16;
+    localparam logic [5:0] OFFSET_MID = 6'd32;
+    localparam logic [4:0] TAIL_MID   = 5'd16;
 
     // Reset synchronizer
     logic [1:0] reset_sync;
@@ -85,43 +92,45 @@ module comtaf_logic (
     // Decision logic
     phase_t     phase;
     logic [3:0] timer;
-    logic [4:0] trial;
-    logic [1:0] votes;
-    logic [4:0] window_base;
+    logic [5:0] trial;
+    logic [1:0] history;
+    logic [5:0] window_base;
     logic [2:0] fine;
 
     logic       probe;
-    logic       majority;
     logic       offset_keep;
-    logic [4:0] offset_next;
+    logic [5:0] offset_next;
     logic [4:0] tail_next;
     logic [2:0] fine_next;
     logic [2:0] fine_trial;
-    logic [4:0] fine_code;
+    logic [5:0] fine_code;
 
-    assign probe    = (phase == CHECK || phase == GAIN) ? therm_q[14] : therm_q[7];
-    assign majority = (votes[1] & votes[0]) | (probe & (votes[1] | votes[0]));
+    assign probe = (phase == CHECK || phase == GAIN) ? therm_q[14] : therm_q[7];
 
-    // A majority of ones on bit 7 means the offset code is too high, while a
-    // majority of ones on bit 14 means the tail code is still too low.
-    assign offset_keep = !majority;
+    // A one on bit 7 means the offset code is too high, while a one on bit 14
+    // means the tail code is still too low.
+    assign offset_keep = !probe;
     assign offset_next = offset_keep ? offset_trim : offset_trim & ~trial;
-    assign tail_next   = majority ? tail_trim : tail_trim & ~trial;
+    assign tail_next   = probe ? tail_trim : tail_trim & ~trial[4:0];
     assign fine_next   = offset_keep ? fine : fine & ~trial[2:0];
     assign fine_trial  = fine_next | (trial[2:0] >> 1);
-    assign fine_code   = window_base + {2'b00, fine_next};
+    assign fine_code   = window_base + {3'b000, fine_next};
 
-    function automatic logic railed(input logic [4:0] value);
+    function automatic logic offset_railed(input logic [5:0] value);
+        return value == 6'd0 || value == 6'd63;
+    endfunction
+
+    function automatic logic tail_railed(input logic [4:0] value);
         return value == 5'd0 || value == 5'd31;
     endfunction
 
     // The touch-up searches a window of eight codes from four below the first
     // result, clamped to the DAC range, rather than the three LSBs. A first
-    // result of 15 can then still move up to 18.
-    function automatic logic [4:0] window_start(input logic [4:0] value);
-        if (value < 5'd4)  return 5'd0;
-        if (value > 5'd28) return 5'd24;
-        return value - 5'd4;
+    // result of 31 can then still move up to 34.
+    function automatic logic [5:0] window_start(input logic [5:0] value);
+        if (value < 6'd4)  return 6'd0;
+        if (value > 6'd60) return 6'd56;
+        return value - 6'd4;
     endfunction
 
     always_ff @(negedge clk or negedge reset_n) begin
@@ -129,19 +138,19 @@ module comtaf_logic (
             phase       <= START;
             timer       <= '0;
             trial       <= '0;
-            votes       <= '0;
+            history     <= '0;
             window_base <= '0;
             fine        <= '0;
-            offset_trim <= MID_CODE;
-            tail_trim   <= MID_CODE;
+            offset_trim <= OFFSET_MID;
+            tail_trim   <= TAIL_MID;
             cal_short   <= 1'b1;
             cal_ref     <= 1'b0;
             cal_done    <= 1'b0;
             cal_error   <= 1'b0;
         end else begin
             if (phase != DONE) begin
-                votes <= {votes[0], probe};
-                timer <= timer + 4'd1;
+                history <= {history[0], probe};
+                timer   <= timer + 4'd1;
             end
 
             case (phase)
@@ -149,13 +158,13 @@ module comtaf_logic (
                     if (timer == 4'd1) begin
                         phase       <= OFFSET;
                         timer       <= '0;
-                        trial       <= 5'b10000;
-                        offset_trim <= 5'b10000;
+                        trial       <= 6'b100000;
+                        offset_trim <= OFFSET_MID;
                     end
                 end
 
                 OFFSET: begin
-                    if (timer == 4'd4) begin
+                    if (timer == 4'd2) begin
                         timer <= '0;
                         if (trial[0]) begin
                             phase       <= CHECK;
@@ -163,7 +172,7 @@ module comtaf_logic (
                             tail_trim   <= 5'd0;
                             cal_short   <= 1'b0;
                             cal_ref     <= 1'b1;
-                            if (railed(offset_next)) cal_error <= 1'b1;
+                            if (offset_railed(offset_next)) cal_error <= 1'b1;
                         end else begin
                             offset_trim <= offset_next | (trial >> 1);
                             trial       <= trial >> 1;
@@ -175,23 +184,23 @@ module comtaf_logic (
                 CHECK: begin
                     if (timer == 4'd15) begin
                         timer <= '0;
-                        if (votes == 2'b11 && probe) begin
+                        if (history == 2'b11 && probe) begin
                             phase     <= GAIN;
-                            trial     <= 5'b10000;
-                            tail_trim <= 5'b10000;
+                            trial     <= 6'b010000;
+                            tail_trim <= TAIL_MID;
                         end else begin
-                            phase     <= TOUCH_WAIT;
-                            tail_trim <= MID_CODE;
-                            cal_short <= 1'b1;
-                            cal_ref   <= 1'b0;
-                            cal_error <= 1'b1;
+                            phase       <= TOUCH_WAIT;
+                            tail_trim   <= TAIL_MID;
+                            cal_short   <= 1'b1;
+                            cal_ref     <= 1'b0;
+                            cal_error   <= 1'b1;
                             window_base <= window_start(offset_trim);
                         end
                     end
                 end
 
                 GAIN: begin
-                    if (timer == 4'd4) begin
+                    if (timer == 4'd2) begin
                         timer <= '0;
                         if (trial[0]) begin
                             phase       <= TOUCH_WAIT;
@@ -199,9 +208,9 @@ module comtaf_logic (
                             cal_short   <= 1'b1;
                             cal_ref     <= 1'b0;
                             window_base <= window_start(offset_trim);
-                            if (railed(tail_next)) cal_error <= 1'b1;
+                            if (tail_railed(tail_next)) cal_error <= 1'b1;
                         end else begin
-                            tail_trim <= tail_next | (trial >> 1);
+                            tail_trim <= tail_next | (trial[4:0] >> 1);
                             trial     <= trial >> 1;
                         end
                     end
@@ -211,24 +220,24 @@ module comtaf_logic (
                     if (timer == 4'd3) begin
                         phase       <= TOUCH;
                         timer       <= '0;
-                        trial       <= 5'b00100;
+                        trial       <= 6'b000100;
                         fine        <= 3'b100;
-                        offset_trim <= window_base + 5'd4;
+                        offset_trim <= window_base + 6'd4;
                     end
                 end
 
                 TOUCH: begin
-                    if (timer == 4'd4) begin
+                    if (timer == 4'd2) begin
                         timer <= '0;
                         if (trial[0]) begin
                             phase       <= DONE;
                             offset_trim <= fine_code;
                             cal_short   <= 1'b0;
                             cal_done    <= 1'b1;
-                            if (railed(fine_code)) cal_error <= 1'b1;
+                            if (offset_railed(fine_code)) cal_error <= 1'b1;
                         end else begin
                             fine        <= fine_trial;
-                            offset_trim <= window_base + {2'b00, fine_trial};
+                            offset_trim <= window_base + {3'b000, fine_trial};
                             trial       <= trial >> 1;
                         end
                     end

@@ -2,7 +2,7 @@
 
 module comtaf_logic_cosim (
     input  logic [16:0] in_bits,
-    output logic [17:0] out_bits
+    output logic [18:0] out_bits
 );
 
     // d_cosim lists each vector from its top bit, so port 0 is clk and the
@@ -11,8 +11,8 @@ module comtaf_logic_cosim (
         .clk         (in_bits[16]),
         .rst_n       (in_bits[15]),
         .therm       (in_bits[14:0]),
-        .code        (out_bits[17:14]),
-        .offset_trim (out_bits[13:9]),
+        .code        (out_bits[18:15]),
+        .offset_trim (out_bits[14:9]),
         .tail_trim   (out_bits[8:4]),
         .cal_short   (out_bits[3]),
         .cal_ref     (out_bits[2]),

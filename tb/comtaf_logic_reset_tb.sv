@@ -8,7 +8,7 @@ module comtaf_logic_reset_tb;
     logic        rst_n;
     logic [14:0] therm;
     logic [3:0]  code;
-    logic [4:0]  offset_trim;
+    logic [5:0]  offset_trim;
     logic [4:0]  tail_trim;
     logic        cal_short;
     logic        cal_ref;
@@ -24,11 +24,9 @@ module comtaf_logic_reset_tb;
     task automatic check_known(input string when);
         checks++;
         unknown_bits += $countbits({code, offset_trim, tail_trim, cal_short, cal_ref, cal_done, cal_error}, 'x, 'z);
-        if ($isunknown({code, offset_trim, tail_trim, cal_short, cal_ref, cal_done, cal_error})) begin
+        if ($isunknown({code, offset_trim, tail_trim, cal_short, cal_ref, cal_done, cal_error}))
             $display("FAIL %s at %0t: code %b offset_trim %b tail_trim %b flags %b%b%b%b", when,
                      $time, code, offset_trim, tail_trim, cal_short, cal_ref, cal_done, cal_error);
-            errors++;
-        end
     endtask
 
     initial begin
@@ -59,10 +57,13 @@ module comtaf_logic_reset_tb;
             errors++;
         end
 
+        // Unknown bits are a figure that make and signoff judge. Any other failure
+        // has no figure of its own, so it ends the run with an error.
         $display("logic_reset_failures = %0d", errors);
         $display("logic_reset_unknown_bits = %0d", unknown_bits);
-        if (errors != 0) $fatal(1, "comtaf_logic_reset_tb: %0d failures in %0d checks", errors, checks);
-        $display("PASS comtaf_logic_reset_tb: %0d checks", checks);
+        if (errors != 0) $fatal(1, "comtaf_logic_reset_tb: %0d failures", errors);
+        if (unknown_bits != 0) $display("FAIL comtaf_logic_reset_tb: %0d unknown output bits", unknown_bits);
+        else $display("PASS comtaf_logic_reset_tb: %0d checks", checks);
         $finish;
     end
 

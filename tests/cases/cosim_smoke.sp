@@ -1,9 +1,18 @@
 comtaf_logic co-simulation smoke test
 
 * Run from the project root after "make cosim". The thermometer bits come from
-* a crude converter made of B sources: bit 7 needs offset code 19 at tail 16
-* and 21 at tail 21, bit 14 needs tail code 21 once the reference is up.
-* Expected: cal_done at edge 89, offset_trim 21, tail_trim 21, no cal_error.
+* a crude converter made of B sources. Bit 7 is high while the offset code
+* exceeds 39.5 + 0.4 x (tail code - 16), and bit 14 is high while cal_ref is up
+* and the tail code is below 21.5. Bits 0 to 6 are tied high and 8 to 13 low.
+*
+* The offset search runs at tail code 16 and so tries 32, 48, 40, 36, 38 and 39,
+* ending on 39. The reference check sees bit 14 high at tail code 0. The gain
+* search tries 16, 24, 20, 22 and 21, ending on 21, which moves the offset
+* threshold to 41.5. The touch-up window is 35 to 42, where it tries 39, 41
+* and 42 and ends on 41. So we expect cal_done at edge 66, offset_trim 39
+* after the first search and 41 at the end, tail_trim 21, code 7 and no
+* cal_error. The first rise of off3 comes at edge 10 (clock fall 13), when
+* trial 48 is cleared and 40 is written.
 
 .param vdd=1.8
 .model comtaf_logic_lib d_cosim simulation="build/cosim/comtaf_logic.so" delay=10p
@@ -15,11 +24,12 @@ rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 22n 0 22.1n {vdd})
 
 * Trim codes seen by the model
-bofcode offcode 0 v = (v(off0) + 2*v(off1) + 4*v(off2) + 8*v(off3) + 16*v(off4)) / {vdd}
+bofcode offcode 0 v = (v(off0) + 2*v(off1) + 4*v(off2) + 8*v(off3) + 16*v(off4) + 32*v(off5)) / {vdd}
 btlcode tailcode 0 v = (v(tail0) + 2*v(tail1) + 4*v(tail2) + 8*v(tail3) + 16*v(tail4)) / {vdd}
+bcode outcode 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)) / {vdd}
 
 * Converter model
-b7 t7_raw 0 v = (v(offcode) - 0.4*(v(tailcode) - 16) > 19.5) ? {vdd} : 0
+b7 t7_raw 0 v = (v(offcode) - 0.4*(v(tailcode) - 16) > 39.5) ? {vdd} : 0
 b14 t14_raw 0 v = (v(cal_ref) > {vdd/2} && v(tailcode) < 21.5) ? {vdd} : 0
 r7 t7_raw therm7 1k
 c7 therm7 0 10f
@@ -43,7 +53,7 @@ vhigh13 therm13 0 0
 
 xlogic clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14
-+ code0 code1 code2 code3 off0 off1 off2 off3 off4 tail0 tail1 tail2 tail3 tail4
++ code0 code1 code2 code3 off0 off1 off2 off3 off4 off5 tail0 tail1 tail2 tail3 tail4
 + cal_short cal_ref cal_done cal_error vdd 0 comtaf_logic_xspice
 
 .control
@@ -57,17 +67,20 @@ if $library < 0
 end
 fclose $library
 
-save clk rst_n cal_done cal_error cal_ref cal_short offcode tailcode off3 code0 code1 code2 code3
-tran 20p 760n
+save clk rst_n cal_done cal_error cal_ref cal_short offcode tailcode outcode off3
+tran 20p 600n
 
 * Falling edge n after the release of rst_n is at 20.05 ns + n x 8 ns
 meas tran done_time when v(cal_done)=0.9 rise=1
 let done_cycle = floor((done_time - 20.05e-9) / 8e-9)
-meas tran trim_delay trig v(clk) val=0.9 fall=12 targ v(off3) val=0.9 rise=1
-meas tran offset_trim find v(offcode) at=750n
-meas tran tail_trim find v(tailcode) at=750n
-meas tran cal_error_end find v(cal_error) at=750n
-meas tran code_end find v(code0) at=750n
+meas tran ref_time when v(cal_ref)=0.9 rise=1
+meas tran trim_delay trig v(clk) val=0.9 fall=13 targ v(off3) val=0.9 rise=1
+let first_time = ref_time + 4e-9
+meas tran offset_first find v(offcode) at=$&first_time
+meas tran offset_trim find v(offcode) at=590n
+meas tran tail_trim find v(tailcode) at=590n
+meas tran code_end find v(outcode) at=590n
+meas tran cal_error_end find v(cal_error) at=590n
 echo "done_cycle = $&done_cycle"
 let trim_delay_ps = trim_delay * 1e12
 echo "clk_to_trim_ps = $&trim_delay_ps"
