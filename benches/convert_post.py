@@ -10,26 +10,38 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.clocked import clocked_transitions, code_bracket  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
+from measure.linearity import linearity  # noqa: E402
 from measure.power import average_power  # noqa: E402
-from measure.quantizer import code_error, ideal_codes  # noqa: E402
-from measure.waveform import rising_edges, word  # noqa: E402
+from measure.quantizer import FULL_SCALE_TOP_V, LSB_V, code_error, ideal_codes  # noqa: E402
+from measure.waveform import rising_edges, values_at, word  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
-SIGNALS = ["held", "clk_latch", "code0", "code1", "code2", "code3", "cal_done", "cal_error",
-           "off0", "off1", "off2", "off3", "off4", "tail0", "tail1", "tail2", "tail3", "tail4",
-           "rst_n", "supply", "diff", "in_on"]
+VECTORS = ["held", "v(xadc.clk_latch)", *(f"v(code{b})" for b in range(4)), "v(cal_done)", "v(cal_error)",
+           *(f"v(off{b})" for b in range(6)), *(f"v(tail{b})" for b in range(5)), "v(rst_n)", "supply", "v(diff)",
+           "v(xadc.in_on)"]
+SIGNALS = [name.removeprefix("v(").removesuffix(")").removeprefix("xadc.") for name in VECTORS]
+OFFSET_BITS = [f"off{b}" for b in range(6)]
+TAIL_BITS = [f"tail{b}" for b in range(5)]
+CODE_BITS = [f"code{b}" for b in range(4)]
 LATENCY_CYCLES = 2
 
 
+def read_record(path):
+    wave = read_wrdata(path, len(VECTORS), single_scale=True)
+    if not wave.names:
+        raise MeasureError(f"{path} has no header line, so its columns cannot be checked")
+    for column, (found, wanted) in enumerate(zip(wave.names, VECTORS), start=2):
+        if found != wanted:
+            raise MeasureError(f"{path} holds {found} in column {column}, where the decks write {wanted}")
+    if np.any(np.diff(wave.scale) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return type(wave)(tuple(SIGNALS), wave.scale, wave.values)
 
-def transition(held, codes, code_above):
-    """Held input where the codes first reach code_above, between the last sample below and the first above."""
-    below = held[codes < code_above]
-    above = held[codes >= code_above]
-    if below.size == 0 or above.size == 0:
-        raise MeasureError(f"no transition to code {code_above} in the slow ramp")
-    return 0.5 * (below.max() + above.min())
+
+def transition(inputs, codes, boundary):
+    return float(np.mean(code_bracket(inputs, codes, boundary)))
 
 
 def main():
@@ -40,84 +52,92 @@ def main():
     parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--split", type=int, default=0, help="cal: strobes in the ramp near zero")
     args = parser.parse_args()
+    if args.period <= 0 or args.first < 0 or args.count < 2:
+        raise MeasureError("the period must be positive and the record must hold two strobes or more")
+    if args.kind == "cal" and not 0 < args.split < args.count:
+        raise MeasureError(f"split {args.split} must leave samples in both cal ramps")
 
     vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    wave = read_wrdata(folder / "wave.txt", len(SIGNALS), single_scale=True)
-    if wave.names and list(wave.names) != ["held", "v(xadc.clk_latch)", "v(code0)", "v(code1)", "v(code2)",
-                                           "v(code3)", "v(cal_done)", "v(cal_error)", "v(off0)", "v(off1)",
-                                           "v(off2)", "v(off3)", "v(off4)", "v(tail0)", "v(tail1)", "v(tail2)",
-                                           "v(tail3)", "v(tail4)", "v(rst_n)", "supply", "v(diff)",
-                                           "v(xadc.in_on)"]:
-        raise MeasureError(f"wave.txt holds {', '.join(wave.names)}")
-    wave = type(wave)(tuple(SIGNALS), wave.scale, wave.values)
+    wave = read_record(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wave.txt")
     level = vdd / 2
     period = args.period
+    figures = []
+    notes = []
 
     # calibration
     release = rising_edges(wave.scale, wave["rst_n"], level)
     done = rising_edges(wave.scale, wave["cal_done"], level)
     if release.size != 1 or done.size != 1:
         raise MeasureError(f"reset released {release.size} times, cal_done rose {done.size} times")
-    cal_cycles = int(np.ceil((done[0] - release[0]) / period))
     end = wave.scale[-1]
-    offset_trim = int(word(wave, [f"off{b}" for b in range(5)], end, level))
-    tail_trim = int(word(wave, [f"tail{b}" for b in range(5)], end, level))
-    cal_error = int(np.interp(end, wave.scale, wave["cal_error"]) > level)
+    figures += [("cal_cycles", int(np.ceil((done[0] - release[0]) / period))),
+                ("offset_trim", int(word(wave, OFFSET_BITS, end, level))),
+                ("tail_trim", int(word(wave, TAIL_BITS, end, level))),
+                ("cal_error", int(values_at(wave, "cal_error", end) > level))]
 
     # samples: held input at each strobe, code two cycles later
     strobes = rising_edges(wave.scale, wave["clk_latch"], level)
-    nominal = (np.arange(args.first, args.first + args.count)) * period
     picked = []
-    for time in nominal:
+    for time in np.arange(args.first, args.first + args.count) * period:
         near = strobes[np.abs(strobes - time) < period / 4]
         if near.size != 1:
-            raise MeasureError(f"no single strobe near {time * 1e9:.2f} ns")
+            raise MeasureError(f"no single strobe near {time * 1e9:.2f} ns (the record ends at {end * 1e9:.2f} ns)")
         picked.append(near[0])
     picked = np.array(picked)
     if picked[0] < done[0]:
         raise MeasureError("the record starts before cal_done")
-    held = np.interp(picked, wave.scale, wave["held"])
+    held = values_at(wave, "held", picked)
+    codes = word(wave, CODE_BITS, picked + LATENCY_CYCLES * period, level)
 
-    # bench input at the end of each sample's track phase, for input-referred figures
+    # bench input at the end of each sample's own track phase, for input-referred figures
     track_ends = rising_edges(wave.scale, -wave["in_on"], -level)
-    sampled = []
+    ends = []
     for time in picked:
-        before = track_ends[track_ends < time]
-        if before.size == 0:
-            raise MeasureError(f"no track phase ends before the strobe at {time * 1e9:.2f} ns")
-        sampled.append(np.interp(before[-1], wave.scale, wave["diff"]))
-    sampled = np.array(sampled)
-    codes = word(wave, [f"code{b}" for b in range(4)], picked + LATENCY_CYCLES * period, level)
-
-    print(f"cal_cycles = {cal_cycles}")
-    print(f"offset_trim = {offset_trim}")
-    print(f"tail_trim = {tail_trim}")
-    print(f"cal_error = {cal_error}")
+        before = track_ends[(track_ends < time) & (track_ends > time - period)]
+        if before.size != 1:
+            raise MeasureError(f"{before.size} track phases end in the period before the strobe at {time * 1e9:.2f} ns")
+        ends.append(before[0])
+    sampled = values_at(wave, "diff", np.array(ends))
 
     if args.kind in ("ramp", "sine"):
         result = code_error(codes, held)
-        print(f"worst_error_lsb = {result.worst_lsb}")
-        print(f"missing_codes = {result.missing_codes}")
-        wrong = np.nonzero(codes != ideal_codes(held))[0]
-        print(f"samples = {codes.size}")
-        print(f"wrong_samples = {wrong.size}")
+        ideal = ideal_codes(held)
+        wrong = codes != ideal
         supply_w = average_power(wave.scale, wave["supply"], vdd, picked[0], picked[-1])
-        print(f"analog_power_mw = {supply_w * 1e3:.4f}")
+        figures += [("worst_error_lsb", result.worst_lsb), ("missing_codes", result.missing_codes),
+                    ("samples", codes.size), ("wrong_samples", int(np.count_nonzero(wrong))),
+                    ("analog_power_mw", f"{supply_w * 1e3:.4f}")]
         for index in range(codes.size):
-            marker = " *" if index in wrong else ""
-            print(f"# sample {index} held_mv {held[index] * 1e3:+8.3f} code {codes[index]:2d}"
-                  f" ideal {int(ideal_codes(held[index])[0]):2d}{marker}")
-    else:
+            notes.append(f"sample {index} held_mv {held[index] * 1e3:+8.3f} code {codes[index]:2d}"
+                         f" ideal {ideal[index]:2d}{' *' if wrong[index] else ''}")
+
+    if args.kind == "ramp":
+        clocked = clocked_transitions(sampled, codes)
+        static = linearity(clocked.transitions_v)
+        figures += [("clocked_dnl_lsb", f"{static.worst_dnl:.4f}"), ("clocked_inl_lsb", f"{static.worst_inl:.4f}"),
+                    ("transition_resolution_lsb", f"{clocked.resolution_lsb:.4f}"),
+                    ("code_inversions", clocked.inversions)]
+        for k, (value, error) in enumerate(zip(clocked.transitions_v, clocked.errors_lsb), start=1):
+            notes.append(f"transition {k:2d} (code {k - 1} to {k}) {value * 1e3:+9.3f} mV {error:+7.3f} LSB")
+        if clocked.inversions:
+            notes.append(f"{clocked.inversions} samples are coded out of order with the bench input, "
+                         "so each transition is taken at its first crossing")
+
+    if args.kind == "cal":
         # offset and full scale are referred to the bench input, as the reference was applied there
         split = args.split
         near_zero = transition(sampled[:split], codes[:split], 8)
         near_top = transition(sampled[split:], codes[split:], 15)
-        print(f"offset_mv = {near_zero * 1e3:.3f}")
-        print(f"t14_mv = {near_top * 1e3:.3f}")
-        print(f"fs_error_lsb = {(near_top - 0.175) / 0.025:.4f}")
-        print(f"offset_held_mv = {transition(held[:split], codes[:split], 8) * 1e3:.3f}")
-        print(f"t14_held_mv = {transition(held[split:], codes[split:], 15) * 1e3:.3f}")
+        figures += [("offset_mv", f"{near_zero * 1e3:.3f}"), ("t14_mv", f"{near_top * 1e3:.3f}"),
+                    ("fs_error_lsb", f"{(near_top - FULL_SCALE_TOP_V) / LSB_V:.4f}"),
+                    ("offset_held_mv", f"{transition(held[:split], codes[:split], 8) * 1e3:.3f}"),
+                    ("t14_held_mv", f"{transition(held[split:], codes[split:], 15) * 1e3:.3f}")]
+
+    # nothing is printed until every figure is known, so a failed run leaves no figures behind
+    for name, value in figures:
+        print(f"{name} = {value}")
+    for note in notes:
+        print(f"# {note}")
 
 
 if __name__ == "__main__":

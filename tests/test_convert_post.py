@@ -1,6 +1,7 @@
-"""The whole-converter post script on a synthetic record with known transitions."""
+"""The whole-converter post script on synthetic records with known answers."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,82 +9,271 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure import THRESHOLDS_V, ideal_codes, sine_samples
+
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 8e-9
+POINTS = 20
+STEP = PERIOD / POINTS
 VDD = 1.8
+FIRST = 97
 NAMES = ["held", "v(xadc.clk_latch)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(cal_done)",
-         "v(cal_error)", "v(off0)", "v(off1)", "v(off2)", "v(off3)", "v(off4)", "v(tail0)", "v(tail1)",
+         "v(cal_error)", "v(off0)", "v(off1)", "v(off2)", "v(off3)", "v(off4)", "v(off5)", "v(tail0)", "v(tail1)",
          "v(tail2)", "v(tail3)", "v(tail4)", "v(rst_n)", "supply", "v(diff)", "v(xadc.in_on)"]
+FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+)$")
+TRANSITION = re.compile(r"^# transition +(\d+) \(code \d+ to \d+\) +([-+][0-9.]+) mV +([-+][0-9.]+) LSB$")
+
+# ramp samples on half millivolts, so a transition planted on a whole millivolt is bracketed exactly
+RAMP = (np.arange(-190, 191) + 0.5) * 1e-3
 
 
-def record(folder, offset_v, top_v, gain=1.04, cycles=170, first=97, split=32):
-    """A converter whose transitions, referred to the bench input, lie at offset_v and top_v."""
-    time = np.arange(0, cycles * PERIOD, 0.05e-9)
-    phase = (time % PERIOD) / PERIOD
-    clk_latch = np.where(phase < 0.5, VDD, 0.0)
-    in_on = np.where((phase > 0.1) & (phase < 0.6), VDD, 0.0)
-
-    # bench input: slow ramps near zero and near the top, stepped once a cycle
-    cycle = np.floor(time / PERIOD)
-    diff = np.where(cycle < first + split - 1, -0.008 + 0.0005 * (cycle - first + 1), 0.160 + 0.001 * (cycle - first - split + 1))
-    diff = np.where(cycle < first - 1, 0.0, diff)
-
-    # thresholds: the middle one at offset_v, the top one at top_v, the rest evenly between
-    thresholds = np.interp(np.arange(15), [7, 14], [offset_v, top_v])
-    thresholds[:7] = offset_v - 0.025 * (7 - np.arange(7))
-    code_now = np.searchsorted(thresholds, diff, side="left")
-    # the strobe at nT reads the sample taken in cycle n - 1, and its code shows two cycles later
-    code = np.interp(time - 3 * PERIOD, time, code_now, left=0).round().astype(int)
-    held = gain * np.interp(time - PERIOD, time, diff, left=0)
-
-    columns = [held, clk_latch]
-    columns += [((code >> bit) & 1) * VDD for bit in range(4)]
-    columns += [np.where(time > 92 * PERIOD, VDD, 0.0), np.zeros_like(time)]
-    columns += [np.full_like(time, VDD * ((15 >> bit) & 1)) for bit in range(5)]
-    columns += [np.full_like(time, VDD * ((13 >> bit) & 1)) for bit in range(5)]
-    columns += [np.where(time > 2.25 * PERIOD, VDD, 0.0), np.full_like(time, 1e-3), diff, in_on]
-    with open(folder / "wave.txt", "w") as handle:
-        handle.write(" ".join(["time"] + NAMES) + "\n")
-        for row in np.column_stack([time] + columns):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+def trim_bits(done, value, width):
+    """Trim bits at value once calibrated, inverted before, so an early read-out shows."""
+    return [np.where(done, (value >> b) & 1, (~value >> b) & 1) * VDD for b in range(width)]
 
 
-def run_post(folder, kind="cal"):
+def columns(inputs, codes, gain=1.0, offset_trim=38, tail_trim=13, cal_cycles=61, cal_error=0):
+    """Record of a converter whose strobe n (at n periods) samples inputs[n - FIRST] and codes it codes[n - FIRST].
+
+    The clock phases follow the converter: strobe 0.025 period after the clock edge, track phase ending at
+    0.625 period, codes changing at half period, two cycles from strobe to read-out.
+    """
+    count = len(inputs)
+    cycles = FIRST + count + 3
+    index = np.arange(cycles * POINTS)
+    time = index * STEP
+    cycle, point = np.divmod(index, POINTS)
+
+    # bench input, stepped in mid-track so that a wrong edge of in_on reads the previous sample
+    per_cycle = np.zeros(cycles)
+    per_cycle[FIRST - 1:FIRST - 1 + count] = inputs
+    per_cycle[FIRST - 1 + count:] = inputs[-1]
+    diff = np.where(point >= 8, per_cycle[cycle], per_cycle[np.maximum(cycle - 1, 0)])
+    in_on = (point >= 2) & (point < 13)
+    held = gain * np.where(in_on, diff, np.where(point >= 13, per_cycle[cycle], per_cycle[np.maximum(cycle - 1, 0)]))
+
+    # code of strobe n is shown from half a period into cycle n + 1 to half a period into cycle n + 2
+    per_strobe = np.zeros(cycles + 2, dtype=int)
+    per_strobe[FIRST:FIRST + count] = codes
+    code = np.where(point >= 10, per_strobe[cycle - 1], per_strobe[np.maximum(cycle - 2, 0)])
+
+    # reset released at 2.25 periods, cal_done cal_cycles later less half a period, cal_error a period after
+    rst_n = index >= 45
+    done = index >= 20 * cal_cycles + 35
+    near_record = (cycle >= FIRST - 1) & (cycle <= FIRST + count)
+
+    data = [held, ((point >= 1) & (point < 11)) * VDD]
+    data += [((code >> b) & 1) * VDD for b in range(4)]
+    data += [done * VDD, (index >= 20 * cal_cycles + 55) * cal_error * VDD]
+    data += trim_bits(done, offset_trim, 6) + trim_bits(done, tail_trim, 5)
+    data += [rst_n * VDD, np.where(near_record, 2e-3, 5e-3), diff, in_on * VDD]
+    return time, np.column_stack([time] + data)
+
+
+def write(folder, table, header=" ".join(["time"] + NAMES)):
+    lines = [header] if header else []
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in table]
+    (folder / "wave.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_post(folder, kind, count, split=0):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    arguments = ["--kind", kind, "--period", str(PERIOD), "--first", "97", "--count", "62", "--split", "32"]
+    arguments = ["--kind", kind, "--period", str(PERIOD), "--first", str(FIRST), "--count", str(count)]
+    if split:
+        arguments += ["--split", str(split)]
     result = subprocess.run([sys.executable, str(ROOT / "benches/convert_post.py"), *arguments],
-                            capture_output=True, text=True, env=environment, check=False)
-    figures = {}
+                            capture_output=True, text=True, env=environment, check=False, timeout=60)
+    figures, transitions = {}, {}
     for line in result.stdout.splitlines():
-        if " = " in line and not line.startswith("#"):
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures
+        if match := TRANSITION.match(line):
+            transitions[int(match[1])] = (float(match[2]), float(match[3]))
+        elif match := FIGURE.match(line):
+            assert match[1] not in figures, f"{match[1]} printed twice"
+            figures[match[1]] = float(match[2])
+        else:
+            assert line.startswith("# "), f"unparsed line {line!r}"
+    return result, figures, transitions
 
 
-@pytest.mark.parametrize("offset_mv, top_mv", [(1.3, 178.2), (-2.1, 171.4)])
-def test_cal_figures_are_referred_to_the_bench_input(tmp_path, offset_mv, top_mv):
-    record(tmp_path, offset_mv * 1e-3, top_mv * 1e-3)
-    code, figures = run_post(tmp_path)
-    assert code == 0
-    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=0.3)
-    assert figures["t14_mv"] == pytest.approx(top_mv, abs=0.6)
-    assert figures["fs_error_lsb"] == pytest.approx((top_mv - 175) / 25, abs=0.03)
-    # the held figures carry the track-and-hold's gain of 1.04
-    assert figures["t14_held_mv"] == pytest.approx(1.04 * top_mv, abs=0.8)
+def sine_record(planted=None, gain=1.04):
+    held = sine_samples()
+    codes = ideal_codes(held)
+    for index, error in (planted or {}).items():
+        codes[index] += error
+    assert codes.min() >= 0 and codes.max() <= 15
+    return columns(held / gain, codes, gain=gain)
+
+
+def assert_fails(result, figures, message):
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert figures == {}
+
+
+# ramp
+
+
+@pytest.mark.parametrize("bow_mv, narrow, wide, gain", [(1, 2, 11, 1.0), (-1, 11, 2, 1.04)])
+def test_ramp_gives_the_planted_transitions(tmp_path, bow_mv, narrow, wide, gain):
+    planted_mv = np.zeros(15)
+    planted_mv[3:8] = bow_mv * np.array([2, 4, 6, 4, 2])
+    thresholds = THRESHOLDS_V + planted_mv * 1e-3
+
+    # brackets 3 and 5 mV wide around two transitions
+    inputs = RAMP
+    for k, gap in ((narrow, 1), (wide, 2)):
+        inputs = inputs[np.abs(inputs - thresholds[k]) > gap * 1e-3]
+    codes = np.searchsorted(thresholds, inputs, side="left")
+    write(tmp_path, columns(inputs, codes, gain=gain)[1])
+
+    # the transitions are referred to the bench input, whatever the track-and-hold's gain
+    result, figures, transitions = run_post(tmp_path, "ramp", inputs.size)
+    assert result.returncode == 0, result.stderr
+    assert figures["clocked_inl_lsb"] == pytest.approx(0.24, abs=1e-4)
+    assert figures["clocked_dnl_lsb"] == pytest.approx(0.08, abs=1e-4)
+    assert figures["transition_resolution_lsb"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["code_inversions"] == 0
+    assert sorted(transitions) == list(range(1, 16))
+    for k in range(1, 16):
+        assert transitions[k][0] == pytest.approx((k - 8) * 25 + planted_mv[k - 1], abs=1e-3)
+        assert transitions[k][1] == pytest.approx(planted_mv[k - 1] / 25, abs=1e-3)
+
+    # code errors are taken against the held input, where each planted millivolt puts one sample a code off
+    wrong = 18 if gain == 1.0 else np.count_nonzero(ideal_codes(gain * inputs) != codes)
+    assert gain == 1.0 or wrong > 18
+    assert figures["samples"] == inputs.size
+    assert figures["worst_error_lsb"] == 1
+    assert figures["wrong_samples"] == wrong
+    assert figures["missing_codes"] == 0
+    assert figures["analog_power_mw"] == pytest.approx(3.6, abs=1e-4)
+
+
+@pytest.mark.parametrize("error", [1, 2])
+def test_ramp_with_a_wrong_code(tmp_path, error):
+    codes = ideal_codes(RAMP)
+    spike = np.flatnonzero(np.isclose(RAMP, 0.0105))[0]
+    codes[spike] += error
+    write(tmp_path, columns(RAMP, codes)[1])
+    result, figures, transitions = run_post(tmp_path, "ramp", RAMP.size)
+    assert result.returncode == 0, result.stderr
+    assert figures["worst_error_lsb"] == error
+    assert figures["wrong_samples"] == 1
+    assert figures["code_inversions"] == 1
+    assert "out of order" in result.stdout
+    for k in range(9, 9 + error):
+        assert transitions[k][0] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_ramp_that_never_reaches_the_top_code_fails(tmp_path):
+    write(tmp_path, columns(RAMP, np.minimum(ideal_codes(RAMP), 14))[1])
+    assert_fails(*run_post(tmp_path, "ramp", RAMP.size)[:2], "code 15 is never reached")
+
+
+# sine
+
+
+@pytest.mark.parametrize("planted, worst", [({}, 0), ({4: 1}, 1), ({4: 2, 40: -1}, 2), ({4: -1, 40: 2}, 2)])
+def test_sine_code_errors_against_the_held_input(tmp_path, planted, worst):
+    write(tmp_path, sine_record(planted)[1])
+    result, figures, transitions = run_post(tmp_path, "sine", 64)
+    assert result.returncode == 0, result.stderr
+    assert figures["worst_error_lsb"] == worst
+    assert figures["wrong_samples"] == len(planted)
+    assert figures["samples"] == 64
+    assert figures["missing_codes"] == 0
+    assert figures["analog_power_mw"] == pytest.approx(3.6, abs=1e-4)
+    assert figures["offset_trim"] == 38
     assert figures["tail_trim"] == 13
-    assert figures["offset_trim"] == 15
+    assert transitions == {} and "clocked_inl_lsb" not in figures
+
+
+# calibration
+
+
+@pytest.mark.parametrize("offset_mv, top_mv, cycles, error", [(1.25, 178.5, 61, 0), (-2.25, 171.5, 83, 1)])
+def test_cal_figures(tmp_path, offset_mv, top_mv, cycles, error):
+    zero = np.arange(-8, 8, 0.5) * 1e-3
+    top = np.arange(160, 190) * 1e-3
+    thresholds = THRESHOLDS_V.copy()
+    thresholds[7], thresholds[14] = offset_mv * 1e-3, top_mv * 1e-3
+    inputs = np.concatenate([zero, top])
+    codes = np.searchsorted(thresholds, inputs, side="left")
+    write(tmp_path, columns(inputs, codes, gain=1.04, offset_trim=38, tail_trim=13, cal_cycles=cycles,
+                            cal_error=error)[1])
+
+    result, figures, _ = run_post(tmp_path, "cal", inputs.size, split=zero.size)
+    assert result.returncode == 0, result.stderr
+    assert figures["cal_cycles"] == cycles
+    assert figures["cal_error"] == error
+    assert figures["offset_trim"] == 38
+    assert figures["tail_trim"] == 13
+    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=1e-3)
+    assert figures["t14_mv"] == pytest.approx(top_mv, abs=1e-3)
+    assert figures["fs_error_lsb"] == pytest.approx((top_mv - 175) / 25, abs=1e-4)
+    assert figures["offset_held_mv"] == pytest.approx(1.04 * offset_mv, abs=1e-3)
+    assert figures["t14_held_mv"] == pytest.approx(1.04 * top_mv, abs=1e-3)
+
+
+# bad records
 
 
 def test_missing_record_fails(tmp_path):
-    code, _ = run_post(tmp_path)
-    assert code != 0
+    assert_fails(*run_post(tmp_path, "sine", 64)[:2], "no such file")
 
 
-def test_garbled_record_fails(tmp_path):
-    record(tmp_path, 0.0, 0.175)
-    text = (tmp_path / "wave.txt").read_text().splitlines()
-    text[500] = text[500].replace("e", "x", 3)
-    (tmp_path / "wave.txt").write_text("\n".join(text) + "\n")
-    code, _ = run_post(tmp_path)
-    assert code != 0
+def test_record_without_header_fails(tmp_path):
+    write(tmp_path, sine_record()[1], header=None)
+    assert_fails(*run_post(tmp_path, "sine", 64)[:2], "no header")
+
+
+@pytest.mark.parametrize("names, message", [
+    ([name for name in NAMES if name != "v(off5)"], "header has 23 names where 23 vectors give 24"),
+    ([name.replace("off4", "offx").replace("off5", "off4").replace("offx", "off5") for name in NAMES],
+     r"holds v\(off5\) in column 14, where the decks write v\(off4\)"),
+])
+def test_record_with_other_vectors_fails(tmp_path, names, message):
+    table = sine_record()[1]
+    if len(names) < len(NAMES):
+        table = np.delete(table, 1 + NAMES.index("v(off5)"), axis=1)
+    write(tmp_path, table, header=" ".join(["time"] + names))
+    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)
+
+
+@pytest.mark.parametrize("end_cycles, message", [
+    (FIRST + 64 - 3, "no single strobe near"),
+    (FIRST + 64 - 1 + 2, r"code\d is read at"),
+])
+def test_record_cut_short_fails(tmp_path, end_cycles, message):
+    time, table = sine_record()
+    write(tmp_path, table[time <= end_cycles * PERIOD])
+    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)
+
+
+@pytest.mark.parametrize("points, level, message", [((0, POINTS), 0.0, "0 track phases end"),
+                                                     ((15, 17), VDD, "2 track phases end")])
+def test_track_phase_missing_or_doubled_fails(tmp_path, points, level, message):
+    time, table = sine_record()
+    cycle, point = np.divmod(np.round(time / STEP).astype(int), POINTS)
+    table[(cycle == FIRST + 10) & (point >= points[0]) & (point < points[1]), -1] = level
+    write(tmp_path, table)
+    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)
+
+
+def test_full_record_reaches_the_last_read_out(tmp_path):
+    time, table = sine_record()
+    write(tmp_path, table[time <= (FIRST + 64 - 1 + 2.05) * PERIOD])
+    result, figures, _ = run_post(tmp_path, "sine", 64)
+    assert result.returncode == 0, result.stderr
+    assert figures["samples"] == 64
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: lines[:900] + [lines[900].replace("e", "x", 3)] + lines[901:], "not a row of numbers"),
+    (lambda lines: lines[:-1] + [lines[-1][:60]], "columns"),
+    (lambda lines: lines[:900] + [lines[901], lines[900]] + lines[902:], "time runs backwards"),
+])
+def test_garbled_record_fails(tmp_path, damage, message):
+    write(tmp_path, sine_record()[1])
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    (tmp_path / "wave.txt").write_text("\n".join(damage(lines)) + "\n")
+    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)

@@ -27,9 +27,15 @@ def test_55_mhz_repeats_every_25_samples(phase):
     assert gap_lsb > 0.8
 
 
-def test_coverage_known_answer():
-    assert coverage([0.03, 0.0, 0.01, 0.01]) == (3, pytest.approx(0.02 / LSB_V))
-    assert coverage([-0.05, 0.0]) == (2, pytest.approx(2.0))
+@pytest.mark.parametrize("values, distinct, gap_lsb", [
+    ([0.03, 0.0, 0.01, 0.01], 3, 0.8),
+    ([0.04, 0.0, 0.03, 0.03], 3, 1.2),
+    ([0.02, -0.005, 0.025, 0.0, 0.02], 4, 0.8),
+    ([-0.05, 0.0], 2, 2.0),
+])
+def test_coverage_takes_the_widest_gap_wherever_it_lies(values, distinct, gap_lsb):
+    assert coverage(values) == (distinct, pytest.approx(gap_lsb))
+    assert coverage(values[::-1]) == (distinct, pytest.approx(gap_lsb))
 
 
 @pytest.mark.parametrize("values, message", [([0.1], "two held values"), ([0.1, 0.1], "the same"),
