@@ -6,6 +6,7 @@ SIGNOFF_CONFIG := signoff/comtaf.toml
 include mk/logic.mk
 include mk/tables.mk
 include mk/review.mk
+include mk/layout.mk
 
 .PHONY: all taps unit test convert signoff clean
 
@@ -19,8 +20,9 @@ unit: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, the locked one first
-signoff: cosim
+signoff: cosim layout
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run signoff/core.toml
 	signoff run signoff/crossings.toml
 
 test: unit logic-check signoff

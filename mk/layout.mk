@@ -1,0 +1,14 @@
+# Core layout: the GDS into build/layout, and the picture of it kept in doc/
+
+PYTHON ?= python3
+LAYOUT_GDS := build/layout/comtaf_core.gds
+LAYOUT_PNG := doc/comtaf_core_layout.png
+
+.PHONY: layout layout-png
+
+# Always redrawn, since the script also reads the kit's generators; it takes a few seconds
+layout:
+	$(PYTHON) layout/comtaf_core.py --gds $(LAYOUT_GDS)
+
+layout-png:
+	$(PYTHON) layout/comtaf_core.py --gds $(LAYOUT_GDS) --png $(LAYOUT_PNG)
