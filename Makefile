@@ -20,7 +20,7 @@ unit: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, the locked one first
-signoff: cosim layout
+signoff: cosim extracted
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run signoff/core.toml
 	signoff run signoff/crossings.toml

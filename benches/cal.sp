@@ -1,6 +1,6 @@
 Comtaf calibration, then slow ramps across the middle and the top transitions
 .param per=8n
-.param zero_start={96*per} zero_stop={128*per} top_stop={158*per} stop={162*per}
+.param zero_start={69*per} zero_stop={101*per} top_stop={131*per} stop={135*per}
 .include benches/converter.inc
 .model comtaf_logic_lib d_cosim simulation="$ROOT/build/cosim/comtaf_logic.so" delay=10p
 
@@ -19,7 +19,7 @@ end
 fclose $library
 
 save v(xadc.hp) v(xadc.hn) v(xadc.clk_latch) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_error) v(off0) v(off1) v(off2) v(off3) v(off4) v(off5) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(rst_n) i(vdd) v(diff) v(xadc.in_on)
-tran 1n 1296n
+tran 1n 1080n
 set wr_vecnames
 set wr_singlescale
 let held = v(xadc.hp) - v(xadc.hn)

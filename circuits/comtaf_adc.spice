@@ -10,25 +10,25 @@ xcore hp hn ibias dp dn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
 + offi5 offi4 offi3 offi2 offi1 offi0 offb5 offb4 offb3 offb2 offb1 offb0
 + taili4 taili3 taili2 taili1 taili0 tailb4 tailb3 tailb2 tailb1 tailb0 centre vdd vss comtaf_core
 
-xclk clk cal_short_i clk_latch clk_sample in_on in_on_b sh_on sh_on_b vdd vss comtaf_clock_gen
+xclk clk cal_short_i clk_latch clk_sample clk_sample_b in_on in_on_b sh_on sh_on_b vdd vss comtaf_clock_gen
 
 * Comparators
 * Bit 7 compares the drains, bit 7 + j the N drain with P tap j, bit 7 - j N tap j with the P drain
-xcmp0 tn7 dp clk_sample clk_latch q0 vdd vss comtaf_comparator
-xcmp1 tn6 dp clk_sample clk_latch q1 vdd vss comtaf_comparator
-xcmp2 tn5 dp clk_sample clk_latch q2 vdd vss comtaf_comparator
-xcmp3 tn4 dp clk_sample clk_latch q3 vdd vss comtaf_comparator
-xcmp4 tn3 dp clk_sample clk_latch q4 vdd vss comtaf_comparator
-xcmp5 tn2 dp clk_sample clk_latch q5 vdd vss comtaf_comparator
-xcmp6 tn1 dp clk_sample clk_latch q6 vdd vss comtaf_comparator
-xcmp7 dn dp clk_sample clk_latch q7 vdd vss comtaf_comparator
-xcmp8 dn tp1 clk_sample clk_latch q8 vdd vss comtaf_comparator
-xcmp9 dn tp2 clk_sample clk_latch q9 vdd vss comtaf_comparator
-xcmp10 dn tp3 clk_sample clk_latch q10 vdd vss comtaf_comparator
-xcmp11 dn tp4 clk_sample clk_latch q11 vdd vss comtaf_comparator
-xcmp12 dn tp5 clk_sample clk_latch q12 vdd vss comtaf_comparator
-xcmp13 dn tp6 clk_sample clk_latch q13 vdd vss comtaf_comparator
-xcmp14 dn tp7 clk_sample clk_latch q14 vdd vss comtaf_comparator
+xcmp0 tn7 dp clk_sample clk_sample_b clk_latch q0 vdd vss comtaf_comparator
+xcmp1 tn6 dp clk_sample clk_sample_b clk_latch q1 vdd vss comtaf_comparator
+xcmp2 tn5 dp clk_sample clk_sample_b clk_latch q2 vdd vss comtaf_comparator
+xcmp3 tn4 dp clk_sample clk_sample_b clk_latch q3 vdd vss comtaf_comparator
+xcmp4 tn3 dp clk_sample clk_sample_b clk_latch q4 vdd vss comtaf_comparator
+xcmp5 tn2 dp clk_sample clk_sample_b clk_latch q5 vdd vss comtaf_comparator
+xcmp6 tn1 dp clk_sample clk_sample_b clk_latch q6 vdd vss comtaf_comparator
+xcmp7 dn dp clk_sample clk_sample_b clk_latch q7 vdd vss comtaf_comparator
+xcmp8 dn tp1 clk_sample clk_sample_b clk_latch q8 vdd vss comtaf_comparator
+xcmp9 dn tp2 clk_sample clk_sample_b clk_latch q9 vdd vss comtaf_comparator
+xcmp10 dn tp3 clk_sample clk_sample_b clk_latch q10 vdd vss comtaf_comparator
+xcmp11 dn tp4 clk_sample clk_sample_b clk_latch q11 vdd vss comtaf_comparator
+xcmp12 dn tp5 clk_sample clk_sample_b clk_latch q12 vdd vss comtaf_comparator
+xcmp13 dn tp6 clk_sample clk_sample_b clk_latch q13 vdd vss comtaf_comparator
+xcmp14 dn tp7 clk_sample clk_sample_b clk_latch q14 vdd vss comtaf_comparator
 
 * Thermometer outputs
 xbq0 q0 vss vss vdd vdd therm0 sky130_fd_sc_hd__buf_1

@@ -1,26 +1,42 @@
 * Comtaf clock phases from kit cells
 
-.subckt comtaf_clock_gen clk cal_short clk_latch clk_sample in_on in_on_b sh_on sh_on_b vdd vss
+.subckt comtaf_clock_gen clk cal_short clk_latch clk_sample clk_sample_b in_on in_on_b sh_on sh_on_b vdd vss
 
 * Receiver
 xrx clk vss vss vdd vdd clk_int sky130_fd_sc_hd__clkbuf_2
 
 * Strobe
-* The delay cell holds the strobe 144 ps (ff_hot) to 375 ps (ss_cold) behind the switch phase in the whole
-* converter, so the comparator inputs are isolated before the latches kick
+* The strobe starts a delay cell after clk rises, so the comparator inputs are isolated before the latches
+* kick, and lasts five delay cells or until clk falls. The short strobe resets the latches and reconnects
+* their inputs early, which leaves the drains 5.3 ns to settle at the slow, hot crossing where the whole
+* half period left 2.9 ns. Five cells give 1.9 ns at tt and 1.35 ns at ss_cold, where a latch resolves
+* 1 mV in 1.2 ns and 0.1 mV in 1.6 ns, so only inputs within about 0.2 mV of a threshold go unresolved.
 xdl clk_int vss vss vdd vdd clk_late sky130_fd_sc_hd__clkdlybuf4s25_1
-xdrl clk_late vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
+xe1 clk_late vss vss vdd vdd end1 sky130_fd_sc_hd__dlygate4sd3_1
+xe2 end1 vss vss vdd vdd end2 sky130_fd_sc_hd__dlygate4sd3_1
+xe3 end2 vss vss vdd vdd end3 sky130_fd_sc_hd__dlygate4sd3_1
+xe4 end3 vss vss vdd vdd end4 sky130_fd_sc_hd__dlygate4sd3_1
+xe5 end4 vss vss vdd vdd clk_end sky130_fd_sc_hd__dlygate4sd3_1
+xlat clk_end clk_late clk_int vss vss vdd vdd latch_int sky130_fd_sc_hd__and3b_1
+xdrl latch_int vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
 
 * Comparator input switches
-* OR with the strobe: the switches open ahead of the strobe and close only after the latches are back in
-* reset. The driver is large because the 30 switch gates and the latches' kick would otherwise hold the
-* phase back until after the strobe.
-xor clk_int clk_latch vss vss vdd vdd sample_int sky130_fd_sc_hd__or2_2
+* Open from clk rising until the strobe ends, so they close only after the latches are back in reset.
+* The complementary phase drives the charge-return devices and must cross with it: it is built one gate
+* shorter and pulled into step by the two cross-coupled inverters.
+xwin clk_end clk_int vss vss vdd vdd window sky130_fd_sc_hd__and2b_1
+xor clk_latch window vss vss vdd vdd sample_int sky130_fd_sc_hd__or2_2
 xdrs sample_int vss vss vdd vdd clk_sample sky130_fd_sc_hd__clkbuf_16
+xnor clk_latch window vss vss vdd vdd sample_int_b sky130_fd_sc_hd__nor2_2
+xdrsb sample_int_b vss vss vdd vdd clk_sample_b sky130_fd_sc_hd__clkbuf_16
+xalign clk_sample vss vss vdd vdd clk_sample_b sky130_fd_sc_hd__inv_4
+xalignb clk_sample_b vss vss vdd vdd clk_sample sky130_fd_sc_hd__inv_4
 
 * Track phase
-* Taken from the strobe, so tracking starts just after it and the hold about 1.1 ns after clk falls (tt)
-xdt clk_latch vss vss vdd vdd clk_track sky130_fd_sc_hd__buf_2
+* From one delay cell after the strobe to clk falling, so the hold starts at the falling edge and the
+* sample strobed at a rising edge is the one held since the falling edge before it
+xtr clk_int end1 vss vss vdd vdd track_int sky130_fd_sc_hd__and2_1
+xdt track_int vss vss vdd vdd clk_track sky130_fd_sc_hd__buf_2
 xcs cal_short vss vss vdd vdd cal_short_b sky130_fd_sc_hd__inv_2
 xin clk_track cal_short_b vss vss vdd vdd in_on_b sky130_fd_sc_hd__nand2_2
 xini in_on_b vss vss vdd vdd in_on sky130_fd_sc_hd__inv_2
@@ -28,9 +44,10 @@ xsh clk_track cal_short vss vss vdd vdd sh_on_b sky130_fd_sc_hd__nand2_2
 xshi sh_on_b vss vss vdd vdd sh_on sky130_fd_sc_hd__inv_2
 
 * Estimated wire loads
-* The strobe and the switch phase run past all 15 comparators
+* The strobe and both switch phases run past all 15 comparators
 cwl clk_latch vss 60f
 cws clk_sample vss 60f
+cwsb clk_sample_b vss 60f
 cwi in_on vss 10f
 cwib in_on_b vss 10f
 .ends comtaf_clock_gen

@@ -51,18 +51,19 @@ xmtf1 tf1 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=12 ad=10.4 as=12.2 p
 xstf tail vdd tf1 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=0.58 ps=8.36
 
 * Tail DAC
-* Binary-weighted steps of 30 uA (W = 12 a step against the reference's 10). The range, 185 uA to 1.12 mA,
+* Binary-weighted steps of 30 uA (two 6/1 units a step against the reference's 10/1, written as fingers of
+* the drawn unit). The range, 180 uA to 1.11 mA,
 * covers the slow-hot and fast-cold crossings with two codes to spare; each switch passes its bit at about
 * 27 mV at ss_cold
-xmt4 ts4 ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=16 ad=27.84 as=29.58 pd=18.56 ps=52.7
+xmt4 ts4 ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=32 ad=27.8 as=29.6 pd=9.28 ps=21.9
 xst4 tail tail4 ts4 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=0.58 ps=19.16
-xmt3 ts3 ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=9.28 ps=30.1
+xmt3 ts3 ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.9 as=15.7 pd=4.64 ps=17.2
 xst3 tail tail3 ts3 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=0.58 ps=10.16
-xmt2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=4.64 ps=18.56
+xmt2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 xst2 tail tail2 ts2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xmt1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
+xmt1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.7
 xst1 tail tail1 ts1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
-xmt0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
 xst0 tail tail0 ts0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
 * Half steps
 * A search leaves its residual on one side of the target, a whole step wide. Half a step of each DAC is
@@ -80,27 +81,39 @@ xsd1 ts1 tail_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xsd0 ts0 tail_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Offset DAC
+* Sign and magnitude, driven by the logic's offset-binary code c: from c = 32 up, c - 32 double units go
+* into dp, and from c = 31 down, 31 - c double units go into dn. Only the correction flows in the loads.
+* An offset-binary DAC keeps 31.5 units in each drain whatever its code, and that common current lifts the
+* outer thresholds by up to 35 mV, more than the tail trim can take back at tt.
 * Units of about 1.25 uA (W/L = 1/2 against the reference's 10/1), so a step is about 1 mV at the input with
-* ISS near 700 uA. Six bits span +-22 mV at ss_cold. L = 2 keeps the unit's current spread near 3 %, and
+* ISS near 700 uA and the range +-22 mV at ss_cold. L = 2 keeps the unit's current spread near 3 %, and
 * each bit is one device as wide as its units, so its mismatch falls with its area as the drawn array's does.
-xmo5 os5 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=32 ad=4.64 as=4.93 pd=9.28 ps=11.9
-xmo4 os4 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
-xmo3 os3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
-xmo2 os2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
-xmo1 os1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
-xmo0 os0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* steering pairs: a set bit pulls its current from dp, a clear one from dn
-xsp5 dp off5 os5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xsn5 dn off_b5 os5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xsp4 dp off4 os4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsn4 dn off_b4 os4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsp3 dp off3 os3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsn3 dn off_b3 os3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp2 dp off2 os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsn2 dn off_b2 os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp1 dp off1 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsn1 dn off_b1 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp0 dp off0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsn0 dn off_b0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmo4 os4 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=32 ad=4.64 as=4.93 pd=9.28 ps=11.9
+xmo3 os3 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.32 as=2.61 pd=4.64 ps=7.22
+xmo2 os2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=2.32 ps=4.9
+xmo1 os1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74
+xmo0 os0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
+* steering: bit k reaches dp through off_k and off5 in series, dn through off_b_k and off_b5, and is idle
+* otherwise
+xsp4 ps4 off4 os4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xss4 dp off5 ps4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsn4 ns4 off_b4 os4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsm4 dn off_b5 ns4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsp3 ps3 off3 os3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xss3 dp off5 ps3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsn3 ns3 off_b3 os3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsm3 dn off_b5 ns3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsp2 ps2 off2 os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xss2 dp off5 ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn2 ns2 off_b2 os2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsm2 dn off_b5 ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp1 ps1 off1 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xss1 dp off5 ps1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn1 ns1 off_b1 os1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsm1 dn off_b5 ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp0 ps0 off0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xss0 dp off5 ps0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn0 ns0 off_b0 os0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsm0 dn off_b5 ns0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends comtaf_core

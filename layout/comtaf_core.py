@@ -36,9 +36,9 @@ TAIL_FIXED = 12
 TAIL_BITS = 5
 TAIL_GRID = (5, 15)
 
-# Offset DAC units (w, l) and array
+# Offset DAC units (w, l) and array: five magnitude bits, with off5 and off_b5 choosing the side
 OFFSET_UNIT = (1.0, 2.0)
-OFFSET_BITS = 6
+OFFSET_BITS = 5
 OFFSET_GRID = (8, 8)
 
 # Switches and the bias reference (drain, gate, source, w, fingers, l), each finger its own device
@@ -57,24 +57,35 @@ TAIL_SWITCHES = [
     ("ts1", "tail_b1", "vss", 0.42, 1, 0.15),
     ("ts0", "tail_b0", "vss", 0.42, 1, 0.15),
 ]
+
+# Offset steering, a bit at a time: the series pair to dp, then the pair to dn
 OFFSET_SWITCHES = [
     ("dp", "centre", "osh", 0.42, 1, 0.15),
-    ("dp", "off5", "os5", 1.68, 1, 0.15),
-    ("dn", "off_b5", "os5", 1.68, 1, 0.15),
-    ("dp", "off4", "os4", 0.84, 1, 0.15),
-    ("dn", "off_b4", "os4", 0.84, 1, 0.15),
-    ("dp", "off3", "os3", 0.42, 1, 0.15),
-    ("dn", "off_b3", "os3", 0.42, 1, 0.15),
-    ("dp", "off2", "os2", 0.42, 1, 0.15),
-    ("dn", "off_b2", "os2", 0.42, 1, 0.15),
-    ("dp", "off1", "os1", 0.42, 1, 0.15),
-    ("dn", "off_b1", "os1", 0.42, 1, 0.15),
-    ("dp", "off0", "os0", 0.42, 1, 0.15),
-    ("dn", "off_b0", "os0", 0.42, 1, 0.15),
+    ("dp", "off5", "ps4", 1.68, 1, 0.15),
+    ("ps4", "off4", "os4", 1.68, 1, 0.15),
+    ("ns4", "off_b4", "os4", 1.68, 1, 0.15),
+    ("dn", "off_b5", "ns4", 1.68, 1, 0.15),
+    ("dp", "off5", "ps3", 0.84, 1, 0.15),
+    ("ps3", "off3", "os3", 0.84, 1, 0.15),
+    ("ns3", "off_b3", "os3", 0.84, 1, 0.15),
+    ("dn", "off_b5", "ns3", 0.84, 1, 0.15),
+    ("dp", "off5", "ps2", 0.42, 1, 0.15),
+    ("ps2", "off2", "os2", 0.42, 1, 0.15),
+    ("ns2", "off_b2", "os2", 0.42, 1, 0.15),
+    ("dn", "off_b5", "ns2", 0.42, 1, 0.15),
+    ("dp", "off5", "ps1", 0.42, 1, 0.15),
+    ("ps1", "off1", "os1", 0.42, 1, 0.15),
+    ("ns1", "off_b1", "os1", 0.42, 1, 0.15),
+    ("dn", "off_b5", "ns1", 0.42, 1, 0.15),
+    ("dp", "off5", "ps0", 0.42, 1, 0.15),
+    ("ps0", "off0", "os0", 0.42, 1, 0.15),
+    ("ns0", "off_b0", "os0", 0.42, 1, 0.15),
+    ("dn", "off_b5", "ns0", 0.42, 1, 0.15),
 ]
 
 PORTS = ["hp", "hn", "ibias", "dp", "dn", *[f"t{side}{j}" for side in "pn" for j in range(1, 8)],
-         *[f"off{k}" for k in reversed(range(OFFSET_BITS))], *[f"off_b{k}" for k in reversed(range(OFFSET_BITS))],
+         *[f"off{k}" for k in reversed(range(OFFSET_BITS + 1))],
+         *[f"off_b{k}" for k in reversed(range(OFFSET_BITS + 1))],
          *[f"tail{k}" for k in reversed(range(TAIL_BITS))], *[f"tail_b{k}" for k in reversed(range(TAIL_BITS))],
          "centre", "vdd", "vss"]
 
@@ -326,10 +337,12 @@ def centroid(rows, columns, counts):
 
 
 def current_array(name, device, counts, shape, pitch, over):
-    """Common-centroid array of mirror units (gate ibias, source vss) with a ring of dummies."""
+    """Common-centroid array of mirror units (gate ibias, source vss) with a ring of dummies. Places that no
+    unit takes are dummies too."""
     block = Block(name)
     rows, columns = shape
-    grid = centroid(rows, columns, counts)
+    spare = rows * columns - sum(counts.values())
+    grid = centroid(rows, columns, counts | ({"dummy": spare} if spare else {}))
     nets = ["vss", *counts]
     cursor, strips = 0.0, []
     for r in range(-1, rows + 1):
@@ -443,7 +456,7 @@ def build():
     found = generate(devices)
 
     tail_counts = {"tf1": TAIL_FIXED, **{f"ts{k}": 2 * 2 ** k for k in reversed(range(TAIL_BITS))}, "th": 1}
-    offset_counts = {**{f"os{k}": 2 ** k for k in reversed(range(OFFSET_BITS))}, "osh": 1}
+    offset_counts = {**{f"os{k}": 2 ** (k + 1) for k in reversed(range(OFFSET_BITS))}, "osh": 1}
     stack = [current_array("offset_dac", found[mos(*OFFSET_UNIT)[0]], offset_counts, OFFSET_GRID, 3.1, over=False),
              current_array("tail_dac", found[mos(*TAIL_UNIT)[0]], tail_counts, TAIL_GRID, 2.2, over=True),
              switch_block("tail_switches", TAIL_SWITCHES, found),
@@ -478,7 +491,7 @@ def build():
     reach = {}
     exit_x = 1.0
     for net, y, xs in tracks:
-        ends = xs + ([columns[net]] if net in columns else [exit_x])
+        ends = xs + ([columns[net]] if net in columns else [exit_x] if net in PORTS else [])
         half = track_width(net) / 2
         box(top, M2, min(ends) - 0.25, y - half, max(ends) + 0.25, y + half)
         if net in columns:

@@ -10,6 +10,27 @@ from .quantizer import CODES, FULL_SCALE_TOP_V, LSB_V
 TRANSITIONS = CODES - 1
 
 
+def crossing(sweep_v, signal, level=0.0, name="the signal"):
+    """Input at which one signal rises through level, interpolated; exactly one crossing is allowed."""
+    sweep = finite_array(sweep_v, "sweep")
+    row = finite_array(signal, name)
+    if row.shape != sweep.shape:
+        raise MeasureError(f"{name} holds {row.size} points for a sweep of {sweep.size}")
+    if sweep.size < 2 or np.any(np.diff(sweep) <= 0):
+        raise MeasureError("sweep must rise strictly and hold two points or more")
+    high = row > level
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if changes.size == 0:
+        raise MeasureError(f"{name} never crosses {level:g} in the sweep")
+    if changes.size > 1:
+        where = ", ".join(f"{sweep[i] * 1e3:.2f}" for i in changes[:4])
+        raise MeasureError(f"{name} crosses {changes.size} times (near {where} mV)")
+    i = changes[0]
+    if not high[i + 1]:
+        raise MeasureError(f"{name} falls through {level:g} at {sweep[i] * 1e3:.2f} mV, so its sign is swapped")
+    return sweep[i] + (level - row[i]) * (sweep[i + 1] - sweep[i]) / (row[i + 1] - row[i])
+
+
 def transitions(sweep_v, signals, level=0.0):
     """Input at which each comparator's signal rises through level.
 
@@ -20,23 +41,7 @@ def transitions(sweep_v, signals, level=0.0):
     rows = finite_array(signals, "comparator signals", dimensions=2)
     if rows.shape != (TRANSITIONS, sweep.size):
         raise MeasureError(f"signals must be {TRANSITIONS} x {sweep.size}, not {rows.shape[0]} x {rows.shape[1]}")
-    if sweep.size < 2 or np.any(np.diff(sweep) <= 0):
-        raise MeasureError("sweep must rise strictly and hold two points or more")
-
-    found = np.empty(TRANSITIONS)
-    for k, row in enumerate(rows):
-        high = row > level
-        changes = np.flatnonzero(high[1:] != high[:-1])
-        if changes.size == 0:
-            raise MeasureError(f"comparator {k} never crosses {level:g} in the sweep")
-        if changes.size > 1:
-            where = ", ".join(f"{sweep[i] * 1e3:.2f}" for i in changes[:4])
-            raise MeasureError(f"comparator {k} crosses {changes.size} times (near {where} mV)")
-        i = changes[0]
-        if not high[i + 1]:
-            raise MeasureError(f"comparator {k} falls through {level:g} at {sweep[i] * 1e3:.2f} mV, so its sign is swapped")
-        found[k] = sweep[i] + (level - row[i]) * (sweep[i + 1] - sweep[i]) / (row[i + 1] - row[i])
-    return found
+    return np.array([crossing(sweep, row, level, f"comparator {k}") for k, row in enumerate(rows)])
 
 
 def transitions_from_decisions(sweep_v, decisions):

@@ -12,3 +12,12 @@ layout:
 
 layout-png:
 	$(PYTHON) layout/comtaf_core.py --gds $(LAYOUT_GDS) --png $(LAYOUT_PNG)
+
+# The core's extracted netlist as the benches simulate it: Magic's extraction through signoff, then the
+# parallel units merged and the shorted dummies dropped
+EXTRACTED := build/extracted/comtaf_core_merged.spice
+
+.PHONY: extracted
+extracted: layout
+	signoff extract layout/extract.toml
+	$(PYTHON) layout/merge_extracted.py build/extracted/comtaf_core.spice $(EXTRACTED)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import (LSB_V, THRESHOLDS_V, MeasureError, linearity, offset_and_full_scale, transitions,
+from measure import (LSB_V, THRESHOLDS_V, MeasureError, crossing, linearity, offset_and_full_scale, transitions,
                      transitions_from_decisions)
 
 SWEEP = np.linspace(-0.25, 0.25, 501)
@@ -152,3 +152,17 @@ def test_offset_sign_and_full_scale_sign():
 def test_offset_needs_fifteen():
     with pytest.raises(MeasureError, match="need 15"):
         offset_and_full_scale(THRESHOLDS_V[1:])
+
+
+def test_single_crossing_known_answer():
+    sweep = np.linspace(-0.01, 0.01, 21)
+    assert crossing(sweep, sweep - 0.0025) == pytest.approx(0.0025)
+    assert crossing(sweep, 2 * (sweep + 0.004), level=0.002) == pytest.approx(-0.003)
+
+
+@pytest.mark.parametrize("signal, message", [(lambda s: -s, "sign is swapped"), (lambda s: s + 1, "never crosses"),
+                                             (lambda s: np.cos(400 * s), "crosses")])
+def test_single_crossing_bad_signal_fails(signal, message):
+    sweep = np.linspace(-0.01, 0.01, 21)
+    with pytest.raises(MeasureError, match=message):
+        crossing(sweep, signal(sweep))
