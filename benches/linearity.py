@@ -148,29 +148,24 @@ def fixture(header, netlist, vdd, offset_code, tail_code, stimulus, short):
 # Track-and-hold: gain and pedestal, clocked, with the converter as its load
 
 def hold_lines(vdd):
-    """Six samples in one run: the calibration short, then 0, +175 and -175 mV at the input, each level
-    but zero held for two samples so that the second is taken with the latches' previous decisions at
-    the same level, as in steady state.
+    """Four samples in one run: the calibration short, 0 mV, and +175 mV twice at the input.
 
-    Each input changes just after a clock edge, while the track-and-hold is still holding, and is tracked
-    after the next strobe. Sample k is held at the falling edge CLOCK_FALL + k periods and strobed after
-    the following rising edge.
+    The second +175 mV sample is taken with the latches' previous decisions at the same level, as in the
+    gain search. Each input changes just after a clock edge, while the track-and-hold is still holding,
+    and is tracked after the next strobe. Sample k is held at the falling edge CLOCK_FALL + k periods
+    and strobed after the following rising edge.
     """
-    change = STROBE_EDGE + 0.1e-9
-    points, previous = ["0 0"], 0.0
-    for sample, value in ((2, REFERENCE_V), (4, -REFERENCE_V)):
-        moment = change + (sample - 1) * PERIOD
-        points += [f"{moment - 0.05e-9:.4e} {previous:.4f}", f"{moment:.4e} {value:.4f}"]
-        previous = value
-    short = f"pwl(0 {vdd} {change - 0.05e-9:.4e} {vdd} {change:.4e} 0)"
+    change = STROBE_EDGE + 0.1e-9 + PERIOD
+    points = ["0 0", f"{change - 0.05e-9:.4e} 0", f"{change:.4e} {REFERENCE_V:.4f}"]
+    short = f"pwl(0 {vdd} {STROBE_EDGE + 0.05e-9:.4e} {vdd} {STROBE_EDGE + 0.1e-9:.4e} 0)"
     return "pwl(" + " ".join(points) + ")", short
 
 
-HOLD_SAMPLES = {"short": 0, "zero": 1, "top": 3, "bottom": 5}
+HOLD_SAMPLES = {"short": 0, "zero": 1, "top": 3}
 
 
 def hold_control(vdd):
-    lines = [f"tran 1n {STROBE_EDGE + 5 * PERIOD + 2.5e-9:.4e}", "let held = v(hp) - v(hn)"]
+    lines = [f"tran 1n {STROBE_EDGE + 3 * PERIOD + 2.5e-9:.4e}", "let held = v(hp) - v(hn)"]
     for sample in HOLD_SAMPLES.values():
         lines += [f"meas tran strobe{sample} when v(clk_latch)={vdd / 2} rise=1 "
                   f"from={STROBE_EDGE + sample * PERIOD - 0.1e-9:.4e}",
@@ -183,7 +178,7 @@ def hold_figures(text):
     held = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^held (\d) (\S+)$", text, re.MULTILINE)}
     if sorted(held) != sorted(HOLD_SAMPLES.values()):
         raise BenchError("the track-and-hold run printed no held value at some strobe")
-    gain = (held[HOLD_SAMPLES["top"]] - held[HOLD_SAMPLES["bottom"]]) / (2 * REFERENCE_V)
+    gain = (held[HOLD_SAMPLES["top"]] - held[HOLD_SAMPLES["zero"]]) / REFERENCE_V
     if not 0.8 < gain < 1.2:
         raise BenchError(f"track-and-hold gain {gain:.4f} is implausible")
     return gain, held[HOLD_SAMPLES["zero"]], held[HOLD_SAMPLES["short"]]

@@ -7,23 +7,25 @@ xrx clk vss vss vdd vdd clk_int sky130_fd_sc_hd__clkbuf_2
 
 * Strobe
 * The strobe starts a delay cell after clk rises, so the comparator inputs are isolated before the latches
-* kick, and lasts five delay cells or until clk falls. The short strobe resets the latches and reconnects
-* their inputs early, which leaves the drains 5.3 ns to settle at the slow, hot crossing where the whole
-* half period left 2.9 ns. Five cells give 1.9 ns at tt and 1.35 ns at ss_cold, where a latch resolves
-* 1 mV in 1.2 ns and 0.1 mV in 1.6 ns, so only inputs within about 0.2 mV of a threshold go unresolved.
+* kick, and lasts three delay stages or until clk falls. The short strobe resets the latches and reconnects
+* their inputs early, so the drains have time to settle before the next one. Each stage is reset by
+* clk_late, so a slow chain can never reach into the next cycle. The stages use clkdlybuf4s50: the kit's
+* dlygate4sd3 fails the simulator's model check at ss and comes out three times too fast there.
 xdl clk_int vss vss vdd vdd clk_late sky130_fd_sc_hd__clkdlybuf4s25_1
-xe1 clk_late vss vss vdd vdd end1 sky130_fd_sc_hd__dlygate4sd3_1
-xe2 end1 vss vss vdd vdd end2 sky130_fd_sc_hd__dlygate4sd3_1
-xe3 end2 vss vss vdd vdd end3 sky130_fd_sc_hd__dlygate4sd3_1
-xe4 end3 vss vss vdd vdd end4 sky130_fd_sc_hd__dlygate4sd3_1
-xe5 end4 vss vss vdd vdd clk_end sky130_fd_sc_hd__dlygate4sd3_1
+xd1 clk_late vss vss vdd vdd delayed1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xe1 delayed1 clk_late vss vss vdd vdd end1 sky130_fd_sc_hd__and2_1
+xd2 end1 vss vss vdd vdd delayed2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xe2 delayed2 clk_late vss vss vdd vdd end2 sky130_fd_sc_hd__and2_1
+xd3 end2 vss vss vdd vdd delayed3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xe3 delayed3 clk_late vss vss vdd vdd clk_end sky130_fd_sc_hd__and2_1
 xlat clk_end clk_late clk_int vss vss vdd vdd latch_int sky130_fd_sc_hd__and3b_1
 xdrl latch_int vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
 
 * Comparator input switches
 * Open from clk rising until the strobe ends, so they close only after the latches are back in reset.
-* The complementary phase drives the charge-return devices and must cross with it: it is built one gate
-* shorter and pulled into step by the two cross-coupled inverters.
+* The complementary phase drives the charge-return devices. It is built one gate shorter, so it leads the
+* switch phase by 0.1 to 0.2 ns, and the two cross-coupled inverters keep that lead from growing; the
+* return devices are sized for it.
 xwin clk_end clk_int vss vss vdd vdd window sky130_fd_sc_hd__and2b_1
 xor clk_latch window vss vss vdd vdd sample_int sky130_fd_sc_hd__or2_2
 xdrs sample_int vss vss vdd vdd clk_sample sky130_fd_sc_hd__clkbuf_16
@@ -33,8 +35,8 @@ xalign clk_sample vss vss vdd vdd clk_sample_b sky130_fd_sc_hd__inv_4
 xalignb clk_sample_b vss vss vdd vdd clk_sample sky130_fd_sc_hd__inv_4
 
 * Track phase
-* From one delay cell after the strobe to clk falling, so the hold starts at the falling edge and the
-* sample strobed at a rising edge is the one held since the falling edge before it
+* From the first delay stage, after the strobe, to clk falling, so the hold starts at the falling edge
+* and the sample strobed at a rising edge is the one held since the falling edge before it
 xtr clk_int end1 vss vss vdd vdd track_int sky130_fd_sc_hd__and2_1
 xdt track_int vss vss vdd vdd clk_track sky130_fd_sc_hd__buf_2
 xcs cal_short vss vss vdd vdd cal_short_b sky130_fd_sc_hd__inv_2

@@ -41,34 +41,37 @@ xln3 vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 dn vss comtaf_tap_string
 xln4 vdd tn7 tn6 tn5 tn4 tn3 tn2 tn1 dn vss comtaf_tap_string
 
 * Bias reference
-* The bench's 25 uA sets one tail unit; L = 1 keeps the mirror's output resistance up at 0.27 V of Vds
-xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The bench's 25 uA sets every DAC unit. The tail mirror devices are at half the length they had at
+* first, which halves the gate area on the bias line and with it the time the line takes to recover when
+* a bit switches and its unit's kick lands on the line: a 0-to-16 step of the tail code reads 5 mV off at
+* the top comparator 12 ns later where it read 12 mV, and 0.7 mV at 24 ns
+xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * Tail, fixed part
-* 180 uA sets the bottom of the range; twelve 6/1 units of the tail array
-xmtf1 tf1 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=12 ad=10.4 as=12.2 pd=3.48 ps=16.1
+* About 400 uA sets the bottom of the range; 24 units of 3.3/0.5, the tail array's unit
+xmtf1 tf1 ibias vss vss sky130_fd_pr__nfet_01v8 w=79.2 l=0.5 nf=24 ad=11.5 as=12.4 pd=6.96 ps=14.1
 * always on, to give the fixed part the same Vds as the switched bits
 xstf tail vdd tf1 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 pd=0.58 ps=8.36
 
 * Tail DAC
-* Binary-weighted steps of 30 uA (two 6/1 units a step against the reference's 10/1, written as fingers of
-* the drawn unit). The range, 180 uA to 1.11 mA,
-* covers the slow-hot and fast-cold crossings with two codes to spare; each switch passes its bit at about
-* 27 mV at ss_cold
-xmt4 ts4 ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=32 ad=27.8 as=29.6 pd=9.28 ps=21.9
+* Binary-weighted steps of two units (about 33 uA against the reference's 5/0.5 at 25 uA), written as
+* fingers of the drawn unit. The core's DC search picks codes 4 (slow and hot) to 26 (fast, cold and at
+* 1.98 V) over the corners and their crossings, which leaves four codes to spare at the bottom and five at
+* the top
+xmt4 ts4 ibias vss vss sky130_fd_pr__nfet_01v8 w=105.6 l=0.5 nf=32 ad=15.3 as=16.3 pd=9.28 ps=16.5
 xst4 tail tail4 ts4 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=0.58 ps=19.16
-xmt3 ts3 ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.9 as=15.7 pd=4.64 ps=17.2
+xmt3 ts3 ibias vss vss sky130_fd_pr__nfet_01v8 w=52.8 l=0.5 nf=16 ad=7.66 as=8.61 pd=4.64 ps=11.8
 xst3 tail tail3 ts3 vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.31 as=2.61 pd=0.58 ps=10.16
-xmt2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
+xmt2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=26.4 l=0.5 nf=8 ad=3.83 as=4.78 pd=2.32 ps=9.5
 xst2 tail tail2 ts2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xmt1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.7
+xmt1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=13.2 l=0.5 nf=4 ad=1.91 as=2.87 pd=1.16 ps=8.34
 xst1 tail tail1 ts1 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
-xmt0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
+xmt0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.5 nf=2 ad=0.957 as=1.91 pd=0.58 ps=7.76
 xst0 tail tail0 ts0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
 * Half steps
 * A search leaves its residual on one side of the target, a whole step wide. Half a step of each DAC is
 * switched in once calibration is done (centre high), which centres both residuals.
-xmth th ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmth th ibias vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xsth tail centre th vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmoh osh ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsoh dp centre osh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -85,7 +88,7 @@ xsd0 ts0 tail_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * into dp, and from c = 31 down, 31 - c double units go into dn. Only the correction flows in the loads.
 * An offset-binary DAC keeps 31.5 units in each drain whatever its code, and that common current lifts the
 * outer thresholds by up to 35 mV, more than the tail trim can take back at tt.
-* Units of about 1.25 uA (W/L = 1/2 against the reference's 10/1), so a step is about 1 mV at the input with
+* Units of about 1.25 uA (W/L = 1/2 against the reference's 5/0.5), so a step is about 1 mV at the input with
 * ISS near 700 uA and the range +-22 mV at ss_cold. L = 2 keeps the unit's current spread near 3 %, and
 * each bit is one device as wide as its units, so its mismatch falls with its area as the drawn array's does.
 xmo4 os4 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=32 ad=4.64 as=4.93 pd=9.28 ps=11.9

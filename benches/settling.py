@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Sample-to-sample residue of the clocked converter after full-scale steps, at its own trim codes."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from linearity import (INPUTS, OFFSET_BITS, PERIOD, SLOPE_STEP_V, STROBE_EDGE, TAIL_BITS,  # noqa: E402
+                       TYPICAL_HOLD_GAIN, BenchError, core_fixture, fixture, run, search_deck, search_results,
+                       set_code)
+from measure.errors import MeasureError  # noqa: E402
+from measure.quantizer import LSB_V  # noqa: E402
+
+FULL_SCALE_LOW = -0.206
+FULL_SCALE_HIGH = 0.196
+
+# Each case holds a level near one comparator's threshold for two samples, steps to the far end of the
+# range, and comes back: (comparator, level, far end). Samples are numbered from the operating point.
+CASES = [(14, 0.175, FULL_SCALE_LOW), (0, -0.175, FULL_SCALE_HIGH), (7, 0.0, FULL_SCALE_LOW)]
+
+
+def sequence():
+    levels, reads = [], []
+    for comparator, level, far in CASES:
+        start = len(levels)
+        levels += [level, level, far, level]
+        reads.append((comparator, start + 1, start + 3))
+    return levels, reads
+
+
+def settling_deck(header, netlist, vdd, offset_code, tail_code):
+    levels, reads = sequence()
+
+    # each level is applied just after the clock edge that strobes the sample before it
+    change = STROBE_EDGE + 0.1e-9
+    points = [f"0 {levels[0]:.4f}"]
+    for sample in range(1, len(levels)):
+        moment = change + (sample - 1) * PERIOD
+        points += [f"{moment - 0.05e-9:.4e} {levels[sample - 1]:.4f}", f"{moment:.4e} {levels[sample]:.4f}"]
+    lines = ["comtaf settling: full-scale steps in the clocked converter"]
+    lines += fixture(header, netlist, vdd, offset_code, tail_code, "pwl(" + " ".join(points) + ")", "dc 0")
+    probes = set()
+    for comparator, _, _ in CASES:
+        inp, inn = INPUTS[comparator]
+        probes |= {f"v({inp})", f"v({inn})", f"v(xcmp{comparator}.gate_p)", f"v(xcmp{comparator}.gate_n)"}
+    lines += [".control", "set num_threads=1", "save v(clk) v(hp) v(hn) " + " ".join(sorted(probes)),
+              f"tran 1n {STROBE_EDGE + (len(levels) - 1) * PERIOD + 0.5e-9:.4e}"]
+
+    # the preamplifier nodes and the comparator gates just before the clock edge that strobes each sample
+    for comparator, settled, stepped in reads:
+        inp, inn = INPUTS[comparator]
+        lines += ["let held = v(hp) - v(hn)", f"let node{comparator} = v({inp}) - v({inn})",
+                  f"let gate{comparator} = v(xcmp{comparator}.gate_p) - v(xcmp{comparator}.gate_n)"]
+        for sample in (settled, stepped):
+            moment = STROBE_EDGE + sample * PERIOD - 0.1e-9
+            lines += [f"meas tran node{sample} find node{comparator} at={moment:.4e}",
+                      f"meas tran gate{sample} find gate{comparator} at={moment:.4e}",
+                      f"meas tran held{sample} find held at={moment:.4e}",
+                      f"echo \"read {comparator} {sample} $&node{sample} $&gate{sample} $&held{sample}\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slope_deck(header, netlist, vdd, offset_code, tail_code):
+    """The core's DC differential at each case's comparator, either side of the case's level."""
+    lines = ["comtaf settling: DC slopes at the case levels"]
+    lines += core_fixture(header, netlist, vdd)
+    lines += [".control", "set num_threads=1", f"let ocode = {offset_code}", f"let tcode = {tail_code}",
+              *set_code("o", "ocode", OFFSET_BITS, vdd), *set_code("t", "tcode", TAIL_BITS, vdd)]
+    for comparator, level, _ in CASES:
+        inp, inn = INPUTS[comparator]
+        for side, value in (("above", level + SLOPE_STEP_V), ("below", level - SLOPE_STEP_V)):
+            lines += [f"alter vin dc = {value}", "op", f"let {side} = v({inp}) - v({inn})",
+                      f"echo \"slope {comparator} {side} $&{side}\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slopes_at_levels(text):
+    values = {}
+    for match in re.finditer(r"^slope (\d+) (above|below) (\S+)$", text, re.MULTILINE):
+        values[int(match.group(1)), match.group(2)] = float(match.group(3))
+    slopes = {}
+    for comparator, _, _ in CASES:
+        if (comparator, "above") not in values or (comparator, "below") not in values:
+            raise BenchError(f"the slope run printed no value for comparator {comparator}")
+        slopes[comparator] = (values[comparator, "above"] - values[comparator, "below"]) / (2 * SLOPE_STEP_V)
+    return slopes
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # the trim codes from the logic's searches on the core, ideal comparators
+    text = run(folder, "search", search_deck(header, netlist, vdd, [0.0] * 15, TYPICAL_HOLD_GAIN, 0.0, 0.0,
+                                             sweeps=False))
+    _, offset_code, tail_code, _, _ = search_results(text)
+    slopes = slopes_at_levels(run(folder, "slopes", slope_deck(header, netlist, vdd, offset_code, tail_code)))
+
+    text = run(folder, "settling", settling_deck(header, netlist, vdd, offset_code, tail_code))
+    found = {}
+    for match in re.finditer(r"^read (\d+) (\d+) (\S+) (\S+) (\S+)$", text, re.MULTILINE):
+        found[int(match.group(1)), int(match.group(2))] = tuple(float(match.group(i)) for i in (3, 4, 5))
+    _, reads = sequence()
+    worst = 0.0
+    print(f"offset_trim = {offset_code}")
+    print(f"tail_trim = {tail_code}")
+    for comparator, settled, stepped in reads:
+        if (comparator, settled) not in found or (comparator, stepped) not in found:
+            raise BenchError(f"the settling run printed no value for comparator {comparator}")
+
+        # residues referred to the input by the core's DC slope at that comparator
+        node = (found[comparator, stepped][0] - found[comparator, settled][0]) / slopes[comparator]
+        gate = (found[comparator, stepped][1] - found[comparator, settled][1]) / slopes[comparator]
+        held = found[comparator, stepped][2] - found[comparator, settled][2]
+        worst = max(worst, abs(gate))
+        print(f"# comparator {comparator}: residue after the step {held * 1e3:+.3f} mV held, {node * 1e3:+.3f} mV "
+              f"at the preamplifier and {gate * 1e3:+.3f} mV at the comparator, both referred to the held input")
+    print(f"step_residue_lsb = {worst / LSB_V:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"settling: {error}", file=sys.stderr)
+        sys.exit(1)
