@@ -28,9 +28,9 @@ signoff: cosim extracted
 test: unit logic-check signoff
 
 # A 55.3 MHz sine at tt, with its codes
-convert: cosim
-	signoff sim $(SIGNOFF_CONFIG) sine --corner tt
-	grep '^# sample' build/signoff/comtaf.sim.sine/spec/sine/tt/post.log
+convert: extracted
+	signoff sim $(SIGNOFF_CONFIG) sine --corner tt --out build/signoff/convert
+	grep '^# sample' build/signoff/convert/spec/sine/tt/command.log
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of a whole-converter run, from the wave.txt that its deck writes in $SIGNOFF_DIR."""
+"""Figures of the calibration run, from the wave.txt that benches/cal.sp writes in $SIGNOFF_DIR."""
 
 import argparse
 import os
@@ -10,11 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.clocked import clocked_transitions, code_bracket  # noqa: E402
+from measure.clocked import code_bracket  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.linearity import linearity  # noqa: E402
-from measure.power import average_power  # noqa: E402
-from measure.quantizer import FULL_SCALE_TOP_V, LSB_V, code_error, ideal_codes  # noqa: E402
+from measure.quantizer import FULL_SCALE_TOP_V, LSB_V  # noqa: E402
 from measure.waveform import rising_edges, values_at, word  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
@@ -46,15 +44,15 @@ def transition(inputs, codes, boundary):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--kind", choices=["ramp", "sine", "cal"], required=True)
+    parser.add_argument("--kind", choices=["cal"], required=True)
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--first", type=int, required=True, help="first strobe of the record, in periods")
     parser.add_argument("--count", type=int, required=True)
-    parser.add_argument("--split", type=int, default=0, help="cal: strobes in the ramp near zero")
+    parser.add_argument("--split", type=int, required=True, help="strobes in the ramp near zero")
     args = parser.parse_args()
     if args.period <= 0 or args.first < 0 or args.count < 2:
         raise MeasureError("the period must be positive and the record must hold two strobes or more")
-    if args.kind == "cal" and not 0 < args.split < args.count:
+    if not 0 < args.split < args.count:
         raise MeasureError(f"split {args.split} must leave samples in both cal ramps")
 
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -62,7 +60,6 @@ def main():
     level = vdd / 2
     period = args.period
     figures = []
-    notes = []
 
     # calibration
     release = rising_edges(wave.scale, wave["rst_n"], level)
@@ -99,45 +96,18 @@ def main():
         ends.append(before[0])
     sampled = values_at(wave, "diff", np.array(ends))
 
-    if args.kind in ("ramp", "sine"):
-        result = code_error(codes, held)
-        ideal = ideal_codes(held)
-        wrong = codes != ideal
-        supply_w = average_power(wave.scale, wave["supply"], vdd, picked[0], picked[-1])
-        figures += [("worst_error_lsb", result.worst_lsb), ("missing_codes", result.missing_codes),
-                    ("samples", codes.size), ("wrong_samples", int(np.count_nonzero(wrong))),
-                    ("analog_power_mw", f"{supply_w * 1e3:.4f}")]
-        for index in range(codes.size):
-            notes.append(f"sample {index} held_mv {held[index] * 1e3:+8.3f} code {codes[index]:2d}"
-                         f" ideal {ideal[index]:2d}{' *' if wrong[index] else ''}")
-
-    if args.kind == "ramp":
-        clocked = clocked_transitions(sampled, codes)
-        static = linearity(clocked.transitions_v)
-        figures += [("clocked_dnl_lsb", f"{static.worst_dnl:.4f}"), ("clocked_inl_lsb", f"{static.worst_inl:.4f}"),
-                    ("transition_resolution_lsb", f"{clocked.resolution_lsb:.4f}"),
-                    ("code_inversions", clocked.inversions)]
-        for k, (value, error) in enumerate(zip(clocked.transitions_v, clocked.errors_lsb), start=1):
-            notes.append(f"transition {k:2d} (code {k - 1} to {k}) {value * 1e3:+9.3f} mV {error:+7.3f} LSB")
-        if clocked.inversions:
-            notes.append(f"{clocked.inversions} samples are coded out of order with the bench input, "
-                         "so each transition is taken at its first crossing")
-
-    if args.kind == "cal":
-        # offset and full scale are referred to the bench input, as the reference was applied there
-        split = args.split
-        near_zero = transition(sampled[:split], codes[:split], 8)
-        near_top = transition(sampled[split:], codes[split:], 15)
-        figures += [("offset_mv", f"{near_zero * 1e3:.3f}"), ("t14_mv", f"{near_top * 1e3:.3f}"),
-                    ("fs_error_lsb", f"{(near_top - FULL_SCALE_TOP_V) / LSB_V:.4f}"),
-                    ("offset_held_mv", f"{transition(held[:split], codes[:split], 8) * 1e3:.3f}"),
-                    ("t14_held_mv", f"{transition(held[split:], codes[split:], 15) * 1e3:.3f}")]
+    # offset and full scale are referred to the bench input, as the reference was applied there
+    split = args.split
+    near_zero = transition(sampled[:split], codes[:split], 8)
+    near_top = transition(sampled[split:], codes[split:], 15)
+    figures += [("offset_mv", f"{near_zero * 1e3:.3f}"), ("t14_mv", f"{near_top * 1e3:.3f}"),
+                ("fs_error_lsb", f"{(near_top - FULL_SCALE_TOP_V) / LSB_V:.4f}"),
+                ("offset_held_mv", f"{transition(held[:split], codes[:split], 8) * 1e3:.3f}"),
+                ("t14_held_mv", f"{transition(held[split:], codes[split:], 15) * 1e3:.3f}")]
 
     # nothing is printed until every figure is known, so a failed run leaves no figures behind
     for name, value in figures:
         print(f"{name} = {value}")
-    for note in notes:
-        print(f"# {note}")
 
 
 if __name__ == "__main__":

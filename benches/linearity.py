@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,12 +33,16 @@ SWEEP_TOP = (0.12, 0.24, 0.001)
 BISECTION_ROUNDS = 6
 BRACKET_V = 0.02
 CLOCK_FALL = 0.3e-9
-STROBE_EDGE = CLOCK_FALL + PERIOD / 2
-ROUND_STOP = STROBE_EDGE + 3e-9
+# each bisection round runs to this long after the strobe, when the latches have decided
+DECISION_WAIT = 3e-9
 TAIL_CODES_APART = 3
 SLOPE_STEP_V = 0.001
 TYPICAL_HOLD_GAIN = 1.04
 OFFSET_CODES_APART = 4
+
+# signoff's start-up file turns ngspice's model parameter check off; our decks turn it back on, so a device
+# that falls into a broken model bin at some corner (Fatal: Dsub is negative) stops the run
+MODEL_CHECK = ["unset ng_nomodcheck"]
 
 ADC = ROOT / "circuits" / "comtaf_adc.spice"
 LEAF_FILES = {"comtaf_th": "comtaf_th.spice", "comtaf_core": "comtaf_core.spice",
@@ -57,7 +62,7 @@ def run(folder, name, text):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                             check=False, timeout=1800)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|no such vector|could not find",
+    if result.returncode != 0 or re.search(r"^Error|^Fatal|simulation interrupted|no such vector|could not find",
                                            result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
     return result.stdout
@@ -118,7 +123,12 @@ def adc_body():
     return ports, body
 
 
-def fixture(header, netlist, vdd, offset_code, tail_code, stimulus, short):
+def strobe_edge(period):
+    """The fixture's first rising clock edge, which strobes the sample held at CLOCK_FALL."""
+    return CLOCK_FALL + period / 2
+
+
+def fixture(header, netlist, vdd, offset_code, tail_code, stimulus, short, period=PERIOD):
     """The whole converter without its logic, flattened, its trims held by sources.
 
     stimulus and short are source values for the differential input and the calibration short, both
@@ -130,7 +140,7 @@ def fixture(header, netlist, vdd, offset_code, tail_code, stimulus, short):
     ports, body = adc_body()
     lines = [f".include {header}", f".include {netlist}", *leaf_includes(netlist), f".param vdd={vdd}",
              *body, "vvss vss 0 0", "vdd vdd 0 {vdd}", "ibias vdd ibias 25u", "ribias vdd ibias 10meg",
-             f"vclk clk_source 0 pulse({{vdd}} 0 {CLOCK_FALL} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD})",
+             f"vclk clk_source 0 pulse({{vdd}} 0 {CLOCK_FALL} 100p 100p {period / 2 - 100e-12:.4e} {period})",
              "rclk clk_source clk 50", f"vvcm vcm_source 0 {VCM}", "rvcm vcm_source vcm 50",
              f"vstimulus stimulus 0 {stimulus}", f"vshortmode shortmode 0 {short}", "vmode mode 0 1",
              "bstim stim 0 v = v(mode) * v(stimulus)",
@@ -147,7 +157,7 @@ def fixture(header, netlist, vdd, offset_code, tail_code, stimulus, short):
 
 # Track-and-hold: gain and pedestal, clocked, with the converter as its load
 
-def hold_lines(vdd):
+def hold_lines(vdd, period):
     """Four samples in one run: the calibration short, 0 mV, and +175 mV twice at the input.
 
     The second +175 mV sample is taken with the latches' previous decisions at the same level, as in the
@@ -155,20 +165,22 @@ def hold_lines(vdd):
     and is tracked after the next strobe. Sample k is held at the falling edge CLOCK_FALL + k periods
     and strobed after the following rising edge.
     """
-    change = STROBE_EDGE + 0.1e-9 + PERIOD
+    strobe = strobe_edge(period)
+    change = strobe + 0.1e-9 + period
     points = ["0 0", f"{change - 0.05e-9:.4e} 0", f"{change:.4e} {REFERENCE_V:.4f}"]
-    short = f"pwl(0 {vdd} {STROBE_EDGE + 0.05e-9:.4e} {vdd} {STROBE_EDGE + 0.1e-9:.4e} 0)"
+    short = f"pwl(0 {vdd} {strobe + 0.05e-9:.4e} {vdd} {strobe + 0.1e-9:.4e} 0)"
     return "pwl(" + " ".join(points) + ")", short
 
 
 HOLD_SAMPLES = {"short": 0, "zero": 1, "top": 3}
 
 
-def hold_control(vdd):
-    lines = [f"tran 1n {STROBE_EDGE + 3 * PERIOD + 2.5e-9:.4e}", "let held = v(hp) - v(hn)"]
+def hold_control(vdd, period):
+    strobe = strobe_edge(period)
+    lines = [f"tran 1n {strobe + 3 * period + 2.5e-9:.4e}", "let held = v(hp) - v(hn)"]
     for sample in HOLD_SAMPLES.values():
         lines += [f"meas tran strobe{sample} when v(clk_latch)={vdd / 2} rise=1 "
-                  f"from={STROBE_EDGE + sample * PERIOD - 0.1e-9:.4e}",
+                  f"from={strobe + sample * period - 0.1e-9:.4e}",
                   f"meas tran held{sample} find held at=$&strobe{sample}",
                   f"echo \"held {sample} $&held{sample}\""]
     return lines + ["destroy all"]
@@ -186,13 +198,13 @@ def hold_figures(text):
 
 # Comparator thresholds: the clocked fixture, each comparator's input shifted until it flips
 
-def comparator_deck(header, netlist, vdd, offset_code, tail_code, centres):
-    stimulus, short = hold_lines(vdd)
+def comparator_deck(header, netlist, vdd, offset_code, tail_code, centres, period):
+    stimulus, short = hold_lines(vdd, period)
     lines = ["comtaf linearity: track-and-hold samples and comparator thresholds in the clocked converter"]
-    lines += fixture(header, netlist, vdd, offset_code, tail_code, stimulus, short)
-    lines += [".control", "set num_threads=1", "save v(hp) v(hn) v(clk_latch) "
+    lines += fixture(header, netlist, vdd, offset_code, tail_code, stimulus, short, period)
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, "save v(hp) v(hn) v(clk_latch) "
               + " ".join(f"v(therm{k})" for k in range(15))]
-    lines += hold_control(vdd)
+    lines += hold_control(vdd, period)
     lines += ["alter vmode dc = 0"]
     for k in range(15):
         lines += [f"let low{k} = {-BRACKET_V}", f"let high{k} = {BRACKET_V}"]
@@ -204,7 +216,7 @@ def comparator_deck(header, netlist, vdd, offset_code, tail_code, centres):
                   f"alter vshiftp{k} dc = $&half{k}", f"alter vshiftn{k} dc = $&half{k}"]
 
     # results go into shell variables, because destroy takes the transient's vectors with it
-    lines += [f"tran 1n {ROUND_STOP:.4e}"]
+    lines += [f"tran 1n {strobe_edge(period) + DECISION_WAIT:.4e}"]
     for k in range(15):
         lines += [f"let qend{k} = v(therm{k})[length(v(therm{k})) - 1]", f"set decided{k} = 0",
                   f"if qend{k} gt {vdd / 2}", f"set decided{k} = 1", "end"]
@@ -262,7 +274,7 @@ def search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short, s
     """The logic's searches on the core's DC operating points, the held inputs scaled as the T/H scales them."""
     lines = ["comtaf linearity: trim search and DC sweeps"]
     lines += core_fixture(header, netlist, vdd)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, "set wr_singlescale", "set wr_vecnames",
               f"let ocode = {RESET_OFFSET}", f"let tcode = {RESET_TAIL}"]
 
     # each decision goes into a shell variable, because destroy takes the operating point's vectors with it
@@ -353,36 +365,55 @@ def transition_from(path, k, thresholds, gain, held_zero):
     return (found - held_zero) / gain
 
 
+@dataclass(frozen=True)
+class TrimSearch:
+    """The trim search's codes and the clocked fixture's figures at them."""
+    offset_code: int
+    first_offset: int
+    tail_code: int
+    fixture_codes: tuple
+    gain: float
+    held_zero: float
+    held_short: float
+    thresholds: list
+
+
+def trim_search(folder, header, netlist, vdd, period=PERIOD, sweeps=True):
+    """The logic's searches on the core, each comparator's threshold from the clocked fixture.
+
+    A first search with ideal comparators and the track-and-hold's typical gain gives the codes the
+    fixture runs at; the thresholds move by less than the bisection's step over three tail codes. The
+    fixture then gives the track-and-hold's samples and the comparator thresholds at those codes, and the
+    search runs again; once more if the codes moved far.
+    """
+    text = run(folder, "search0", search_deck(header, netlist, vdd, [0.0] * 15, TYPICAL_HOLD_GAIN, 0.0, 0.0,
+                                              sweeps=False))
+    _, offset_code, tail_code, centres, slopes = search_results(text)
+    fixture_codes = []
+    for attempt in range(2):
+        fixture_codes.append((offset_code, tail_code))
+        text = run(folder, f"fixture{attempt}",
+                   comparator_deck(header, netlist, vdd, offset_code, tail_code, centres, period))
+        gain, held_zero, held_short = hold_figures(text)
+        thresholds = [value + slope * held_zero for value, slope in zip(comparator_thresholds(text), slopes)]
+        text = run(folder, f"search{attempt + 1}",
+                   search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short, sweeps))
+        first_offset, next_offset, next_tail, centres, slopes = search_results(text)
+        moved = (abs(next_tail - tail_code) > TAIL_CODES_APART or abs(next_offset - offset_code) > OFFSET_CODES_APART)
+        offset_code, tail_code = next_offset, next_tail
+        if not moved:
+            return TrimSearch(offset_code, first_offset, tail_code, tuple(fixture_codes), gain, held_zero,
+                              held_short, thresholds)
+    raise BenchError(f"the trim codes kept moving between fixture runs: {fixture_codes}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # a first search with ideal comparators and the track-and-hold's typical gain, for the codes the fixture
-    # runs at; the thresholds move by less than the bisection's step over three tail codes
-    text = run(folder, "search0", search_deck(header, netlist, vdd, [0.0] * 15, TYPICAL_HOLD_GAIN, 0.0, 0.0,
-                                              sweeps=False))
-    _, offset_code, tail_code, centres, slopes = search_results(text)
-
-    # track-and-hold samples and comparator thresholds at those codes, then the search again; once more
-    # if the codes moved far
-    fixture_codes = []
-    for attempt in range(2):
-        fixture_codes.append((offset_code, tail_code))
-        text = run(folder, f"fixture{attempt}",
-                   comparator_deck(header, netlist, vdd, offset_code, tail_code, centres))
-        gain, held_zero, held_short = hold_figures(text)
-        thresholds = [value + slope * held_zero for value, slope in zip(comparator_thresholds(text), slopes)]
-        text = run(folder, f"search{attempt + 1}",
-                   search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short))
-        first_offset, next_offset, next_tail, centres, slopes = search_results(text)
-        moved = (abs(next_tail - tail_code) > TAIL_CODES_APART or abs(next_offset - offset_code) > OFFSET_CODES_APART)
-        offset_code, tail_code = next_offset, next_tail
-        if not moved:
-            break
-    else:
-        raise BenchError(f"the trim codes kept moving between fixture runs: {fixture_codes}")
+    found = trim_search(folder, header, netlist, vdd)
+    thresholds, gain, held_zero = found.thresholds, found.gain, found.held_zero
 
     before = transition_from(folder / "before.txt", 7, thresholds, gain, held_zero)
     final = transitions_from(folder / "final.txt", thresholds, gain, held_zero)
@@ -394,17 +425,17 @@ def main():
     print(f"inl_lsb = {result.worst_inl:.4f}")
     print(f"offset_mv = {offset_mv:.4f}")
     print(f"offset_before_mv = {before * 1e3:.4f}")
-    print(f"offset_trim = {offset_code}")
-    print(f"first_offset_trim = {first_offset}")
-    print(f"tail_trim = {tail_code}")
-    print(f"fixture_offset_trim = {fixture_codes[-1][0]}")
-    print(f"fixture_tail_trim = {fixture_codes[-1][1]}")
+    print(f"offset_trim = {found.offset_code}")
+    print(f"first_offset_trim = {found.first_offset}")
+    print(f"tail_trim = {found.tail_code}")
+    print(f"fixture_offset_trim = {found.fixture_codes[-1][0]}")
+    print(f"fixture_tail_trim = {found.fixture_codes[-1][1]}")
     print(f"t14_mv = {final[14] * 1e3:.4f}")
     print(f"fs_error_lsb = {fs_error:.4f}")
     print(f"t14_next_tail_mv = {next_tail * 1e3:.4f}")
     print(f"hold_gain = {gain:.5f}")
     print(f"held_zero_mv = {held_zero * 1e3:.4f}")
-    print(f"held_short_mv = {held_short * 1e3:.4f}")
+    print(f"held_short_mv = {found.held_short * 1e3:.4f}")
     print(f"worst_comparator_threshold_mv = {max(abs(value) for value in thresholds) * 1e3:.4f}")
     for k in range(15):
         print(f"# transition {k} {final[k] * 1e3:+9.4f} mV, comparator threshold {thresholds[k] * 1e3:+.4f} mV")

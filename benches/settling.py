@@ -10,12 +10,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from linearity import (INPUTS, OFFSET_BITS, PERIOD, SLOPE_STEP_V, STROBE_EDGE, TAIL_BITS,  # noqa: E402
+from linearity import (INPUTS, MODEL_CHECK, OFFSET_BITS, PERIOD, SLOPE_STEP_V, TAIL_BITS,  # noqa: E402
                        TYPICAL_HOLD_GAIN, BenchError, core_fixture, fixture, run, search_deck, search_results,
-                       set_code)
+                       set_code, strobe_edge)
 from measure.errors import MeasureError  # noqa: E402
 from measure.quantizer import LSB_V  # noqa: E402
 
+STROBE_EDGE = strobe_edge(PERIOD)
 FULL_SCALE_LOW = -0.206
 FULL_SCALE_HIGH = 0.196
 
@@ -48,19 +49,22 @@ def settling_deck(header, netlist, vdd, offset_code, tail_code):
     for comparator, _, _ in CASES:
         inp, inn = INPUTS[comparator]
         probes |= {f"v({inp})", f"v({inn})", f"v(xcmp{comparator}.gate_p)", f"v(xcmp{comparator}.gate_n)"}
-    lines += [".control", "set num_threads=1", "save v(clk) v(hp) v(hn) " + " ".join(sorted(probes)),
-              f"tran 1n {STROBE_EDGE + (len(levels) - 1) * PERIOD + 0.5e-9:.4e}"]
+    lines += [".control", "set num_threads=1", *MODEL_CHECK,
+              "save v(clk) v(clk_sample) v(hp) v(hn) " + " ".join(sorted(probes)),
+              f"tran 1n {STROBE_EDGE + (len(levels) - 1) * PERIOD + 3e-9:.4e}"]
 
-    # the preamplifier nodes and the comparator gates just before the clock edge that strobes each sample
+    # the preamplifier nodes and the comparator gates where the comparator switches open on each strobed
+    # sample, which is up to 1 ns after the clock edge at the slow corners
     for comparator, settled, stepped in reads:
         inp, inn = INPUTS[comparator]
         lines += ["let held = v(hp) - v(hn)", f"let node{comparator} = v({inp}) - v({inn})",
                   f"let gate{comparator} = v(xcmp{comparator}.gate_p) - v(xcmp{comparator}.gate_n)"]
         for sample in (settled, stepped):
-            moment = STROBE_EDGE + sample * PERIOD - 0.1e-9
-            lines += [f"meas tran node{sample} find node{comparator} at={moment:.4e}",
-                      f"meas tran gate{sample} find gate{comparator} at={moment:.4e}",
-                      f"meas tran held{sample} find held at={moment:.4e}",
+            edge = STROBE_EDGE + sample * PERIOD
+            lines += [f"meas tran open{sample} when v(clk_sample)={vdd / 2} rise=1 from={edge - 0.1e-9:.4e}",
+                      f"meas tran node{sample} find node{comparator} at=$&open{sample}",
+                      f"meas tran gate{sample} find gate{comparator} at=$&open{sample}",
+                      f"meas tran held{sample} find held at=$&open{sample}",
                       f"echo \"read {comparator} {sample} $&node{sample} $&gate{sample} $&held{sample}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -30,11 +30,11 @@ STRING_ORDER = "PNNPPNNP"
 PAIR_UNIT = (6.0, 0.5)
 PAIR_ROWS = ["ABBA", "BAAB"]
 
-# Tail DAC units (w, l) and array
-TAIL_UNIT = (6.0, 1.0)
-TAIL_FIXED = 12
+# Tail DAC units (w, l) and array, whose 87 units fill three rows with the half step at the centre
+TAIL_UNIT = (3.3, 0.5)
+TAIL_FIXED = 24
 TAIL_BITS = 5
-TAIL_GRID = (5, 15)
+TAIL_GRID = (3, 29)
 
 # Offset DAC units (w, l) and array: five magnitude bits, with off5 and off_b5 choosing the side
 OFFSET_UNIT = (1.0, 2.0)
@@ -43,7 +43,7 @@ OFFSET_GRID = (8, 8)
 
 # Switches and the bias reference (drain, gate, source, w, fingers, l), each finger its own device
 TAIL_SWITCHES = [
-    ("ibias", "ibias", "vss", 10.0, 1, 1.0),
+    ("ibias", "ibias", "vss", 5.0, 1, 0.5),
     ("tail", "vdd", "tf1", 7.2, 2, 0.15),
     ("tail", "tail4", "ts4", 18.0, 2, 0.15),
     ("tail", "tail3", "ts3", 9.0, 2, 0.15),
@@ -336,14 +336,13 @@ def centroid(rows, columns, counts):
     return grid
 
 
-def current_array(name, device, counts, shape, pitch, over):
+def current_array(name, device, counts, shape, pitch):
     """Common-centroid array of mirror units (gate ibias, source vss) with a ring of dummies. Places that no
-    unit takes are dummies too."""
+    unit takes are dummies too. Each row's drain tracks run below it, one for every net the row holds."""
     block = Block(name)
     rows, columns = shape
     spare = rows * columns - sum(counts.values())
     grid = centroid(rows, columns, counts | ({"dummy": spare} if spare else {}))
-    nets = ["vss", *counts]
     cursor, strips = 0.0, []
     for r in range(-1, rows + 1):
         units = []
@@ -351,8 +350,9 @@ def current_array(name, device, counts, shape, pitch, over):
             net = grid.get((r, c), "dummy")
             terminals = ("vss", "vss", "vss") if net == "dummy" else ("vss", "ibias", net)
             units.append((device, c * pitch, terminals if c < columns / 2 else terminals[::-1]))
-        y = cursor if over else cursor + sum(track_width(net) + TRACK_SPACE for net in nets) + 0.45
-        top = block.row(units, y, nets, ["vss", "ibias"], over)
+        nets = ["vss", *(net for net in counts if net in {grid.get((r, c)) for c in range(columns)})]
+        y = cursor + sum(track_width(net) + TRACK_SPACE for net in nets) + 0.45
+        top = block.row(units, y, nets, ["vss", "ibias"])
         strips.append(top + 0.8)
         cursor = top + 1.6
     block.ring(between=strips[:-1])
@@ -457,8 +457,8 @@ def build():
 
     tail_counts = {"tf1": TAIL_FIXED, **{f"ts{k}": 2 * 2 ** k for k in reversed(range(TAIL_BITS))}, "th": 1}
     offset_counts = {**{f"os{k}": 2 ** (k + 1) for k in reversed(range(OFFSET_BITS))}, "osh": 1}
-    stack = [current_array("offset_dac", found[mos(*OFFSET_UNIT)[0]], offset_counts, OFFSET_GRID, 3.1, over=False),
-             current_array("tail_dac", found[mos(*TAIL_UNIT)[0]], tail_counts, TAIL_GRID, 2.2, over=True),
+    stack = [current_array("offset_dac", found[mos(*OFFSET_UNIT)[0]], offset_counts, OFFSET_GRID, 3.1),
+             current_array("tail_dac", found[mos(*TAIL_UNIT)[0]], tail_counts, TAIL_GRID, 1.8),
              switch_block("tail_switches", TAIL_SWITCHES, found),
              switch_block("offset_switches", OFFSET_SWITCHES, found, first=("dp", "vss", "dn")),
              pair_array(found[mos(*PAIR_UNIT, lvt=True)[0]]),

@@ -43,7 +43,7 @@ cosim-smoke: $(COSIM_LIB)
 	@awk '/^done_cycle /{d=$$3} /^offset_first /{f=$$3} /^offset_trim /{o=$$3} /^tail_trim /{t=$$3} \
 		/^code_end /{c=$$3} /^cal_error_end /{e=$$3} /^clk_to_trim_ps /{p=$$3} \
 		END {ok = d != "" && f != "" && o != "" && t != "" && c != "" && e != "" && p != ""; \
-		ok = ok && d == 66 && f == 39 && o == 41 && t == 21 && c == 7 && e == 0 && p > 0 && p < 2000; \
+		ok = ok && d == 76 && f == 39 && o == 41 && t == 21 && c == 7 && e == 0 && p > 0 && p < 2000; \
 		print ok ? "cosim-smoke: pass" : "cosim-smoke: FAIL"; exit !ok}' $(LOGIC_OUT)/cosim_smoke.log
 
 logic-lint:

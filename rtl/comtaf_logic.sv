@@ -12,11 +12,17 @@
 // shows it after falling edge n+2. So code lags the sampling edge by exactly
 // two clock cycles.
 //
-// A trim written at falling edge m is decided at edge m+3, where therm_q holds
-// the sample taken after edge m+1. That sample had a full cycle of settling
-// after the trim changed and was strobed about 12 ns after it. We skip the
-// sample taken after edge m, because it was held only 0.4 ns after the change.
-// The next trial is written at the decision edge.
+// An offset trim written at falling edge m is decided at edge m+3, where
+// therm_q holds the sample taken after edge m+1. That sample had a full cycle
+// of settling after the trim changed and was strobed about 12 ns after it. We
+// skip the sample taken after edge m, because it was held only 0.4 ns after
+// the change. The next trial is written at the decision edge.
+//
+// A tail trim needs longer. When a tail bit turns on, its mirror unit kicks
+// the shared gate line, and 12 ns later the top threshold can still be a few
+// tail codes off. So a gain trial written at edge m is decided at edge m+5,
+// from the sample taken after edge m+3 and strobed about 28 ns after the
+// write, when the error is below a tenth of a code.
 //
 // Counting falling edges from the release of rst_n (edge 1 is the first):
 //   edges 1 and 2    reset synchronizer
@@ -25,11 +31,12 @@
 //   edge 22          short off, cal_ref up, tail_trim 0
 //   edges 36 to 38   reference check reads bit 14 (samples taken 12 to 14
 //                    cycles after cal_ref rose)
-//   edges 41 to 53   gain decisions, every third edge
-//   edge 53          short on, cal_ref down
-//   edge 57          first touch-up trial, so the shorted input has settled
+//   edge 38          first gain trial (tail code 16)
+//   edges 43 to 63   gain decisions, every fifth edge
+//   edge 63          short on, cal_ref down
+//   edge 67          first touch-up trial, so the shorted input has settled
 //                    for five cycles by the first decision sample
-//   edges 60 to 66   touch-up decisions, cal_done rises at edge 66
+//   edges 70 to 76   touch-up decisions, cal_done rises at edge 76
 // When the reference check fails, the gain search is skipped, the short goes
 // back on at edge 38 and cal_done rises at edge 51.
 
@@ -58,6 +65,10 @@ module comtaf_logic (
 
     localparam logic [5:0] OFFSET_MID = 6'd32;
     localparam logic [4:0] TAIL_MID   = 5'd16;
+
+    // Timer value at a decision edge
+    localparam logic [3:0] TRIAL_LAST = 4'd2;
+    localparam logic [3:0] GAIN_LAST  = 4'd4;
 
     // Reset synchronizer
     logic [1:0] reset_sync;
@@ -164,7 +175,7 @@ module comtaf_logic (
                 end
 
                 OFFSET: begin
-                    if (timer == 4'd2) begin
+                    if (timer == TRIAL_LAST) begin
                         timer <= '0;
                         if (trial[0]) begin
                             phase       <= CHECK;
@@ -200,7 +211,7 @@ module comtaf_logic (
                 end
 
                 GAIN: begin
-                    if (timer == 4'd2) begin
+                    if (timer == GAIN_LAST) begin
                         timer <= '0;
                         if (trial[0]) begin
                             phase       <= TOUCH_WAIT;
@@ -227,7 +238,7 @@ module comtaf_logic (
                 end
 
                 TOUCH: begin
-                    if (timer == 4'd2) begin
+                    if (timer == TRIAL_LAST) begin
                         timer <= '0;
                         if (trial[0]) begin
                             phase       <= DONE;

@@ -18,6 +18,7 @@ module comtaf_logic_reset_tb;
     int errors = 0;
     int checks = 0;
     int unknown_bits = 0;
+    int done_edge = 0;
 
     comtaf_logic dut (.*);
 
@@ -47,13 +48,20 @@ module comtaf_logic_reset_tb;
         @(posedge clk);
         #1 rst_n = 1'b1;
 
-        repeat (120) begin
+        // Bit 14 is high through the reference check at tail code 0 and random
+        // in the gain search, so the five-cycle gain trials run as well.
+        for (int count = 1; count <= 120; count++) begin
             @(negedge clk);
-            therm = {$urandom} % 2 ? 15'h00ff : 15'h007f;
             #1 check_known("calibration");
+            if (cal_done && done_edge == 0) done_edge = count;
+            therm = {$urandom} % 2 ? 15'h00ff : 15'h007f;
+            therm[14] = cal_ref && (tail_trim == 5'd0 || {$urandom} % 2);
         end
         if (!cal_done) begin
             $display("FAIL cal_done never rose");
+            errors++;
+        end else if (done_edge != 76) begin
+            $display("FAIL cal_done at edge %0d, expected 76", done_edge);
             errors++;
         end
 

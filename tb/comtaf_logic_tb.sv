@@ -12,6 +12,10 @@ module comtaf_logic_tb;
     localparam real OFFSET_STEP  = 1.0;
     localparam int  NEVER        = -1;
 
+    // Tail bias kick, in tail codes 12 ns after a tail bit turns on, and its decay in ns
+    localparam real TAIL_KICK_CODES = 3.0;
+    localparam real TAIL_KICK_TAU   = 4.0;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic [14:0] therm = '0;
@@ -42,11 +46,11 @@ module comtaf_logic_tb;
     int unsigned state = 32'h2545f491;
 
     // Overdrive relative to tail code 16, from the tail DAC current
-    function automatic real overdrive(input int tail);
+    function automatic real overdrive(input real tail);
         return $sqrt((0.55 + 0.034 * tail) / (0.55 + 0.034 * 16));
     endfunction
 
-    function automatic real threshold_mv(input int k, input int offset, input int tail);
+    function automatic real threshold_mv(input int k, input int offset, input real tail);
         real vov;
         vov = overdrive(tail);
         return gain_scale * vov * (k - 7) * LSB_MV + pair_offset_mv
@@ -115,17 +119,25 @@ module comtaf_logic_tb;
     //
     // A sample taken less than a cycle after its trims, switches or reference
     // moved gets every decision inverted, so a decision taken from it is
-    // always wrong. With upsets set, clean samples also get upsets on bits 7
-    // and 14, never two within three samples and never during the reference
-    // check. Each trial is decided by one sample, so an upset on that sample
-    // costs the trial.
+    // always wrong. When a tail bit turns on, the comparators see a tail code
+    // lower by TAIL_KICK_CODES at 12 ns after the write, decaying with
+    // TAIL_KICK_TAU. That is 0.41 codes at the strobe 20 ns after the write
+    // and 0.055 codes at 28 ns.
+    //
+    // With upsets set, clean samples also get upsets on bits 7 and 14, never
+    // two within three samples and never during the reference check. Each
+    // trial is decided by one sample, so an upset on that sample costs the
+    // trial.
     int          sample_index = 0;
     int          since_upset = 0;
     logic [13:0] conditions_before = '0;
+    logic [4:0]  tail_before = '0;
+    realtime     kick_time = -1000.0;
     logic [14:0] expected_therm [0:1023];
 
     always @(negedge clk) begin
         real         vin;
+        real         tail_seen;
         realtime     now;
         bit          clean;
         bit          reference_up;
@@ -144,6 +156,15 @@ module comtaf_logic_tb;
         clean = conditions == conditions_before;
         conditions_before = conditions;
 
+        // Tail code at the strobe, half a period after the edge. The kick is
+        // clamped at tail code 0 to keep the overdrive real on the sample right
+        // after the write, which is inverted anyway.
+        if ((tail_trim & ~tail_before) != 0) kick_time = now - SAMPLE_DELAY;
+        tail_before = tail_trim;
+        tail_seen = tail_trim - TAIL_KICK_CODES
+                  * $exp((12.0 - (now - SAMPLE_DELAY + PERIOD / 2 - kick_time)) / TAIL_KICK_TAU);
+        if (tail_seen < 0.0) tail_seen = 0.0;
+
         if (cal_short)
             vin = 0.0;
         else if (reference_up)
@@ -154,7 +175,7 @@ module comtaf_logic_tb;
             vin = user_mv;
 
         for (int k = 0; k < 15; k++)
-            decision[k] = vin + noise_mv * gaussian() > threshold_mv(k, offset_trim, tail_trim);
+            decision[k] = vin + noise_mv * gaussian() > threshold_mv(k, offset_trim, tail_seen);
         since_upset++;
         if (!clean) begin
             decision = ~decision;
@@ -274,8 +295,8 @@ module comtaf_logic_tb;
         run_reset();
         wait_done(120);
 
-        want_done = expect_reference ? 66 : 51;
-        want_off = expect_reference ? 53 : 38;
+        want_done = expect_reference ? 76 : 51;
+        want_off = expect_reference ? 63 : 38;
         if (!cal_done) fail({name, ": cal_done never rose"});
         else if (done_edge != want_done)
             fail($sformatf("%s: cal_done at edge %0d, expected %0d", name, done_edge, want_done));

@@ -1,4 +1,4 @@
-"""The whole-converter post script on synthetic records with known answers."""
+"""The calibration post script on synthetic records with known answers."""
 
 import os
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import THRESHOLDS_V, ideal_codes, sine_samples
+from measure import THRESHOLDS_V
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 8e-9
@@ -21,10 +21,11 @@ NAMES = ["held", "v(xadc.clk_latch)", "v(code0)", "v(code1)", "v(code2)", "v(cod
          "v(cal_error)", "v(off0)", "v(off1)", "v(off2)", "v(off3)", "v(off4)", "v(off5)", "v(tail0)", "v(tail1)",
          "v(tail2)", "v(tail3)", "v(tail4)", "v(rst_n)", "supply", "v(diff)", "v(xadc.in_on)"]
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+)$")
-TRANSITION = re.compile(r"^# transition +(\d+) \(code \d+ to \d+\) +([-+][0-9.]+) mV +([-+][0-9.]+) LSB$")
 
-# ramp samples on half millivolts, so a transition planted on a whole millivolt is bracketed exactly
-RAMP = (np.arange(-190, 191) + 0.5) * 1e-3
+# the two cal ramps, near zero and near the top transition
+ZERO = np.arange(-8, 8, 0.5) * 1e-3
+TOP = np.arange(160, 190) * 1e-3
+COUNT = ZERO.size + TOP.size
 
 
 def trim_bits(done, value, width):
@@ -76,32 +77,27 @@ def write(folder, table, header=" ".join(["time"] + NAMES)):
     (folder / "wave.txt").write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder, kind, count, split=0):
+def run_post(folder, count=COUNT, split=ZERO.size, kind="cal"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    arguments = ["--kind", kind, "--period", str(PERIOD), "--first", str(FIRST), "--count", str(count)]
-    if split:
-        arguments += ["--split", str(split)]
+    arguments = ["--kind", kind, "--period", str(PERIOD), "--first", str(FIRST), "--count", str(count),
+                 "--split", str(split)]
     result = subprocess.run([sys.executable, str(ROOT / "benches/convert_post.py"), *arguments],
                             capture_output=True, text=True, env=environment, check=False, timeout=60)
-    figures, transitions = {}, {}
+    figures = {}
     for line in result.stdout.splitlines():
-        if match := TRANSITION.match(line):
-            transitions[int(match[1])] = (float(match[2]), float(match[3]))
-        elif match := FIGURE.match(line):
-            assert match[1] not in figures, f"{match[1]} printed twice"
-            figures[match[1]] = float(match[2])
-        else:
-            assert line.startswith("# "), f"unparsed line {line!r}"
-    return result, figures, transitions
+        match = FIGURE.match(line)
+        assert match, f"unparsed line {line!r}"
+        assert match[1] not in figures, f"{match[1]} printed twice"
+        figures[match[1]] = float(match[2])
+    return result, figures
 
 
-def sine_record(planted=None, gain=1.04):
-    held = sine_samples()
-    codes = ideal_codes(held)
-    for index, error in (planted or {}).items():
-        codes[index] += error
-    assert codes.min() >= 0 and codes.max() <= 15
-    return columns(held / gain, codes, gain=gain)
+def cal_record(offset_mv=1.25, top_mv=178.5, cycles=61, error=0):
+    thresholds = THRESHOLDS_V.copy()
+    thresholds[7], thresholds[14] = offset_mv * 1e-3, top_mv * 1e-3
+    inputs = np.concatenate([ZERO, TOP])
+    codes = np.searchsorted(thresholds, inputs, side="left")
+    return columns(inputs, codes, gain=1.04, offset_trim=38, tail_trim=13, cal_cycles=cycles, cal_error=error)
 
 
 def assert_fails(result, figures, message):
@@ -110,98 +106,13 @@ def assert_fails(result, figures, message):
     assert figures == {}
 
 
-# ramp
-
-
-@pytest.mark.parametrize("bow_mv, narrow, wide, gain", [(1, 2, 11, 1.0), (-1, 11, 2, 1.04)])
-def test_ramp_gives_the_planted_transitions(tmp_path, bow_mv, narrow, wide, gain):
-    planted_mv = np.zeros(15)
-    planted_mv[3:8] = bow_mv * np.array([2, 4, 6, 4, 2])
-    thresholds = THRESHOLDS_V + planted_mv * 1e-3
-
-    # brackets 3 and 5 mV wide around two transitions
-    inputs = RAMP
-    for k, gap in ((narrow, 1), (wide, 2)):
-        inputs = inputs[np.abs(inputs - thresholds[k]) > gap * 1e-3]
-    codes = np.searchsorted(thresholds, inputs, side="left")
-    write(tmp_path, columns(inputs, codes, gain=gain)[1])
-
-    # the transitions are referred to the bench input, whatever the track-and-hold's gain
-    result, figures, transitions = run_post(tmp_path, "ramp", inputs.size)
-    assert result.returncode == 0, result.stderr
-    assert figures["clocked_inl_lsb"] == pytest.approx(0.24, abs=1e-4)
-    assert figures["clocked_dnl_lsb"] == pytest.approx(0.08, abs=1e-4)
-    assert figures["transition_resolution_lsb"] == pytest.approx(0.2, abs=1e-4)
-    assert figures["code_inversions"] == 0
-    assert sorted(transitions) == list(range(1, 16))
-    for k in range(1, 16):
-        assert transitions[k][0] == pytest.approx((k - 8) * 25 + planted_mv[k - 1], abs=1e-3)
-        assert transitions[k][1] == pytest.approx(planted_mv[k - 1] / 25, abs=1e-3)
-
-    # code errors are taken against the held input, where each planted millivolt puts one sample a code off
-    wrong = 18 if gain == 1.0 else np.count_nonzero(ideal_codes(gain * inputs) != codes)
-    assert gain == 1.0 or wrong > 18
-    assert figures["samples"] == inputs.size
-    assert figures["worst_error_lsb"] == 1
-    assert figures["wrong_samples"] == wrong
-    assert figures["missing_codes"] == 0
-    assert figures["analog_power_mw"] == pytest.approx(3.6, abs=1e-4)
-
-
-@pytest.mark.parametrize("error", [1, 2])
-def test_ramp_with_a_wrong_code(tmp_path, error):
-    codes = ideal_codes(RAMP)
-    spike = np.flatnonzero(np.isclose(RAMP, 0.0105))[0]
-    codes[spike] += error
-    write(tmp_path, columns(RAMP, codes)[1])
-    result, figures, transitions = run_post(tmp_path, "ramp", RAMP.size)
-    assert result.returncode == 0, result.stderr
-    assert figures["worst_error_lsb"] == error
-    assert figures["wrong_samples"] == 1
-    assert figures["code_inversions"] == 1
-    assert "out of order" in result.stdout
-    for k in range(9, 9 + error):
-        assert transitions[k][0] == pytest.approx(10.0, abs=1e-3)
-
-
-def test_ramp_that_never_reaches_the_top_code_fails(tmp_path):
-    write(tmp_path, columns(RAMP, np.minimum(ideal_codes(RAMP), 14))[1])
-    assert_fails(*run_post(tmp_path, "ramp", RAMP.size)[:2], "code 15 is never reached")
-
-
-# sine
-
-
-@pytest.mark.parametrize("planted, worst", [({}, 0), ({4: 1}, 1), ({4: 2, 40: -1}, 2), ({4: -1, 40: 2}, 2)])
-def test_sine_code_errors_against_the_held_input(tmp_path, planted, worst):
-    write(tmp_path, sine_record(planted)[1])
-    result, figures, transitions = run_post(tmp_path, "sine", 64)
-    assert result.returncode == 0, result.stderr
-    assert figures["worst_error_lsb"] == worst
-    assert figures["wrong_samples"] == len(planted)
-    assert figures["samples"] == 64
-    assert figures["missing_codes"] == 0
-    assert figures["analog_power_mw"] == pytest.approx(3.6, abs=1e-4)
-    assert figures["offset_trim"] == 38
-    assert figures["tail_trim"] == 13
-    assert transitions == {} and "clocked_inl_lsb" not in figures
-
-
 # calibration
 
 
 @pytest.mark.parametrize("offset_mv, top_mv, cycles, error", [(1.25, 178.5, 61, 0), (-2.25, 171.5, 83, 1)])
 def test_cal_figures(tmp_path, offset_mv, top_mv, cycles, error):
-    zero = np.arange(-8, 8, 0.5) * 1e-3
-    top = np.arange(160, 190) * 1e-3
-    thresholds = THRESHOLDS_V.copy()
-    thresholds[7], thresholds[14] = offset_mv * 1e-3, top_mv * 1e-3
-    inputs = np.concatenate([zero, top])
-    codes = np.searchsorted(thresholds, inputs, side="left")
-    write(tmp_path, columns(inputs, codes, gain=1.04, offset_trim=38, tail_trim=13, cal_cycles=cycles,
-                            cal_error=error)[1])
-
-    result, figures, _ = run_post(tmp_path, "cal", inputs.size, split=zero.size)
+    write(tmp_path, cal_record(offset_mv, top_mv, cycles, error)[1])
+    result, figures = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["cal_cycles"] == cycles
     assert figures["cal_error"] == error
@@ -214,16 +125,30 @@ def test_cal_figures(tmp_path, offset_mv, top_mv, cycles, error):
     assert figures["t14_held_mv"] == pytest.approx(1.04 * top_mv, abs=1e-3)
 
 
+def test_record_before_cal_done_fails(tmp_path):
+    write(tmp_path, cal_record(cycles=FIRST + 3)[1])
+    assert_fails(*run_post(tmp_path), "the record starts before cal_done")
+
+
+@pytest.mark.parametrize("kind, split, message", [("ramp", ZERO.size, "invalid choice: 'ramp'"),
+                                                  ("sine", ZERO.size, "invalid choice: 'sine'"),
+                                                  ("cal", 0, "split 0 must leave samples in both cal ramps"),
+                                                  ("cal", COUNT, f"split {COUNT} must leave samples")])
+def test_other_kinds_and_splits_are_refused(tmp_path, kind, split, message):
+    write(tmp_path, cal_record()[1])
+    assert_fails(*run_post(tmp_path, split=split, kind=kind), message)
+
+
 # bad records
 
 
 def test_missing_record_fails(tmp_path):
-    assert_fails(*run_post(tmp_path, "sine", 64)[:2], "no such file")
+    assert_fails(*run_post(tmp_path), "no such file")
 
 
 def test_record_without_header_fails(tmp_path):
-    write(tmp_path, sine_record()[1], header=None)
-    assert_fails(*run_post(tmp_path, "sine", 64)[:2], "no header")
+    write(tmp_path, cal_record()[1], header=None)
+    assert_fails(*run_post(tmp_path), "no header")
 
 
 @pytest.mark.parametrize("names, message", [
@@ -232,39 +157,40 @@ def test_record_without_header_fails(tmp_path):
      r"holds v\(off5\) in column 14, where the decks write v\(off4\)"),
 ])
 def test_record_with_other_vectors_fails(tmp_path, names, message):
-    table = sine_record()[1]
+    table = cal_record()[1]
     if len(names) < len(NAMES):
         table = np.delete(table, 1 + NAMES.index("v(off5)"), axis=1)
     write(tmp_path, table, header=" ".join(["time"] + names))
-    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)
+    assert_fails(*run_post(tmp_path), message)
 
 
 @pytest.mark.parametrize("end_cycles, message", [
-    (FIRST + 64 - 3, "no single strobe near"),
-    (FIRST + 64 - 1 + 2, r"code\d is read at"),
+    (FIRST + COUNT - 3, "no single strobe near"),
+    (FIRST + COUNT - 1 + 2, r"code\d is read at"),
 ])
 def test_record_cut_short_fails(tmp_path, end_cycles, message):
-    time, table = sine_record()
+    time, table = cal_record()
     write(tmp_path, table[time <= end_cycles * PERIOD])
-    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)
+    assert_fails(*run_post(tmp_path), message)
 
 
+@pytest.mark.parametrize("cycle", [FIRST + 10, FIRST + ZERO.size + 10])
 @pytest.mark.parametrize("points, level, message", [((0, POINTS), 0.0, "0 track phases end"),
                                                      ((15, 17), VDD, "2 track phases end")])
-def test_track_phase_missing_or_doubled_fails(tmp_path, points, level, message):
-    time, table = sine_record()
-    cycle, point = np.divmod(np.round(time / STEP).astype(int), POINTS)
-    table[(cycle == FIRST + 10) & (point >= points[0]) & (point < points[1]), -1] = level
+def test_track_phase_missing_or_doubled_fails(tmp_path, cycle, points, level, message):
+    time, table = cal_record()
+    cycles, point = np.divmod(np.round(time / STEP).astype(int), POINTS)
+    table[(cycles == cycle) & (point >= points[0]) & (point < points[1]), -1] = level
     write(tmp_path, table)
-    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)
+    assert_fails(*run_post(tmp_path), message)
 
 
 def test_full_record_reaches_the_last_read_out(tmp_path):
-    time, table = sine_record()
-    write(tmp_path, table[time <= (FIRST + 64 - 1 + 2.05) * PERIOD])
-    result, figures, _ = run_post(tmp_path, "sine", 64)
+    time, table = cal_record()
+    write(tmp_path, table[time <= (FIRST + COUNT - 1 + 2.05) * PERIOD])
+    result, figures = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["samples"] == 64
+    assert figures["t14_mv"] == pytest.approx(178.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -273,7 +199,7 @@ def test_full_record_reaches_the_last_read_out(tmp_path):
     (lambda lines: lines[:900] + [lines[901], lines[900]] + lines[902:], "time runs backwards"),
 ])
 def test_garbled_record_fails(tmp_path, damage, message):
-    write(tmp_path, sine_record()[1])
+    write(tmp_path, cal_record()[1])
     lines = (tmp_path / "wave.txt").read_text().splitlines()
     (tmp_path / "wave.txt").write_text("\n".join(damage(lines)) + "\n")
-    assert_fails(*run_post(tmp_path, "sine", 64)[:2], message)
+    assert_fails(*run_post(tmp_path), message)

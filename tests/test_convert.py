@@ -1,0 +1,392 @@
+"""The converter bench on synthetic records with known answers, its words coded by the RTL in Icarus."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import convert  # noqa: E402
+from linearity import CLOCK_FALL, BenchError  # noqa: E402
+from measure import THRESHOLDS_V, MeasureError, ideal_codes, sine_samples  # noqa: E402
+
+PERIOD = 8e-9
+POINTS = 20
+STEP = PERIOD / POINTS
+VDD = 1.8
+FIRST = convert.WARMUP_SAMPLES
+GAIN = 1.04
+PEDESTAL = -1.5e-3
+HEADER = " ".join(["time", *convert.VECTORS])
+TRANSITION = re.compile(r"^transition +(\d+) \(code \d+ to \d+\) +([-+][0-9.]+) mV +([-+][0-9.]+) LSB$")
+
+# ramp samples on half millivolts, so a transition planted on a whole millivolt is bracketed exactly
+RAMP = (np.arange(-190, 191) + 0.5) * 1e-3
+
+
+def thermometer(codes):
+    return (np.arange(15)[None, :] < np.asarray(codes)[:, None]).astype(int)
+
+
+def record(inputs, words, gain=GAIN):
+    """Record of a converter that holds inputs[n] at clock fall FIRST + n and decides words[n] at the next strobe.
+
+    The clock falls at CLOCK_FALL + c periods, between points 0 and 1 of cycle c. The track phase ends a point
+    later, clk_latch rises with the clock half a period after the fall, and the latches change at point 12 and
+    hold until the next strobe. The bench input steps to the next sample's value at point 7, while held, so a
+    read at a wrong edge gets the wrong sample.
+    """
+    count = len(inputs)
+    cycles = FIRST + count + 2
+    index = np.arange(cycles * POINTS)
+    time = CLOCK_FALL + (index - 0.5) * STEP
+    cycle, point = np.divmod(index, POINTS)
+
+    # per cycle, with the warm-up holding the first input and the tail the last
+    per_cycle = np.concatenate([np.full(FIRST, inputs[0]), inputs, np.full(3, inputs[-1])])
+    decided = np.zeros((cycles + 1, 15), dtype=int)
+    decided[1 + FIRST:1 + FIRST + count] = words
+
+    clk = (point == 0) | (point >= 11)
+    clk_latch = (point >= 11) & (point < 16)
+    in_on = (point < 2) | (point >= 13)
+    diff = np.where(point < 7, per_cycle[cycle], per_cycle[cycle + 1])
+    held = gain * np.where(in_on, diff, per_cycle[cycle]) + PEDESTAL
+    therm = np.where((point >= 12)[:, None], decided[cycle + 1], decided[cycle])
+
+    data = [held, clk * VDD, clk_latch * VDD, in_on * VDD, diff, np.full(index.size, 2e-3), *(therm.T * VDD)]
+    return time, np.column_stack([time] + data)
+
+
+def write(folder, table, header=HEADER):
+    lines = [header] if header else []
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in table]
+    path = folder / "record.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def random_record(gain=GAIN, count=24):
+    rng = np.random.default_rng(7)
+    inputs = np.round(rng.uniform(-0.2, 0.2, count), 6)
+    words = rng.integers(0, 2, (count, 15))
+    return inputs, words, *record(inputs, words, gain)
+
+
+def read_samples(folder, table, count=24, header=HEADER):
+    wave = convert.read_record(write(folder, table, header))
+    return convert.samples(wave, VDD, FIRST, count)
+
+
+def as_numbers(found):
+    return {name: float(value) for name, value in found}
+
+
+def transitions_in(notes):
+    return {int(match[1]): (float(match[2]), float(match[3])) for note in notes if (match := TRANSITION.match(note))}
+
+
+def pwl_points(text):
+    match = re.fullmatch(r"pwl\((.*)\)", text)
+    assert match, text
+    numbers = np.array([float(word) for word in match[1].split()])
+    return numbers[0::2], numbers[1::2]
+
+
+# ramp and stimulus
+
+
+def test_ramp_brackets_every_transition_finely():
+    inputs = convert.ramp_inputs()
+    assert inputs.size == 215
+    assert np.all(np.diff(inputs) > 0)
+    assert inputs[0] == pytest.approx(-0.2, abs=1e-9) and inputs[-1] == pytest.approx(0.2, abs=1e-9)
+    assert np.max(np.diff(inputs)) <= 6.25e-3 + 1e-9
+    for threshold in THRESHOLDS_V:
+        near = inputs[np.abs(inputs - threshold) <= 7.2e-3 + 1e-9]
+        assert near == pytest.approx(threshold + np.arange(-6, 7) * 1.2e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("period", [8e-9, 5e-9])
+def test_ramp_stimulus_reaches_each_input_at_its_sample(period):
+    inputs = convert.ramp_inputs()
+    times, values = pwl_points(convert.stimulus("ramp", period, inputs.size))
+    assert np.all(np.diff(times) > 0)
+
+    # the first input through the warm-up, each input at its own hold instant
+    assert times[0] == 0 and values[0] == pytest.approx(inputs[0], abs=1e-12)
+    warmup = CLOCK_FALL + np.arange(FIRST) * period + convert.HOLD_DELAY
+    assert np.interp(warmup, times, values) == pytest.approx(np.full(FIRST, inputs[0]), abs=1e-12)
+    expected = CLOCK_FALL + (FIRST + np.arange(inputs.size)) * period + convert.HOLD_DELAY
+    assert times[1:] == pytest.approx(expected, abs=1e-13)
+    assert values[1:] == pytest.approx(inputs, abs=1e-9)
+
+
+def test_ramp_stimulus_of_another_length_fails():
+    with pytest.raises(BenchError, match="the ramp holds 215 samples, not 64"):
+        convert.stimulus("ramp", PERIOD, 64)
+
+
+@pytest.mark.parametrize("period", [8e-9, 5e-9])
+def test_sine_stimulus_phase_at_the_first_sample(period):
+    match = re.fullmatch(r"sin\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", convert.stimulus("sine", period, 64))
+    assert match
+    offset, amplitude, frequency, delay, damping, phase = (float(value) for value in match.groups())
+    assert (offset, delay, damping) == (0, 0, 0)
+    assert amplitude == pytest.approx(0.2) and frequency == pytest.approx(55.3e6)
+
+    # ngspice: amplitude * sin(2 pi frequency t + phase in degrees)
+    first = CLOCK_FALL + FIRST * period + convert.HOLD_DELAY
+    assert (360 * frequency * first + phase) % 360 == pytest.approx(90.8, abs=1e-5)
+    times = first + np.arange(64) * period
+    values = amplitude * np.sin(2 * np.pi * frequency * times + np.radians(phase))
+    assert values == pytest.approx(sine_samples(sample_rate_hz=1 / period), abs=1e-7)
+
+
+# record and samples
+
+
+@pytest.mark.parametrize("gain", [1.0, GAIN])
+def test_samples_of_a_record(tmp_path, gain):
+    inputs, words, _, table = random_record(gain)
+    held, sampled, bits, held_at = read_samples(tmp_path, table)
+
+    # held at each strobe, the bench input where each track phase ends, the word at the next clock fall
+    assert held == pytest.approx(gain * inputs + PEDESTAL, abs=1e-12)
+    assert sampled == pytest.approx(inputs, abs=1e-12)
+    assert np.array_equal(bits, words)
+    assert held_at == pytest.approx(CLOCK_FALL + (FIRST + np.arange(inputs.size) + 0.5) * PERIOD, abs=1e-15)
+
+
+def test_record_without_header_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no header line"):
+        read_samples(tmp_path, random_record()[3], header=None)
+
+
+@pytest.mark.parametrize("names, drop, message", [
+    ([name for name in convert.VECTORS if name != "supply"], "supply", "header has 21 names where 21 vectors give 22"),
+    ([name.replace("v(clk_latch)", "v(xadc.clk_latch)") for name in convert.VECTORS], None,
+     r"holds v\(xadc.clk_latch\) in column 4, where the bench writes v\(clk_latch\)"),
+    ([{"v(therm3)": "v(therm4)", "v(therm4)": "v(therm3)"}.get(name, name) for name in convert.VECTORS], None,
+     r"holds v\(therm4\) in column 11, where the bench writes v\(therm3\)"),
+])
+def test_record_with_other_vectors_fails(tmp_path, names, drop, message):
+    table = random_record()[3]
+    if drop:
+        table = np.delete(table, 1 + convert.VECTORS.index(drop), axis=1)
+    with pytest.raises(MeasureError, match=message):
+        read_samples(tmp_path, table, header=" ".join(["time", *names]))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: lines[:300] + [lines[301], lines[300]] + lines[302:], "time runs backwards"),
+    (lambda lines: lines[:300] + [lines[300].replace("e", "x", 3)] + lines[301:], "not a row of numbers"),
+    (lambda lines: lines[:-1] + [lines[-1][:60]], "columns"),
+])
+def test_garbled_record_fails(tmp_path, damage, message):
+    path = write(tmp_path, random_record()[3])
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        convert.read_record(path)
+
+
+@pytest.mark.parametrize("falls", [FIRST + 24, FIRST + 10])
+def test_record_cut_short_fails(tmp_path, falls):
+    time, table = random_record()[2:]
+    with pytest.raises(MeasureError, match=f"the clock falls {falls} times, where the record needs {FIRST + 25}"):
+        read_samples(tmp_path, table[time < CLOCK_FALL + (falls - 0.5) * PERIOD])
+
+
+def test_record_cut_at_the_last_clock_fall_gives_the_last_word(tmp_path):
+    inputs, words, time, table = random_record()
+    last = CLOCK_FALL + (FIRST + inputs.size) * PERIOD
+    held, sampled, bits, _ = read_samples(tmp_path, table[time <= last + STEP / 2])
+    assert np.array_equal(bits, words)
+    assert sampled == pytest.approx(inputs, abs=1e-12)
+
+
+@pytest.mark.parametrize("column, points, level, message", [
+    ("v(clk_latch)", (0, POINTS), 0.0, "0 strobes and 0 track-phase ends"),
+    ("v(clk_latch)", (17, 19), VDD, "2 strobes and 0 track-phase ends"),
+    ("v(in_on)", (0, POINTS), VDD, "1 strobes and 0 track-phase ends"),
+    ("v(in_on)", (5, 7), VDD, "1 strobes and 2 track-phase ends"),
+])
+def test_strobe_or_track_end_missing_or_doubled_fails(tmp_path, column, points, level, message):
+    time, table = random_record()[2:]
+    cycle, point = np.divmod(np.arange(time.size), POINTS)
+    table[(cycle == FIRST + 5) & (point >= points[0]) & (point < points[1]), 1 + convert.VECTORS.index(column)] = level
+    with pytest.raises(MeasureError, match=f"sample {FIRST + 5}: {message}"):
+        read_samples(tmp_path, table)
+
+
+# replay
+
+
+def test_replay_counts_the_ones_of_words_with_bubbles(tmp_path):
+    rng = np.random.default_rng(3)
+    clean = thermometer(np.arange(16))
+    bubbled = thermometer(rng.integers(2, 14, 40))
+    for row in bubbled:
+        top = np.count_nonzero(row)
+        row[[top - 2, top]] = 0, 1
+    words = np.concatenate([clean, bubbled, rng.integers(0, 2, (40, 15))])
+    codes = convert.replay(tmp_path, words)
+    assert np.array_equal(codes, words.sum(axis=1))
+
+
+@pytest.mark.parametrize("missing, kept", [("iverilog", "vvp"), ("vvp", "iverilog")])
+def test_replay_without_icarus_fails(tmp_path, monkeypatch, missing, kept):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    found = shutil.which(kept)
+    if found:
+        (tools / kept).symlink_to(found)
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(BenchError, match=f"{missing} is not installed"):
+        convert.replay(tmp_path, thermometer([3, 9]))
+
+
+# figures
+
+
+@pytest.mark.parametrize("bow_mv, narrow, wide, gain", [(1, 2, 11, 1.0), (-1, 11, 2, 1.04)])
+def test_ramp_gives_the_planted_transitions(bow_mv, narrow, wide, gain):
+    planted_mv = np.zeros(15)
+    planted_mv[3:8] = bow_mv * np.array([2, 4, 6, 4, 2])
+    thresholds = THRESHOLDS_V + planted_mv * 1e-3
+
+    # brackets 3 and 5 mV wide around two transitions
+    inputs = RAMP
+    for k, gap in ((narrow, 1), (wide, 2)):
+        inputs = inputs[np.abs(inputs - thresholds[k]) > gap * 1e-3]
+    codes = np.searchsorted(thresholds, inputs, side="left")
+
+    # the transitions are referred to the bench input, whatever the track-and-hold's gain
+    found, notes = convert.figures("ramp", gain * inputs, inputs, codes)
+    figures, transitions = as_numbers(found), transitions_in(notes)
+    assert figures["clocked_inl_lsb"] == pytest.approx(0.24, abs=1e-4)
+    assert figures["clocked_dnl_lsb"] == pytest.approx(0.08, abs=1e-4)
+    assert figures["transition_resolution_lsb"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["worst_transition_error_lsb"] == pytest.approx(0.24, abs=1e-4)
+    assert figures["code_inversions"] == 0
+    assert sorted(transitions) == list(range(1, 16))
+    for k in range(1, 16):
+        assert transitions[k][0] == pytest.approx((k - 8) * 25 + planted_mv[k - 1], abs=1e-3)
+        assert transitions[k][1] == pytest.approx(planted_mv[k - 1] / 25, abs=1e-3)
+
+    # code errors are taken against the held input, where each planted millivolt puts one sample a code off
+    wrong = 18 if gain == 1.0 else np.count_nonzero(ideal_codes(gain * inputs) != codes)
+    assert gain == 1.0 or wrong > 18
+    assert figures["samples"] == inputs.size
+    assert figures["worst_error_lsb"] == 1
+    assert figures["wrong_samples"] == wrong
+    assert figures["missing_codes"] == 0
+    assert sum(note.endswith(" *") for note in notes) == wrong
+
+
+@pytest.mark.parametrize("error", [1, 2])
+def test_ramp_with_a_wrong_code(error):
+    codes = ideal_codes(RAMP)
+    spike = np.flatnonzero(np.isclose(RAMP, 0.0105))[0]
+    codes[spike] += error
+    found, notes = convert.figures("ramp", RAMP, RAMP, codes)
+    figures, transitions = as_numbers(found), transitions_in(notes)
+    assert figures["worst_error_lsb"] == error
+    assert figures["wrong_samples"] == 1
+    assert figures["code_inversions"] == 1
+    assert any("out of order" in note for note in notes)
+    for k in range(9, 9 + error):
+        assert transitions[k][0] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_ramp_that_never_reaches_the_top_code_fails():
+    with pytest.raises(MeasureError, match="code 15 is never reached"):
+        convert.figures("ramp", RAMP, RAMP, np.minimum(ideal_codes(RAMP), 14))
+
+
+@pytest.mark.parametrize("planted, worst", [({}, 0), ({4: 1}, 1), ({4: 2, 40: -1}, 2), ({4: -1, 40: 2}, 2)])
+def test_sine_code_errors_against_the_held_input(planted, worst):
+    held = sine_samples()
+    codes = ideal_codes(held)
+    for index, error in planted.items():
+        codes[index] += error
+    found, notes = convert.figures("sine", held, held / GAIN, codes)
+    figures = as_numbers(found)
+    assert figures["worst_error_lsb"] == worst
+    assert figures["wrong_samples"] == len(planted)
+    assert figures["samples"] == 64
+    assert figures["missing_codes"] == 0
+    assert "clocked_inl_lsb" not in figures and transitions_in(notes) == {}
+    assert [index for index, note in enumerate(notes) if note.endswith(" *")] == sorted(planted)
+
+
+def test_sine_with_a_missing_code():
+    held = sine_samples()
+    codes = ideal_codes(held)
+    codes[codes == 6] = 7
+    figures = as_numbers(convert.figures("sine", held, held, codes)[0])
+    assert figures["missing_codes"] == 1
+    assert figures["worst_error_lsb"] == 1
+
+
+# end to end without ngspice
+
+
+def test_ramp_record_through_the_replay(tmp_path):
+    inputs = convert.ramp_inputs()
+
+    # each transition planted midway between two fine steps, so its bracket is exact
+    planted = THRESHOLDS_V + (np.arange(15) % 12 - 5.5) * 1.2e-3
+    codes = np.searchsorted(planted, inputs, side="left")
+    words = thermometer(codes)
+    for row in words[::3]:
+        top = np.count_nonzero(row)
+        if 1 < top < 15:
+            row[[top - 2, top]] = 0, 1
+
+    held, sampled, bits, _ = read_samples(tmp_path, record(inputs, words)[1], count=inputs.size)
+    replayed = convert.replay(tmp_path, bits)
+    assert np.array_equal(replayed, codes)
+
+    found, notes = convert.figures("ramp", held, sampled, replayed)
+    figures, transitions = as_numbers(found), transitions_in(notes)
+    assert figures["samples"] == 215
+    assert figures["transition_resolution_lsb"] == pytest.approx(0.048, abs=1e-4)
+    assert figures["code_inversions"] == 0
+    assert figures["missing_codes"] == 0
+    assert figures["worst_error_lsb"] == 1
+    assert figures["wrong_samples"] == np.count_nonzero(ideal_codes(GAIN * inputs + PEDESTAL) != codes)
+    assert [transitions[k][0] for k in range(1, 16)] == pytest.approx(planted * 1e3, abs=1e-3)
+
+
+# command line
+
+
+def run_bench(folder, kind, period):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(ROOT / "benches/convert.py"), "--kind", kind, "--period", period],
+                          capture_output=True, text=True, env=environment, cwd=folder, check=False, timeout=60)
+
+
+@pytest.mark.parametrize("period", ["1e-9", "2e-9", "20e-9", "25e-9"])
+def test_period_outside_the_range_fails(tmp_path, period):
+    result = run_bench(tmp_path, "ramp", period)
+    assert result.returncode == 1
+    assert re.search(r"clock period \S+ s is outside 2 to 20 ns", result.stderr), result.stderr
+    assert result.stdout == ""
+
+
+def test_period_inside_the_range_passes_the_check(tmp_path):
+    result = run_bench(tmp_path, "sine", "8e-9")
+
+    # without the signoff environment the bench stops before its first simulation
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR" in result.stderr and "outside" not in result.stderr
+    assert result.stdout == "" and list(tmp_path.iterdir()) == []
