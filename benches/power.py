@@ -5,110 +5,92 @@ import argparse
 import os
 import re
 import resource
-import shlex
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import convert  # noqa: E402
+from linearity import BenchError  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.power import average_power  # noqa: E402
-from measure.wrdata import read_wrdata  # noqa: E402
-from measure.waveform import rising_edges, word  # noqa: E402
+from measure.waveform import rising_edges, values_at, word  # noqa: E402
+from measure.wrdata import WrData, read_wrdata  # noqa: E402
 
-SINE_DECK = ROOT / "benches" / "sine.sp"
-SIGNOFF_CONFIG = ROOT / "signoff" / "comtaf.toml"
 LOGIC_RTL = ROOT / "rtl" / "comtaf_logic.sv"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_VERILOG = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
+               "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
 DONT_USE = ["sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*"]
-ADC_KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"]
 EDGE_S = 100e-12
 EDGE_GRID_S = 50e-12
 
+# the sine bench's record: 125 MS/s, 64 samples of 55.3 MHz after the warm-up
+PERIOD = 8e-9
+KIND = "sine"
+SAMPLES = convert.SINE_SAMPLES
+FIRST_SAMPLE = convert.WARMUP_SAMPLES
+
 THERM = [f"therm{k}" for k in range(15)]
 CODE = [f"code{b}" for b in range(4)]
-TRIMS = [f"off{b}" for b in range(5)] + [f"tail{b}" for b in range(5)]
-CONVERTER_SIGNALS = ["supply", "ibias_branch", "clk", "rst_n", *THERM, *CODE, *TRIMS, "cal_done"]
+OFFSET_BITS = 6
+TAIL_BITS = 5
+TRIMS = [f"off{b}" for b in range(OFFSET_BITS)] + [f"tail{b}" for b in range(TAIL_BITS)]
 LOGIC_SIGNALS = ["supply", *CODE, *TRIMS, "cal_done"]
 LOGIC_INPUTS = ["clk", "rst_n", *THERM]
 LOGIC_OUTPUTS = [*CODE, *TRIMS, "cal_short", "cal_ref", "cal_done", "cal_error"]
 PORT_NODES = {"therm": "therm", "code": "code", "offset_trim": "off", "tail_trim": "tail"}
-LATENCY_CYCLES = 2
+SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
+FLOP_PINS = {"CLK", "CLK_N", "D", "RESET_B", "SET_B", "Q", "Q_N"}
+
+# The gate-level logic calibrates on the replay bench's fixed mid-scale word. Its trims drive nothing here,
+# because the analog record holds the search's trims through sources.
+RESET_CYCLES = 2
+CALIBRATION_CYCLES = 100
+CALIBRATION_WORD = 0x007F
+
+# Nine samples of 55.3 MHz at 125 MS/s span 3.98 periods of the input, so the logic window visits the
+# whole sine about as evenly as the 64-sample record does. The window starts at the second recorded word,
+# so the flops loaded from the gate-level run already hold the first one, and every register and code
+# that changes inside the window follows the record.
+LOGIC_CYCLES = 9
+WINDOW_WORD = 1
+
+NGSPICE_FAILURE = (r"^Error|simulation interrupted|no such vector|aborted|cannot open|could not find|"
+                   r"non-existent node")
+VVP_FAILURE = r"^\s*(warning|error)\b"
 
 
-class BenchError(RuntimeError):
-    pass
+def cpu_seconds(who=resource.RUSAGE_CHILDREN):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise BenchError(f"cannot read {text!r} as a number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
-def sine_record():
-    """Clock period, first strobe and sample count of the sine bench's record, from its post command."""
-    config = tomllib.loads(SIGNOFF_CONFIG.read_text())
-    benches = [bench for bench in config.get("bench", []) if bench.get("name") == "sine"]
-    if len(benches) != 1 or "post" not in benches[0]:
-        raise BenchError(f"{SIGNOFF_CONFIG} has no single sine bench with a post command")
-    parser = argparse.ArgumentParser(add_help=False)
-    for option in ("--period", "--first", "--count"):
-        parser.add_argument(option, required=True)
-    known, _ = parser.parse_known_args(shlex.split(benches[0]["post"]))
-    return float(known.period), int(known.first), int(known.count)
-
-
-def run(folder, name, text):
-    """One ngspice run in folder; returns its output and the CPU seconds it took."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|no such vector|aborted|"
-                                           r"cannot open|could not find", result.stdout + result.stderr,
-                                           re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+def run_tool(folder, name, command, failure=None):
+    """One tool run in folder, logged to name.log; returns its output and the CPU seconds it took."""
+    before = cpu_seconds()
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, check=False)
+    seconds = cpu_seconds() - before
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or (failure and re.search(failure, result.stdout + result.stderr,
+                                                         re.IGNORECASE | re.MULTILINE)):
+        raise BenchError(f"{Path(command[0]).name} failed on {name}, see {log}")
     return result.stdout, seconds
 
 
-def write_spiceinit(folder):
-    # the settings signoff gives its own decks, so this run matches the sine bench
-    folder.joinpath(".spiceinit").write_text("\n".join([
-        "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )", ""]))
-
-
-def inline(path):
-    """Deck lines with every .include expanded, relative paths from the project root and $ROOT replaced."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*\.include\s+\"?([^\"\s]+)\"?\s*", line, re.IGNORECASE)
-        if match:
-            target = Path(match.group(1).replace("$ROOT", str(ROOT)))
-            target = target if target.is_absolute() else ROOT / target
-            if not target.is_file():
-                raise BenchError(f"{path} includes {target}, which is missing")
-            lines += [f"* from {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}",
-                      *inline(target)]
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
-
-
-def defined_cells(text):
-    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+def run(folder, name, text):
+    """One ngspice run of the deck text in folder."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return run_tool(folder, name, ["ngspice", "-b", str(deck)], NGSPICE_FAILURE)
 
 
 def includes_kit(header_text):
@@ -116,68 +98,51 @@ def includes_kit(header_text):
                for name in re.findall(r"^\s*\.include\s+\"?([^\"\s]+)", header_text, re.IGNORECASE | re.MULTILINE))
 
 
-def kit_include(header, cells_elsewhere, needed):
-    """The kit's cell netlists, unless the header already brings them or the netlist holds every needed cell."""
-    if includes_kit(Path(header).read_text()) or set(needed) <= cells_elsewhere:
-        return []
-    path = Path(os.environ["PDK_ROOT"]) / KIT_SPICE
-    if not path.is_file():
-        raise BenchError(f"no kit cell netlists at {path}")
-    return [f".include {path}"]
+# converter record
+
+def bias_deck(deck):
+    """The record deck, also writing the ibias branch's current to bias.txt."""
+    lines = deck.rstrip("\n").split("\n")
+
+    # the branch is the fixture's 25 uA source and its 10 Mohm shunt, both drawing from vdd and so held in supply
+    for name in ("ibias", "ribias"):
+        if not any(re.match(rf"{name}\s+vdd\s+ibias\s", line, re.IGNORECASE) for line in lines):
+            raise BenchError(f"the record deck has no {name} from vdd to ibias")
+    saves = [i for i, line in enumerate(lines) if line.startswith("save ")]
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(saves) != 1 or len(ends) != 1 or ends[0] < saves[0]:
+        raise BenchError("the record deck has no single save line ahead of a single .endc")
+    lines[saves[0]] += " @ibias[current] @ribias[i]"
+    lines[ends[0]:ends[0]] = ["let ibias_branch = @ibias[current] + @ribias[i]", "wrdata bias.txt ibias_branch"]
+    return "\n".join(lines) + "\n"
 
 
-# converter run
-
-def converter_deck(header, netlist, stop_override):
-    lines = inline(SINE_DECK)
-    title, body = lines[0], lines[1:]
-
-    # drop the sine deck's own control block and keep its transient
-    start = next((i for i, line in enumerate(body) if line.strip().lower() == ".control"), None)
-    end = next((i for i, line in enumerate(body) if line.strip().lower() == ".endc"), None)
-    if start is None or end is None or end < start:
-        raise BenchError(f"{SINE_DECK} has no .control block")
-    transient = [line for line in body[start:end] if re.match(r"\s*tran\s", line, re.IGNORECASE)]
-    if len(transient) != 1:
-        raise BenchError(f"{SINE_DECK} holds {len(transient)} tran lines, not one")
-    words = transient[0].split()
-    if len(words) != 3:
-        raise BenchError(f"cannot read the transient {transient[0]!r}")
-    step, stop = words[1], (stop_override or words[2])
-    body = [line for line in body[:start] + body[end + 1:] if line.strip().lower() != ".end"]
-
-    # the d_cosim library must exist, because d_cosim only warns and runs on with its outputs at 0
-    models = [re.search(r'simulation\s*=\s*"([^"]+)"', line) for line in body if "d_cosim" in line.lower()]
-    libraries = [match.group(1) for match in models if match]
-    if not libraries:
-        raise BenchError(f"{SINE_DECK} names no d_cosim library")
-    for library in libraries:
-        if not Path(library).is_file():
-            raise BenchError(f"d_cosim library {library} is missing, run make cosim")
-
-    netlist_text = Path(netlist).read_text()
-    deck = [f"comtaf power: converter run of {title.strip()}", f".include {header}", f".include {netlist}",
-            *kit_include(header, defined_cells(netlist_text), ADC_KIT_CELLS), *body]
-
-    # the ibias branch is the bench's 25 uA source and its 10 Mohm shunt, both drawing from vdd
-    saved = ["v(clk)", "v(rst_n)", *[f"v({name})" for name in [*THERM, *CODE, *TRIMS, "cal_done"]]]
-    deck += [".control", "set num_threads=1",
-             "save i(vdd) @ibias[current] @ribias[i] " + " ".join(saved),
-             f"tran {step} {stop}", "set wr_vecnames", "set wr_singlescale",
-             "let supply = -i(vdd)", "let ibias_branch = @ibias[current] + @ribias[i]",
-             "wrdata converter.txt supply ibias_branch " + " ".join(saved), ".endc", ".end"]
-    return "\n".join(deck) + "\n", spice_number(stop)
+def read_bias(path, scale):
+    wave = read_wrdata(path, 1, single_scale=True)
+    if wave.names != ("ibias_branch",):
+        raise BenchError(f"{path} holds {' '.join(wave.names) or 'no vector names'}, not ibias_branch")
+    if wave.scale.shape != scale.shape or np.any(wave.scale != scale):
+        raise BenchError(f"{path} is not on the time axis of the record")
+    return wave
 
 
-def read_record(path, names, stop):
+def read_logic(path, names, stop):
     wave = read_wrdata(path, len(names), single_scale=True)
-    written = tuple(name if name in ("supply", "ibias_branch") else f"v({name})" for name in names)
+    written = tuple(name if name == "supply" else f"v({name})" for name in names)
     if wave.names != written:
         raise BenchError(f"{path} holds {' '.join(wave.names) or 'no vector names'}")
     wave = type(wave)(tuple(names), wave.scale, wave.values)
     if wave.scale[-1] < stop * (1 - 1e-6):
         raise BenchError(f"{path} ends at {wave.scale[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     return wave
+
+
+def packed(words):
+    """Thermometer words as integers, bit 0 first, from rows of fifteen bits."""
+    rows = np.asarray(words)
+    if rows.ndim != 2 or rows.shape[1] != len(THERM) or rows.shape[0] < 1 or not np.isin(rows, (0, 1)).all():
+        raise BenchError(f"the recorded words are not rows of {len(THERM)} bits")
+    return rows.astype(int) @ (1 << np.arange(len(THERM)))
 
 
 # logic synthesis and netlist
@@ -200,13 +165,10 @@ def synthesise(folder):
               f"stat -liberty {liberty}",
               "write_verilog -noattr -noexpr logic.v"]
     folder.joinpath("synth.ys").write_text("\n".join(script) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["yosys", "-q", "-l", "synth.log", "-s", "synth.ys"], cwd=folder,
-                            capture_output=True, text=True, check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0 or not folder.joinpath("logic.v").is_file():
-        raise BenchError(f"Yosys failed, see {folder / 'synth.log'}: {result.stderr.strip()[-300:]}")
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    folder.joinpath("logic.v").unlink(missing_ok=True)
+    _, seconds = run_tool(folder, "yosys", ["yosys", "-q", "-l", "synth.log", "-s", "synth.ys"])
+    if not folder.joinpath("logic.v").is_file():
+        raise BenchError(f"Yosys wrote no netlist, see {folder / 'synth.log'}")
     return folder.joinpath("logic.v").read_text(), seconds
 
 
@@ -232,38 +194,51 @@ def port_node(port):
     return f"{PORT_NODES[match.group(1)]}{match.group(2)}"
 
 
-def gate_netlist(verilog, pins):
-    """SPICE subcircuit comtaf_logic_gates from Yosys's mapped Verilog; returns it, its ports and its cell count."""
+def module_ports(verilog):
     header = re.search(r"^module\s+comtaf_logic\s*\((.*?)\);", verilog, re.DOTALL | re.MULTILINE)
     if not header:
         raise BenchError("the mapped netlist has no module comtaf_logic")
+    return [name.strip().lstrip("\\").strip() for name in header.group(1).split(",")]
+
+
+def cell_instances(verilog):
+    """Cell, instance and pin connections of every cell in the mapped netlist, nets as written."""
+    return [(cell, instance, dict(re.findall(r"\.(\w+)\(\s*([^\s()]+)\s*\)", body)))
+            for cell, instance, body in re.findall(r"^\s*(\S+)\s+(\S+)\s*\((\s*\..*?)\);", verilog,
+                                                   re.DOTALL | re.MULTILINE)]
+
+
+def net_node(net, ports):
+    name = net.lstrip("\\")
+    return port_node(name) if name in ports else node_name(net)
+
+
+def gate_netlist(verilog, pins):
+    """SPICE subcircuit comtaf_logic_gates from Yosys's mapped Verilog; returns it, its ports and its cell count."""
+    ports = module_ports(verilog)
     if re.search(r"^\s*assign\b", verilog, re.MULTILINE):
         raise BenchError("the mapped netlist holds assign statements, which the converter does not take")
-    ports = [name.strip().lstrip("\\").strip() for name in header.group(1).split(",")]
     nodes = [port_node(port) for port in ports]
     if sorted(nodes) != sorted(LOGIC_INPUTS + LOGIC_OUTPUTS):
         raise BenchError(f"the mapped logic has ports {' '.join(nodes)}")
 
     names = {}
     lines = [f".subckt comtaf_logic_gates {' '.join(nodes)} vdd vss"]
-    instances = re.findall(r"^\s*(\S+)\s+(\S+)\s*\((\s*\..*?)\);", verilog, re.DOTALL | re.MULTILINE)
-    for cell, instance, body in instances:
+    instances = cell_instances(verilog)
+    for cell, instance, connections in instances:
         if cell not in pins:
             raise BenchError(f"cell {cell} of {instance} is not in the kit's SPICE netlists")
         if not cell.startswith("sky130_fd_sc_hd__") or "lpflow" in cell:
             raise BenchError(f"cell {cell} is not a plain sky130_fd_sc_hd cell")
-        connections = dict(re.findall(r"\.(\w+)\(\s*([^\s()]+)\s*\)", body))
         terminals = []
         for pin in pins[cell]:
-            if pin in ("VGND", "VNB"):
-                terminals.append("vss")
-            elif pin in ("VPWR", "VPB"):
-                terminals.append("vdd")
+            if pin in SUPPLY_PINS:
+                terminals.append(SUPPLY_PINS[pin])
             elif pin in connections:
                 net = connections[pin]
                 if re.match(r"\d+'", net):
                     raise BenchError(f"{instance}.{pin} is tied to the constant {net}")
-                node = port_node(net.lstrip("\\")) if net.lstrip("\\") in ports else node_name(net)
+                node = net_node(net, ports)
                 if names.setdefault(node, net) != net:
                     raise BenchError(f"nets {names[node]} and {net} both become node {node}")
                 terminals.append(node)
@@ -279,7 +254,180 @@ def gate_netlist(verilog, pins):
     return "\n".join(lines) + "\n", nodes, len(instances)
 
 
-# logic run
+class Flop(NamedTuple):
+    instance: str
+    cell: str
+    clock: str
+    output: str
+    inverted: str
+
+
+def flop_clock(cell, pins):
+    """Clock pin of a flop whose state the bench can load, None for a cell without state."""
+    signals = set(pins) - set(SUPPLY_PINS)
+    clocks = signals & {"CLK", "CLK_N"}
+    if not clocks and not signals & {"GATE", "GATE_N"}:
+        return None
+    if len(clocks) != 1 or not {"D", "Q"} <= signals or not signals <= FLOP_PINS:
+        raise BenchError(f"{cell} holds state but is not a plain D flop, so its state cannot be loaded")
+    return clocks.pop()
+
+
+def flop_instances(verilog, pins):
+    """Instance, cell, clock pin and output nets (Q, then Q_N or None) of every flop in the mapped netlist."""
+    flops, clock_nets = [], []
+    for cell, instance, connections in cell_instances(verilog):
+        if cell not in pins:
+            raise BenchError(f"cell {cell} of {instance} is not in the kit's SPICE netlists")
+        clock = flop_clock(cell, pins[cell])
+        if clock:
+            flops.append(Flop(instance.lstrip("\\"), cell, clock, connections.get("Q"), connections.get("Q_N")))
+            clock_nets.append(connections.get(clock))
+    if not flops:
+        raise BenchError("the mapped netlist holds no flops")
+    outputs = {net for flop in flops for net in (flop.output, flop.inverted) if net}
+    for flop, net in zip(flops, clock_nets):
+        if net in outputs:
+            raise BenchError(f"flop {flop.instance} is clocked by a flop, so the flop outputs cannot be held")
+    return flops
+
+
+# gate-level calibration
+
+class GateLevel(NamedTuple):
+    code: np.ndarray
+    trims: np.ndarray
+    done: np.ndarray
+    state: dict
+
+
+def verilog_name(name):
+    return name if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) else f"\\{name} "
+
+
+def gate_bench(ports, flops, cycles, state_cycle):
+    """Icarus testbench of the mapped netlist, one line of gate_stimulus.txt for each falling clock edge."""
+    widths = {}
+    for port in ports:
+        match = re.fullmatch(r"(\w+)\[(\d+)\]", port)
+        name, bit = (match.group(1), int(match.group(2))) if match else (port, 0)
+        widths[name] = max(widths.get(name, 0), bit + 1)
+    missing = {"clk", "rst_n", "therm", "code", "offset_trim", "tail_trim", "cal_done"} - set(widths)
+    if missing:
+        raise BenchError(f"the mapped logic lacks ports {' '.join(sorted(missing))}")
+    if widths["therm"] != len(THERM) or widths["offset_trim"] != OFFSET_BITS or widths["tail_trim"] != TAIL_BITS:
+        raise BenchError("the mapped logic's therm and trim widths differ from the bench's")
+
+    def declare(kind, name):
+        width = f"[{widths[name] - 1}:0] " if widths[name] > 1 else ""
+        return f"    {kind} {width}{name};"
+
+    lines = ["`timescale 1ns / 1ps", "module power_gate_bench;",
+             "    reg clk = 1'b1;", "    reg rst_n = 1'b0;", f"    reg [{len(THERM) - 1}:0] therm = 0;"]
+    lines += [declare("wire", name) for name in widths if name not in ("clk", "rst_n", "therm")]
+    lines += [f"    reg [{len(THERM)}:0] stimulus [0:{cycles - 1}];", "    integer k;", "",
+              "    comtaf_logic logic_gates ("]
+    connections = []
+    for port in ports:
+        match = re.fullmatch(r"(\w+)\[(\d+)\]", port)
+        connections.append(f"        .{verilog_name(port)}({match.group(1)}[{match.group(2)}])" if match
+                           else f"        .{port}({port})")
+    lines += [",\n".join(connections), "    );", ""]
+
+    # Inputs a unit after the rising edge, outputs two units after the falling edge. The kit's
+    # functional models give their flops a unit of delay and their gates none. Each flop's clock
+    # pin is read on both sides of the falling edge that starts the logic window.
+    paths = [(flop.instance, f"logic_gates.{verilog_name(flop.instance)}", flop.clock) for flop in flops]
+    lines += ["    initial begin",
+              "        $readmemb(\"gate_stimulus.txt\", stimulus);",
+              f"        for (k = 0; k < {cycles}; k = k + 1) begin",
+              "            #1 {rst_n, therm} = stimulus[k];",
+              f"            #2 if (k == {state_cycle}) begin"]
+    lines += [f"                $display(\"flop {name} %b %b\", {path}.{clock}, {path}.Q);"
+              for name, path, clock in paths]
+    lines += ["            end",
+              "            #1 clk = 1'b0;",
+              "            #2 $display(\"cycle %0d %b %b %b %b\", k, code, offset_trim, tail_trim, cal_done);",
+              f"            if (k == {state_cycle}) begin"]
+    lines += [f"                $display(\"clock {name} %b\", {path}.{clock});" for name, path, clock in paths]
+    lines += ["            end", "            #2 clk = 1'b1;", "        end",
+              "        $display(\"end\");", "        $finish;", "    end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def read_gate_level(text, cycles, flops):
+    """Outputs after every falling edge, and each flop's clock pin before and after one edge with its Q before."""
+    rows, before, after, ended = {}, {}, {}, False
+    try:
+        for line in text.splitlines():
+            words = line.split()
+            if not words or re.search(r"\$finish called", line):
+                continue
+            if words[0] == "cycle" and len(words) == 6 and not ended:
+                rows[int(words[1])] = [int(value, 2) for value in words[2:]]
+            elif words[0] == "flop" and len(words) == 4 and not ended:
+                before[words[1]] = (int(words[2], 2), int(words[3], 2))
+            elif words[0] == "clock" and len(words) == 3 and not ended:
+                after[words[1]] = int(words[2], 2)
+            elif words == ["end"]:
+                ended = True
+            else:
+                raise ValueError
+    except ValueError:
+        raise BenchError(f"cannot read the gate-level line {line!r}") from None
+    if not ended or sorted(rows) != list(range(cycles)):
+        raise BenchError(f"the gate-level run gave {len(rows)} cycles of {cycles}")
+    names = {flop.instance for flop in flops}
+    if set(before) != names or set(after) != names:
+        raise BenchError(f"the gate-level run gave the state of {len(set(before) & set(after))} flops of {len(flops)}")
+    code, offset, tail, done = np.array([rows[k] for k in range(cycles)]).T
+    state = {name: (before[name][0], after[name], before[name][1]) for name in names}
+    return GateLevel(code, offset | tail << OFFSET_BITS, done, state)
+
+
+def gate_level(folder, verilog_path, ports, flops, stimulus, state_cycle):
+    """Mapped netlist on the kit's functional cell models, one cycle for each word of stimulus."""
+    models = [Path(os.environ["PDK_ROOT"]) / name for name in KIT_VERILOG]
+    for model in models:
+        if not model.is_file():
+            raise BenchError(f"no kit Verilog models at {model}")
+    folder.joinpath("gate_stimulus.txt").write_text("".join(f"{value:0{len(THERM) + 1}b}\n" for value in stimulus))
+    folder.joinpath("gate_bench.v").write_text(gate_bench(ports, flops, len(stimulus), state_cycle))
+    _, compile_seconds = run_tool(folder, "gate_compile",
+                                  ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "gate_bench.vvp",
+                                   "gate_bench.v", str(verilog_path), *map(str, models)])
+    output, run_seconds = run_tool(folder, "gate_run", ["vvp", "-n", "gate_bench.vvp"], VVP_FAILURE)
+    return read_gate_level(output, len(stimulus), flops), compile_seconds + run_seconds
+
+
+# flop state for the transistor-level window
+
+def clamps(flops, state, ports):
+    """Node and level that each flop output is held at until the flops have taken their next state."""
+    held = []
+    for flop in flops:
+        before, after, bit = state[flop.instance]
+        if (before, after) != ((0, 1) if flop.clock == "CLK" else (1, 0)):
+            raise BenchError(f"flop {flop.instance} sees {flop.clock} go from {before} to {after} at the falling "
+                             "edge of clk, not its active edge")
+        for net, level in ((flop.output, bit), (flop.inverted, 1 - bit)):
+            if net is not None:
+                held.append((net_node(net, ports), level))
+    return held
+
+
+def loaded_netlist(gates, held):
+    """comtaf_logic_gates with a switch from each held node to clamp_high or vss, closed while clamp_hold is high."""
+    lines = gates.rstrip("\n").split("\n")
+    if not lines[0].startswith(".subckt comtaf_logic_gates ") or lines[-1] != ".ends comtaf_logic_gates":
+        raise BenchError("the gate netlist is not the subcircuit comtaf_logic_gates")
+    header = lines[0].replace("comtaf_logic_gates", "comtaf_logic_loaded", 1) + " clamp_high clamp_hold"
+    switches = [f"sclamp{index} {node} {'clamp_high' if level else 'vss'} clamp_hold vss clamp"
+                for index, (node, level) in enumerate(held)]
+    return "\n".join([header, *lines[1:-1], *switches, ".ends comtaf_logic_loaded"]) + "\n"
+
+
+# transistor-level logic window
 
 def clean_edges(time, values, level):
     """Start state and mid-level crossings of a digital waveform, on a grid, without glitches shorter than an edge."""
@@ -317,41 +465,75 @@ def pwl_source(name, node, time, values, vdd):
     return lines
 
 
-def logic_deck(header, gates_file, nodes, record, stop, vdd):
+def window_of(wave, name, begin, stop):
+    """One recorded vector from begin to stop, on a time axis that starts at begin."""
+    inside = (wave.scale > begin) & (wave.scale < stop)
+    time = np.concatenate([[begin], wave.scale[inside], [stop]])
+    values = np.concatenate([values_at(wave, name, [begin]), wave[name][inside], values_at(wave, name, [stop])])
+    return time - begin, values
+
+
+def logic_deck(header, loaded_file, nodes, record, begin, release, stop, vdd):
     kit = [] if includes_kit(Path(header).read_text()) else [f".include {Path(os.environ['PDK_ROOT']) / KIT_SPICE}"]
     deck = ["comtaf power: synthesised logic on its own supply", f".include {header}", *kit,
-            f".include {gates_file}",
+            f".include {loaded_file}",
             "* KLU factors this many small cells about four times faster than Sparse. Gear because the",
             "* trapezoidal rule rang on the supply and once flipped a code flop in a 0.7 ns step.",
             ".option klu method=gear",
             "vlogic vdd_logic 0 {vdd}",
             "vdrive vdd_drive 0 {vdd}"]
 
-    # Inputs from the converter run, each through a kit buffer on the drive supply. The clock instead goes
+    # Inputs from the converter record, each through a kit buffer on the drive supply. The clock instead goes
     # through a clkbuf_4 on the logic supply, which stands in for the clock tree that the flow would add.
     # Every input is rebuilt as clean 100 ps edges at its crossings on a 50 ps grid, because each PWL corner
     # is a breakpoint and the recorded edges, wiggles included, cut the time step to about 80 ps.
+    # The record holds no reset, which stays released through the window.
     for name in LOGIC_INPUTS:
-        deck += pwl_source(f"v{name}", f"{name}_pwl", record.scale, record[name], vdd)
+        if name == "rst_n":
+            deck.append(f"v{name} {name}_pwl 0 {vdd}")
+        else:
+            time, values = window_of(record, name, begin, stop)
+            deck += pwl_source(f"v{name}", f"{name}_pwl", time, values, vdd)
         if name == "clk":
             deck.append("xclock clk_pwl 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_4")
         else:
             deck.append(f"xdrive_{name} {name}_pwl 0 0 vdd_drive vdd_drive {name} sky130_fd_sc_hd__buf_1")
 
+    # The run starts with clk high and every flop output held at its gate-level state, so the operating
+    # point gives the flops their next state at D. The holds open after the falling edge has taken it.
+    # They are switches rather than .ic because ngspice slows every operating-point iteration for each
+    # .ic node, and .ic on the nets alone cost more than a quarter of the window's run.
+    deck += ["vclamp clamp_high 0 {vdd}",
+             f"vhold clamp_hold 0 pwl(0 {vdd} {release - begin:.6e} {vdd} {release - begin + EDGE_S:.6e} 0)",
+             f".model clamp sw vt={vdd / 2} vh=0 ron=1 roff=1e12"]
+
     # every output loaded by a buffer, as in comtaf_adc
-    deck.append(f"xlogic {' '.join(nodes)} vdd_logic 0 comtaf_logic_gates")
+    deck.append(f"xlogic {' '.join(nodes)} vdd_logic 0 clamp_high clamp_hold comtaf_logic_loaded")
     for name in LOGIC_OUTPUTS:
         deck.append(f"xload_{name} {name} 0 0 vdd_drive vdd_drive load_{name} sky130_fd_sc_hd__buf_1")
 
     saved = [f"v({name})" for name in [*CODE, *TRIMS, "cal_done"]]
-    deck += [".control", "set num_threads=1", "save i(vlogic) " + " ".join(saved), f"tran 1n {stop:.6e}",
+    deck += [".control", "set num_threads=1", "save i(vlogic) " + " ".join(saved), f"tran 1n {stop - begin:.6e}",
              "set wr_vecnames", "set wr_singlescale", "let supply = -i(vlogic)",
              "wrdata logic.txt supply " + " ".join(saved), ".endc", ".end"]
     return "\n".join(deck) + "\n"
 
 
-# checks
+# gate-level stimulus
 
+def gate_stimulus(values):
+    """{rst_n, therm} at each falling edge of the gate-level run, and the cycle that takes the first word."""
+    released = 1 << len(THERM)
+    stimulus = [CALIBRATION_WORD] * RESET_CYCLES + [released | CALIBRATION_WORD] * CALIBRATION_CYCLES
+    first = len(stimulus)
+    stimulus += [released | int(value) for value in values]
+
+    # one more cycle brings out the last word's code
+    stimulus.append(released | CALIBRATION_WORD)
+    return stimulus, first
+
+
+# checks
 
 def edge_near(edges, time, period):
     near = edges[np.abs(edges - time) < period / 4]
@@ -360,42 +542,65 @@ def edge_near(edges, time, period):
     return float(near[0])
 
 
-def calibrated(wave, level, what):
-    done = rising_edges(wave.scale, wave["cal_done"], level)
-    if done.size != 1:
-        raise BenchError(f"cal_done rose {done.size} times in the {what} run, not once")
-    return float(done[0])
+def ones(values):
+    return np.array([bin(int(value)).count("1") for value in values])
 
 
-def check_logic(converter, logic, edges, level, period):
-    """The gates must calibrate to the trims of the d_cosim logic and encode every word of the record."""
-    converter_done = calibrated(converter, level, "converter")
-    logic_done = calibrated(logic, level, "logic")
-    if abs(logic_done - converter_done) > period / 2:
-        raise BenchError(f"cal_done rose at {logic_done * 1e9:.2f} ns in the logic run but at "
-                         f"{converter_done * 1e9:.2f} ns in the converter run")
-    end = converter.scale[-1]
-    trims = [int(word(wave, TRIMS, end, level)) for wave in (converter, logic)]
-    if trims[0] != trims[1]:
-        raise BenchError(f"the trims end at {trims[1]:#05x} in the logic run but at {trims[0]:#05x} with d_cosim")
+def check_gate_level(gate, values, codes, first, state_cycle):
+    """Calibrated before the first recorded word, the gates must code every word as the replay and the count do."""
+    count = len(values)
+    if len(codes) != count:
+        raise BenchError(f"the replay gave {len(codes)} codes for {count} words")
+    if gate.code.size < first + count + 1:
+        raise BenchError(f"the gate-level run gave {gate.code.size} cycles, where the record needs {first + count + 1}")
+    if not first <= state_cycle < first + count:
+        raise BenchError(f"cycle {state_cycle} of the logic window is outside the recorded words")
+    if not np.all(gate.done[first - 1:first + count + 1]):
+        raise BenchError("the gate-level logic has not calibrated by the first recorded word, or cal_done falls")
+    trims = gate.trims[first - 1:first + count + 1]
+    if np.any(trims != trims[0]):
+        raise BenchError("the gate-level trims move after calibration")
 
-    # code at a rising edge counts the word taken at the falling edge a cycle and a half before
-    ones = sum(np.interp(edges - (LATENCY_CYCLES - 0.5) * period, converter.scale, converter[name]) > level
-               for name in THERM)
+    got = gate.code[first + 1:first + count + 1]
+    expected = ones(values)
+    wrong = np.nonzero((got != codes) | (got != expected))[0]
+    if wrong.size:
+        k = wrong[0]
+        raise BenchError(f"the gate-level logic gives {wrong.size} codes of {count} that differ from the thermometer "
+                         f"words or from the replay, first sample {k} (code {got[k]}, replay {codes[k]}, "
+                         f"{expected[k]} ones)")
+
+
+def toggle_rate(values):
+    """Mean count of bits that change from one word to the next."""
+    changes = np.bitwise_xor(values[1:], values[:-1])
+    if changes.size == 0:
+        raise BenchError("no two words to compare")
+    return float(np.mean([bin(int(change)).count("1") for change in changes]))
+
+
+def check_window(logic, edges, level, trims, codes, values):
+    """The transistor-level gates must hold cal_done and the gate-level trims, and code every word."""
+    if np.any(logic["cal_done"] < level):
+        raise BenchError("cal_done falls in the logic window")
+    held = word(logic, TRIMS, logic.scale, level)
+    if np.any(held != trims):
+        moved = held[held != trims][0]
+        raise BenchError(f"the trims move to {moved:#05x} in the logic window, away from {trims:#05x} of the "
+                         "gate-level run")
+
     gates = word(logic, CODE, edges, level)
-    cosim = word(converter, CODE, edges, level)
-    wrong = int(np.count_nonzero((gates != ones) | (gates != cosim)))
+    wrong = int(np.count_nonzero((gates != codes) | (gates != ones(values))))
     if wrong:
-        raise BenchError(f"the gate-level logic gives {wrong} codes of {edges.size} that differ from the "
-                         "thermometer words or from d_cosim")
-    return trims[1]
+        raise BenchError(f"the transistor-level logic gives {wrong} codes of {edges.size} that differ from the "
+                         "thermometer words or from the replay")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--stop", help="development only: end the converter run early (for example 100n)")
     parser.add_argument("--record", type=Path,
-                        help="development only: take the converter run's record from this file, not a simulation")
+                        help="development only: take record.txt and bias.txt from this folder of an earlier run, "
+                             "not from a trim search and a simulation")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -403,56 +608,93 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = vdd / 2
-    period, first, count = sine_record()
-    write_spiceinit(folder)
+    start_seconds = cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF)
 
-    # converter with d_cosim logic
-    deck, stop = converter_deck(header, netlist, args.stop)
+    # converter without its logic at the search's trims, as in the sine bench
     if args.record:
-        record_path, converter_seconds = args.record.resolve(), 0.0
+        source, converter_seconds = args.record.resolve(), 0.0
     else:
-        _, converter_seconds = run(folder, "converter", deck)
-        record_path = folder / "converter.txt"
-    converter = read_record(record_path, CONVERTER_SIGNALS, stop)
-    calibrated(converter, level, "converter")
+        before = cpu_seconds()
+        search = convert.trim_search(folder, header, netlist, vdd, PERIOD, sweeps=False)
+        run(folder, "record", bias_deck(convert.record_deck(header, netlist, vdd, search, KIND, PERIOD, SAMPLES)))
+        source, converter_seconds = folder, cpu_seconds() - before
+    record = convert.read_record(source / "record.txt")
+    bias = read_bias(source / "bias.txt", record.scale)
+    _, _, words, _ = convert.samples(record, vdd, FIRST_SAMPLE, SAMPLES)
+    values = packed(words)
+    before = cpu_seconds()
+    codes = convert.replay(folder, words)
+    replay_seconds = cpu_seconds() - before
 
-    # conversion window, whole cycles from the first strobe of the record
-    clock_edges = rising_edges(converter.scale, converter["clk"], level)
-    start = edge_near(clock_edges, first * period, period)
-    finish = edge_near(clock_edges, (first + count) * period, period)
-    strobes = np.array([edge_near(clock_edges, (first + k) * period, period) for k in range(count)])
-    if converter.scale[-1] < strobes[-1] + (LATENCY_CYCLES + 0.25) * period:
-        raise BenchError("the record ends before the last sample's code")
+    # Sample n is held at the n-th falling clock edge and strobed at the next rising one, and its word is
+    # registered by the logic at the falling edge after that.
+    falling = rising_edges(record.scale, -record["clk"], -level)
+    rising = rising_edges(record.scale, record["clk"], level)
+    start = edge_near(rising, falling[FIRST_SAMPLE] + PERIOD / 2, PERIOD)
+    finish = edge_near(rising, falling[FIRST_SAMPLE + SAMPLES] + PERIOD / 2, PERIOD)
 
-    # The d_cosim logic draws nothing from vdd, so we synthesise it to kit cells and rerun it at transistor
-    # level on its own supply, driven by the words of the converter run.
+    # The logic in the record is the fixture's sources, so we synthesise it to kit cells and run it on
+    # the recorded words.
     verilog, synthesis_seconds = synthesise(folder)
     kit = kit_pins(Path(os.environ["PDK_ROOT"]) / KIT_SPICE)
     gates, nodes, cells = gate_netlist(verilog, kit)
     folder.joinpath("logic_gates.spice").write_text(gates)
-    _, logic_seconds = run(folder, "logic", logic_deck(header, folder / "logic_gates.spice", nodes, converter,
-                                                      converter.scale[-1], vdd))
-    logic = read_record(folder / "logic.txt", LOGIC_SIGNALS, converter.scale[-1])
-    check_logic(converter, logic, strobes + LATENCY_CYCLES * period, level, period)
+    flops = flop_instances(verilog, kit)
 
-    analog = average_power(converter.scale, converter["supply"], vdd, start, finish)
-    ibias = average_power(converter.scale, converter["ibias_branch"], vdd, start, finish)
-    logic_power = average_power(logic.scale, logic["supply"], vdd, start, finish)
+    # Reset and calibration on the kit's functional models, because at transistor level they would cost
+    # about eight times the window that we take the power from.
+    stimulus, first_cycle = gate_stimulus(values)
+    state_cycle = first_cycle + WINDOW_WORD
+    ports = module_ports(verilog)
+    gate, gate_seconds = gate_level(folder, folder / "logic.v", ports, flops, stimulus, state_cycle)
+    check_gate_level(gate, values, codes, first_cycle, state_cycle)
 
-    # analog_mw holds the ibias branch too, because the bench's 25 uA source draws from vdd
+    # Conversion window at transistor level, from the high clock phase before the falling edge that
+    # registers the window's first word, with the flops held at the gate-level state until a nanosecond
+    # after that edge.
+    folder.joinpath("logic_loaded.spice").write_text(loaded_netlist(gates, clamps(flops, gate.state, ports)))
+    state_edge = falling[FIRST_SAMPLE + 1 + WINDOW_WORD]
+    begin = state_edge - PERIOD / 4
+    release = state_edge + 1e-9
+    logic_start = edge_near(rising, state_edge + PERIOD / 2, PERIOD)
+    window_edges = np.array([edge_near(rising, logic_start + k * PERIOD, PERIOD)
+                             for k in range(1, LOGIC_CYCLES + 1)])
+    logic_finish = window_edges[-1]
+    logic_stop = logic_finish + 0.5e-9
+    _, logic_seconds = run(folder, "logic", logic_deck(header, folder / "logic_loaded.spice", nodes, record,
+                                                      begin, release, logic_stop, vdd))
+    logic = read_logic(folder / "logic.txt", LOGIC_SIGNALS, logic_stop - begin)
+    logic = WrData(logic.names, logic.scale + begin, logic.values)
+
+    # the code at a rising edge is that of the word registered a cycle and a half before
+    window = slice(WINDOW_WORD, WINDOW_WORD + LOGIC_CYCLES)
+    check_window(logic, window_edges, level, int(gate.trims[state_cycle]), codes[window], values[window])
+
+    analog = average_power(record.scale, record["supply"], vdd, start, finish)
+    ibias = average_power(bias.scale, bias["ibias_branch"], vdd, start, finish)
+    logic_power = average_power(logic.scale, logic["supply"], vdd, logic_start, logic_finish)
+    window_rate = toggle_rate(values[WINDOW_WORD:WINDOW_WORD + LOGIC_CYCLES + 1])
+    record_rate = toggle_rate(values)
+    total_seconds = cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF) - start_seconds
+
+    # analog_mw holds the ibias branch too, because the fixture's 25 uA source draws from vdd
     print(f"analog_mw = {analog * 1e3:.4f}")
     print(f"ibias_mw = {ibias * 1e3:.4f}")
     print(f"logic_mw = {logic_power * 1e3:.4f}")
     print(f"power_mw = {(analog + logic_power) * 1e3:.4f}")
     print(f"logic_cells = {cells}")
-    print(f"# window {start * 1e9:.3f} to {finish * 1e9:.3f} ns, {count} samples")
-    print(f"# CPU seconds: converter {converter_seconds:.0f}, synthesis {synthesis_seconds:.0f}, "
-          f"logic {logic_seconds:.0f}")
+    print(f"# analog {start * 1e9:.3f} to {finish * 1e9:.3f} ns, {SAMPLES} samples; logic {logic_start * 1e9:.3f} "
+          f"to {logic_finish * 1e9:.3f} ns, {LOGIC_CYCLES} samples")
+    print(f"# thermometer bits that change a cycle: {window_rate:.2f} in the logic window, {record_rate:.2f} over the "
+          "record")
+    print(f"# CPU seconds: trim search and record {converter_seconds:.0f}, replay {replay_seconds:.0f}, "
+          f"synthesis {synthesis_seconds:.0f}, gate level {gate_seconds:.0f}, logic window {logic_seconds:.0f}, "
+          f"total {total_seconds:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+    except (BenchError, MeasureError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"power: {error}", file=sys.stderr)
         sys.exit(1)
