@@ -30,8 +30,8 @@ REFERENCE_V = 0.175
 SWEEP = (-0.22, 0.22, 0.002)
 SWEEP_MIDDLE = (-0.06, 0.06, 0.001)
 SWEEP_TOP = (0.12, 0.24, 0.001)
-BISECTION_ROUNDS = 6
-BRACKET_V = 0.02
+BISECTION_ROUNDS = 7
+BRACKET_V = 0.03
 CLOCK_FALL = 0.3e-9
 # each bisection round runs to this long after the strobe, when the latches have decided
 DECISION_WAIT = 3e-9
