@@ -5,6 +5,8 @@ Comtaf comparator: decision delay, power, input capacitance, kickback, memory
 .param rinp = 900
 .param rinn = 900
 .param lag = 0.15n
+.param return_open = 0.13n
+.param return_close = 0.09n
 
 * supplies
 vcore vdd_core 0 {vdd}
@@ -13,25 +15,34 @@ vreference vdd_reference 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * clocks: 125 MHz, 100 ps edges, 50 ohm, kit buffers
-* clk_sample rises 100 ps before clk_latch and falls 150 ps after it.
+* clk_sample rises 100 ps before clk_latch and falls 150 ps after it. clk_sample_b is its complement and
+* leads its rising edge by 130 ps and its falling edge by 90 ps, as the clock generator does at tt.
 vlatch latch_source 0 pulse(0 {vdd} 4n 0.1n 0.1n 3.9n 8n)
 vsample sample_source 0 pulse(0 {vdd} 3.9n 0.1n 0.1n {4n + lag} 8n)
+vsampleb sampleb_source 0 pulse({vdd} 0 {3.9n - return_open} 0.1n 0.1n {4n + lag + return_open - return_close} 8n)
 rlatch latch_source latch_in 50
 rsample sample_source sample_in 50
+rsampleb sampleb_source sampleb_in 50
 xlatch1 latch_in 0 0 vdd_clock vdd_clock latch_mid sky130_fd_sc_hd__buf_2
 xlatch2 latch_mid 0 0 vdd_clock vdd_clock clk_latch sky130_fd_sc_hd__buf_4
 xsample1 sample_in 0 0 vdd_clock vdd_clock sample_mid sky130_fd_sc_hd__buf_2
 xsample2 sample_mid 0 0 vdd_clock vdd_clock clk_sample sky130_fd_sc_hd__buf_4
+xsampleb1 sampleb_in 0 0 vdd_clock vdd_clock sampleb_mid sky130_fd_sc_hd__buf_2
+xsampleb2 sampleb_mid 0 0 vdd_clock vdd_clock clk_sample_b sky130_fd_sc_hd__buf_4
 
 * unloaded copies of the clock chains, subtracted to get the comparator's clock load
 vlatchref latchref_source 0 pulse(0 {vdd} 4n 0.1n 0.1n 3.9n 8n)
 vsampleref sampleref_source 0 pulse(0 {vdd} 3.9n 0.1n 0.1n {4n + lag} 8n)
+vsamplebref samplebref_source 0 pulse({vdd} 0 {3.9n - return_open} 0.1n 0.1n {4n + lag + return_open - return_close} 8n)
 rlatchref latchref_source latchref_in 50
 rsampleref sampleref_source sampleref_in 50
+rsamplebref samplebref_source samplebref_in 50
 xlatchref1 latchref_in 0 0 vdd_reference vdd_reference latchref_mid sky130_fd_sc_hd__buf_2
 xlatchref2 latchref_mid 0 0 vdd_reference vdd_reference latchref_out sky130_fd_sc_hd__buf_4
 xsampleref1 sampleref_in 0 0 vdd_reference vdd_reference sampleref_mid sky130_fd_sc_hd__buf_2
 xsampleref2 sampleref_mid 0 0 vdd_reference vdd_reference sampleref_out sky130_fd_sc_hd__buf_4
+xsamplebref1 samplebref_in 0 0 vdd_reference vdd_reference samplebref_mid sky130_fd_sc_hd__buf_2
+xsamplebref2 samplebref_mid 0 0 vdd_reference vdd_reference samplebref_out sky130_fd_sc_hd__buf_4
 
 * inputs
 * Differential input a strobe (mV): -300, +1, +300, -1, +10, -10, -10, -10, -10,
@@ -48,7 +59,7 @@ vsensep inp_resistor inp 0
 vsensen inn_resistor inn 0
 
 * comparator and its load
-xdut inp inn clk_sample clk_latch q vdd_core 0 comtaf_comparator
+xdut inp inn clk_sample clk_sample_b clk_latch q vdd_core 0 comtaf_comparator
 xqload q 0 0 vdd_load vdd_load qload sky130_fd_sc_hd__buf_2
 
 .ic v(q)=0 v(xdut.qb)={vdd}

@@ -4,19 +4,25 @@ Comtaf comparator: input-referred offset by bisection
 .param rinp = 900
 .param rinn = 300
 .param lag = 0.15n
+.param return_open = 0.13n
+.param return_close = 0.09n
 
 vcore vdd_core 0 {vdd}
 vclock vdd_clock 0 {vdd}
 
-* clocks, strobes near 2.2 ns and 10.2 ns
+* clocks, strobes near 2.2 ns and 10.2 ns, clk_sample_b 130 and 90 ps ahead of clk_sample's edges
 vlatch latch_source 0 pulse(0 {vdd} 2n 0.1n 0.1n 3.9n 8n)
 vsample sample_source 0 pulse(0 {vdd} 1.9n 0.1n 0.1n {4n + lag} 8n)
+vsampleb sampleb_source 0 pulse({vdd} 0 {1.9n - return_open} 0.1n 0.1n {4n + lag + return_open - return_close} 8n)
 rlatch latch_source latch_in 50
 rsample sample_source sample_in 50
+rsampleb sampleb_source sampleb_in 50
 xlatch1 latch_in 0 0 vdd_clock vdd_clock latch_mid sky130_fd_sc_hd__buf_2
 xlatch2 latch_mid 0 0 vdd_clock vdd_clock clk_latch sky130_fd_sc_hd__buf_4
 xsample1 sample_in 0 0 vdd_clock vdd_clock sample_mid sky130_fd_sc_hd__buf_2
 xsample2 sample_mid 0 0 vdd_clock vdd_clock clk_sample sky130_fd_sc_hd__buf_4
+xsampleb1 sampleb_in 0 0 vdd_clock vdd_clock sampleb_mid sky130_fd_sc_hd__buf_2
+xsampleb2 sampleb_mid 0 0 vdd_clock vdd_clock clk_sample_b sky130_fd_sc_hd__buf_4
 
 * inputs: a 300 mV preset for the first strobe, then the trial value
 vcommon cm 0 {vcm}
@@ -27,7 +33,7 @@ vtrialn preset_n inn_source dc 0
 rsourcep inp_source inp {rinp}
 rsourcen inn_source inn {rinn}
 
-xdut inp inn clk_sample clk_latch q vdd_core 0 comtaf_comparator
+xdut inp inn clk_sample clk_sample_b clk_latch q vdd_core 0 comtaf_comparator
 xqload q 0 0 vdd_clock vdd_clock qload sky130_fd_sc_hd__buf_2
 
 .ic v(q)=0 v(xdut.qb)={vdd}

@@ -30,8 +30,8 @@ REFERENCE_V = 0.175
 SWEEP = (-0.22, 0.22, 0.002)
 SWEEP_MIDDLE = (-0.06, 0.06, 0.001)
 SWEEP_TOP = (0.12, 0.24, 0.001)
-BISECTION_ROUNDS = 7
-BRACKET_V = 0.03
+BISECTION_ROUNDS = 6
+BRACKET_V = 0.02
 CLOCK_FALL = 0.3e-9
 # each bisection round runs to this long after the strobe, when the latches have decided
 DECISION_WAIT = 3e-9
@@ -120,7 +120,13 @@ def adc_body():
                  f"vshiftp{k} shifted{k}_p {inp} dc 0", f"vshiftn{k} {inn} shifted{k}_n dc 0"]
     if seen != set(range(15)):
         raise BenchError(f"{ADC} holds comparators {sorted(seen)}, not 0 to 14")
-    return ports, body
+
+    # Mismatch is drawn device by device in the order the netlist expands, so the core goes first, as in the
+    # search's deck, and both decks of a mismatch sample then hold the same core
+    cores = [line for line in body if line.split()[0].lower() == "xcore"]
+    if len(cores) != 1:
+        raise BenchError(f"{ADC} holds {len(cores)} instances named xcore, where the bench expects one")
+    return ports, cores + [line for line in body if line not in cores]
 
 
 def strobe_edge(period):

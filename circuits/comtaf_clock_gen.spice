@@ -24,8 +24,9 @@ xdrl latch_int vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4
 * Comparator input switches
 * Open from clk rising until the strobe ends, so they close only after the latches are back in reset.
 * The complementary phase drives the charge-return devices. It is built one gate shorter, so it leads the
-* switch phase by 0.1 to 0.2 ns, and the two cross-coupled inverters keep that lead from growing; the
-* return devices are sized for it.
+* switch phase, by about 130 ps as the switches open at tt and by as little as 12 ps as they close at the
+* fast, cold corners; the two cross-coupled inverters keep the lead from growing, and the return devices
+* are sized for it.
 xwin clk_end clk_int vss vss vdd vdd window sky130_fd_sc_hd__and2b_1
 xor clk_latch window vss vss vdd vdd sample_int sky130_fd_sc_hd__or2_2
 xdrs sample_int vss vss vdd vdd clk_sample sky130_fd_sc_hd__clkbuf_16

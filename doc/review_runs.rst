@@ -1,14 +1,12 @@
 Review runs
 ===========
 
-Findings R1, R5 and R7 of the design review are checked on the transistor circuits by the decks in
-``benches/review.toml``. They run outside CI, and ``make review-r1``, ``make review-r5`` and
-``make review-r7`` repeat them, keeping each corner's printout and ngspice log in ``build/review``. Every
-figure below comes from the schematic, from the runs named in each section. These runs were made after three
-changes to the circuits. The comparator switch phase now has a clkbuf_16 driver and the strobe a
-clkdlybuf4s25 delay, the track phase is taken from the strobe through one buffer, and every tail DAC switch
-is 1.25 times wider. The printouts shorten long lists of figures, so some figures are read from the ngspice
-logs, as each section says.
+Findings R1, R5 and R7 of the design review are checked on the transistor circuits by the benches in
+``benches/review.toml``. They run outside CI, and ``make review-r1``, ``make review-r5`` and ``make review-r7``
+repeat them, keeping each corner's printout and log in ``build/review``. Every figure below comes from the
+schematic, and each table or paragraph names the command that produced it. The circuits are those with the
+six-bit sign-and-magnitude offset trim, the comparators' charge-return devices on clk_sample_b, the short strobe
+built from clkdlybuf4s50 stages and tail DAC units of 3.3/0.5.
 
 The limits are those of ``benches/review.toml``. T14 may move by at most +-12.5 mV (half an LSB) and the
 residue by at most 1 mV at the input, both placeholders until the review's rows are set. The R5 limits are
@@ -17,51 +15,83 @@ at least 0.05 V of tail margin, at least 0.1 V of pair margin and at most 0.03 V
 Clocked fixture
 ---------------
 
-The R1 and R7 decks instantiate ``comtaf_adc`` (track-and-hold, core, 15 comparators and clock generator)
-without the logic. Clock, bias and input sources follow ``benches/converter.inc``, except that the clock
-starts high so that the operating point has the hold nodes tracking. The differential input is held at DC
-levels that change 1 ns after a rising clock edge. Bench sources hold the trims at the codes that the
-linearity bench's DC search chose at the same corner, with cal_short low and cal_done high, so the half
-steps are switched in. The decks pick the codes from the supply and stop with an error if the temperature
-is not that of tt, ss_cold or ff_hot.
+R1 and R7 are command benches (``benches/review_r1.py`` and ``benches/review_r7.py``) built on the linearity
+bench's clocked fixture. It holds ``comtaf_adc`` flattened without its logic (track-and-hold, core, 15
+comparators and clock generator), with the trims held by sources, cal_short low and cal_done high, so the half
+steps are on. Each run starts with the linearity bench's own trim search at its corner, so the trim codes and
+the reference T14 come from the same run as the clocked figures, and no code is written into a deck. The
+differential input then holds one level a sample. A new level arrives 1 ns after the rising clock edge that
+strobes the sample before it, while the track-and-hold tracks, and is held at the next falling edge.
 
-.. list-table:: Trim codes and T14 from ``signoff sim signoff/comtaf.toml linearity --corner C --samples 0``
+.. list-table:: Trim search of each run (``make review-r1``, that is
+   ``signoff sim benches/review.toml review_r1 --corner C --samples 0``)
    :header-rows: 1
 
    * - Corner
      - offset_trim
      - tail_trim
-     - t14_mv
+     - hold_gain
+     - t14_search_mv
    * - tt
-     - 15
-     - 15
-     - 173.66
+     - 30
+     - 13
+     - 1.0415
+     - 173.99
    * - ss_cold
-     - 15
-     - 22
-     - 173.28
+     - 32
+     - 21
+     - 1.0310
+     - 175.55
    * - ff_hot
-     - 15
+     - 30
      - 8
-     - 175.99
+     - 1.0668
+     - 176.66
 
-These linearity runs were made before the tail switches were widened and have not been repeated, so the
-decks still hold these codes and the R1 deck still compares against this T14. At tt the core's own DC
-crossing of dn - tp7, which the R1 deck measures, moved only from 181.4 to 181.5 mV across the changes.
-The codes at ss_cold and ff_hot were not checked again. Note also that the linearity bench trims the core
-alone, so the track-and-hold's gain is not trimmed out here as it is by the calibration in the converter.
+The R7 runs at the same corners found the same codes. t14_search_mv is what the linearity bench prints as
+t14_mv: the top transition of the DC sweep of the core at the searched codes, with each comparator's threshold
+bisected in the clocked fixture and the track-and-hold's gain taken from its held samples.
 
 R1 strobe kickback
 ------------------
 
-``signoff sim benches/review.toml review_r1 --corner tt --samples 0`` holds the input for three cycles at
-each of 125 to 225 mV and reads the third strobe. The strobe is the rising edge of clk_latch at half supply.
-The DC column is the core's own transfer with the clock held high (hold nodes tracking, comparator switches
-open). The deck then bisects T14 on held levels in six rounds, each reading the second strobe, which gives
-0.4 mV resolution. The printout ends within the 175 mV row, so the rest of the table, the clock phases and
-the clocked T14 are read from the ngspice log.
+``signoff sim benches/review.toml review_r1 --corner C --samples 0`` at tt, ss_cold and ff_hot holds the input for
+three samples at each of 125 to 225 mV and reads the third. The strobe is the rising edge of clk_latch at half
+supply. The DC column is the core's own transfer with the clock high, which keeps the hold nodes tracking and
+the comparator switches closed. The bench then bisects T14 on held levels within +-50 mV of the search's T14,
+in eight rounds that each read the third strobe (0.39 mV resolution). It checks that every decision sits near
+a rail and that both ends of the bracket moved.
 
-.. list-table:: v(dn) - v(tp7) and comparator 14 at tt (mV)
+.. list-table:: T14 (mV)
+   :header-rows: 1
+
+   * - Corner
+     - From the search
+     - Clocked
+     - t14_shift_mv
+     - Core DC crossing of dn - tp7
+   * - tt
+     - 173.99
+     - 174.96
+     - +0.98
+     - 183.05
+   * - ss_cold
+     - 175.55
+     - 176.13
+     - +0.59
+     - 180.56
+   * - ff_hot
+     - 176.66
+     - 177.63
+     - +0.98
+     - 195.19
+
+The r1_t14_shift row is met at all three corners, within 1.0 mV (0.04 LSB). The earlier circuit, without the
+charge-return devices, put the clocked T14 24.6 mV below the DC one at tt. The core's DC crossing of dn - tp7
+lies 5 to 19 mV higher than T14 because it leaves out comparator 14's threshold and the track-and-hold's gain,
+which the search includes.
+
+.. list-table:: v(dn) - v(tp7) and comparator 14 at tt (mV), third sample at each level
    :header-rows: 1
 
    * - Input
@@ -74,253 +104,574 @@ the clocked T14 are read from the ngspice log.
      - Gates 0.1 ns after
      - therm14
    * - 125
-     - 130.2
-     - -62.9
-     - -54.2
-     - -21.4
-     - -40.4
-     - -28.0
-     - -23.1
+     - 130.22
+     - -71.99
+     - -65.70
+     - -44.12
+     - -54.67
+     - -59.94
+     - -50.10
      - 0
    * - 150
-     - 156.3
-     - -33.6
-     - -23.7
-     - 14.5
-     - -7.6
-     - 1.4
-     - 1.1
-     - 1
+     - 156.32
+     - -39.64
+     - -32.26
+     - -9.24
+     - -20.41
+     - -28.97
+     - -24.14
+     - 0
    * - 175
-     - 182.4
-     - -6.6
-     - 4.1
-     - 40.6
-     - 19.3
-     - 28.3
-     - 23.3
-     - 1
+     - 182.45
+     - -9.28
+     - -1.10
+     - 23.14
+     - 11.34
+     - -0.06
+     - -0.06
+     - 0
    * - 200
-     - 208.6
-     - 17.7
-     - 28.8
-     - 67.1
-     - 44.7
-     - 52.4
-     - 43.1
+     - 208.62
+     - 18.66
+     - 27.31
+     - 52.48
+     - 40.53
+     - 26.46
+     - 21.89
      - 1
    * - 225
-     - 234.8
-     - 38.7
-     - 49.9
-     - 89.5
-     - 66.3
-     - 73.0
-     - 60.0
+     - 234.81
+     - 43.72
+     - 52.46
+     - 78.30
+     - 66.09
+     - 50.19
+     - 41.55
      - 1
 
-The comparator switches now open before the strobe. clk_sample crosses half supply 263 ps and 0.75 vdd
-191 ps ahead of the strobe, where before the changes it crossed half supply 161 ps after it. in_on rises
-452 ps after the strobe, where it rose 129 ps before it, so the hold nodes no longer start to track before
-the decision. The latches' kick still pulls dn - tp7 down by 19 to 23 mV within 0.1 ns of the strobe
-(45 to 58 mV before the changes), and comparator 14's gates, now cut off from the core, move less.
+The core's nodes still jump between the clock edge and the strobe. At 175 mV, dn - tp7 rises from -1.1 to
++23.1 mV at tt, from -7.0 to +41.6 mV at ff_hot and from +0.7 to +3.7 mV at ss_cold. Comparator 14's gates no
+longer follow. At the strobe they sit 1.0 mV above what the core presented before the edge at tt, 5.6 mV above
+at ff_hot and 0.6 mV below at ss_cold. The concern is met with the present phases. What remains moves T14 by
+about 1 mV, and the calibration in the converter trims the top transition in any case.
 
-The clocked T14 is 149.0 mV against 173.66 mV from the linearity bench, so it sits 24.6 mV (0.99 LSB) low.
-Before the changes it was 14.9 mV low. The core's own DC crossing of dn - tp7 is 181.5 mV, and comparator
-14's offset from its own bench accounts for the difference to 173.66 mV. The track-and-hold holds 182.4 mV
-for 175 mV (gain 1.046 from 125 to 225 mV), which moves T14 down by about 7 mV. The calibration in the
-converter would absorb this part. We put the rest down to the clock edges, as the design notes do. Between
-the rising clock and the strobe, dn - tp7 rises by 33 to 40 mV, and the gates that the comparator holds lie
-6.7 to 16.5 mV below it at the strobe. At 150 mV the gates are already 35 mV above the drain's DC value,
-and therm14 is 1 there. The charge that each switch leaves on its gates as it opens depends on the two nodes
-it reads, a drain with eight switches against a tap with one, so it moves each threshold by its own amount.
+R5 common mode
+--------------
 
-The concern holds. The review's failing case, a drain 0.28 V below its tap and T14 2.7 LSB off, does not
-occur, since dn - tp7 stays between -21 and +90 mV at the strobe. But the r1_t14_shift row misses its
-+-12.5 mV limit by 12.1 mV, and the shift has grown since the switches were made to open before the strobe.
-The calibration trims the top transition in the converter, so what is left matters through the inner
-transitions, which this deck does not measure.
+``signoff sim benches/review.toml review_r5 --corner C --samples 0 --schematic`` at tt, ss_cold and ff_cold takes
+the DC operating point of the core at the top tail code (31), with the half steps on and every offset bit set,
+at 1.15 V common mode and -200, 0 and +200 mV. With the sign-and-magnitude DAC, every bit set is code 63, the
+end of the range, which puts the whole correction (31 double units) into the P drain. ``--at ocode=N`` runs
+another offset code. The pair margin is Vds - Vdsat of the side that carries the current. The printouts give
+only the worst of the three inputs, so the rows are read from the ngspice logs.
 
-R5 common mode at ss_cold
--------------------------
-
-``signoff sim benches/review.toml review_r5 --corner ss_cold --samples 0 --schematic`` and the same at
-ff_cold take the DC operating point of the core at the top tail code, with every offset bit set and the half
-steps on, at 1.15 V common mode and -200, 0 and +200 mV. Voltages are in V, and the pair margin is Vds -
-Vdsat of the side that carries the current. The printouts give only the worst of the three inputs, so the
-rows are read from the ngspice logs.
-
-.. list-table:: Core headroom at tail code 31
+.. list-table:: Core headroom at tail code 31 and offset code 63
    :header-rows: 1
 
    * - Corner
      - Input
-     - Tail
-     - Bit-4 Vds - Vdsat
+     - Tail (V)
+     - Bit-4 Vds - Vdsat (V)
      - Switch drop (mV)
-     - Pair margin
+     - Pair margin (V)
      - ISS (mA)
-   * - ss_cold
+   * - tt
      - +0.2
-     - 0.292
-     - 0.157
-     - 27.3
-     - 0.211 (P)
-     - 1.081
-   * - ss_cold
+     - 0.300
+     - 0.151
+     - 23.7
+     - 0.287 (P)
+     - 1.225
+   * - tt
      - -0.2
+     - 0.301
+     - 0.153
+     - 23.7
+     - 0.387 (N)
+     - 1.226
+   * - tt
+     - 0
      - 0.293
-     - 0.157
-     - 27.3
-     - 0.241 (N)
-     - 1.081
+     - 0.145
+     - 23.5
+     - 0.634, 0.735
+     - 1.223
+   * - ss_cold
+     - +0.2
+     - 0.272
+     - 0.147
+     - 25.5
+     - 0.076 (P)
+     - 1.206
+   * - ss_cold
+     - -0.2
+     - 0.276
+     - 0.151
+     - 25.7
+     - 0.173 (N)
+     - 1.207
    * - ss_cold
      - 0
-     - 0.282
-     - 0.147
-     - 26.7
-     - 0.608, 0.639
-     - 1.079
+     - 0.268
+     - 0.143
+     - 25.3
+     - 0.476, 0.582
+     - 1.204
    * - ff_cold
      - +0.2
-     - 0.339
-     - 0.215
-     - 17.9
-     - 0.152 (P)
-     - 1.080
+     - 0.323
+     - 0.212
+     - 16.3
+     - 0.046 (P)
+     - 1.164
    * - ff_cold
      - -0.2
-     - 0.340
-     - 0.216
-     - 17.9
-     - 0.188 (N)
-     - 1.080
+     - 0.329
+     - 0.217
+     - 16.4
+     - 0.141 (N)
+     - 1.166
    * - ff_cold
      - 0
-     - 0.329
-     - 0.205
-     - 17.6
-     - 0.557, 0.595
-     - 1.078
+     - 0.320
+     - 0.209
+     - 16.1
+     - 0.445, 0.555
+     - 1.163
 
-The concern is met at both corners, and all three rows pass. The tail source keeps at least 0.147 V above
-Vdsat (0.05 V needed) and the pair at least 0.152 V (0.1 V needed). The bit-4 switch drops at most 27.3 mV
-at ss_cold, inside the 30 mV allowed, where it dropped 34 mV before the tail switches were widened.
+The tail margin (at least 0.143 V) and the switch drop (at most 25.7 mV) are met at every corner. The pair
+margin is met at tt and missed at ss_cold (0.076 V) and ff_cold (0.046 V), at +200 mV on the P side, which
+carries the offset correction. The same runs with ``--at ocode=N`` show that each offset code costs the P
+drain about 3 mV of headroom:
+
+.. list-table:: Worst pair margin (V) against the offset code, tail code 31
+   :header-rows: 1
+
+   * - Corner
+     - Code 32 (no correction)
+     - 48
+     - 55
+     - 63
+   * - ss_cold
+     - 0.173
+     - 0.121
+     - 0.100
+     - 0.076
+   * - ff_cold
+     - 0.141
+     - 0.090
+     - 0.069
+     - 0.046
+
+The row holds up to code 55 at ss_cold and up to about code 45 at ff_cold (interpolated), that is for
+corrections of up to 23 and 13 codes at the tail's top code. The earlier offset-binary DAC kept 31.5 units
+in each drain at every code, so every bit set was an ordinary case there. Here it is the end of the trim range,
+and the row as written is missed.
 
 R7 drain settling
 -----------------
 
-``signoff sim benches/review.toml review_r7 --corner ss_cold --samples 0`` and the same at ff_hot hold the
-input at -200 mV for one cycle, then at T_k = (k - 7) x 25 mV for three cycles and at T_k + 25 mV for
-three more. The comparator's input differential at the core is read at the strobe of the first cycle at
-T_k (stepped) and of the third (settled). The local gain is the change of the settled value over one LSB,
-and the residue is stepped minus settled. The held input's own residue, read 0.5 ns before the strobe, is
-given apart. The printouts end within the k = 14 row, so the rest of that row is read from the ngspice logs.
+``signoff sim benches/review.toml review_r7 --corner C --samples 0`` at tt, ss_cold and ff_hot takes the
+transitions T0, T3, T7, T11 and T14 from the DC sweep of its own search. Each gets one sample at the far end of
+the range (+200 mV for T0 and T3, -200 mV for the others), three at the transition and three one LSB above it.
+The stepped sample is the first at the transition and the settled one the third. Comparator k's inputs are read
+at the core 0.1 ns before the clock rises and at the strobe, and its gates at the strobe, which is what the
+latch decides on. The local gain is the change of the settled value one LSB up, and the residue is stepped
+minus settled, referred to the input by that gain. The held input's residue is read 0.1 ns before the clock
+rises and referred to the input by the track-and-hold's gain. The row's figure, worst_residue_input_mv, is
+taken at the gates. The earlier deck read the core's nodes at the strobe, which the comparators no longer see.
 
-.. list-table:: Residue after a step from -FS
+.. list-table:: Residue at the input after a full-scale step (mV), from ``make review-r7``
    :header-rows: 1
 
-   * - k
-     - Corner
-     - Stepped (mV)
-     - Settled (mV)
-     - Gain
-     - Residue (mV)
-     - At the input (mV)
-     - Held input (mV)
-   * - 0
-     - ss_cold
-     - -11.04
-     - -10.91
-     - 1.619
-     - -0.13
-     - -0.08
-     - -0.02
-   * - 3
-     - ss_cold
-     - -6.19
-     - -5.87
-     - 2.305
-     - -0.33
-     - -0.14
-     - 0.04
-   * - 7
-     - ss_cold
-     - -0.78
-     - -0.05
-     - 3.423
+   * - Corner
+     - Read at
+     - T0
+     - T3
+     - T7
+     - T11
+     - T14
+   * - tt
+     - gates
+     - +1.61
+     - +1.78
+     - -1.33
+     - -1.88
+     - -1.76
+   * - tt
+     - held input
+     - +1.91
+     - +1.55
+     - -0.92
+     - -1.55
+     - -1.91
+   * - ss_cold
+     - gates
+     - +4.71
+     - +4.80
+     - -3.04
+     - -4.94
+     - -4.98
+   * - ss_cold
+     - held input
+     - +2.34
+     - +1.59
+     - -0.95
+     - -1.63
+     - -2.32
+   * - ss_cold
+     - core, 0.1 ns before clk rises
+     - +8.91
+     - +7.65
+     - -4.25
+     - -7.86
+     - -9.52
+   * - ff_hot
+     - gates
+     - +0.49
+     - +0.66
+     - -0.59
      - -0.73
-     - -0.21
-     - 0.19
-   * - 11
-     - ss_cold
-     - 4.73
-     - 5.77
-     - 2.204
-     - -1.04
-     - -0.47
-     - 0.29
-   * - 14
-     - ss_cold
-     - 9.52
-     - 10.80
-     - 1.450
-     - -1.29
-     - -0.89
-     - 0.24
-   * - 0
-     - ff_hot
-     - -91.92
-     - -91.93
-     - 0.736
-     - 0.01
-     - 0.01
-     - 0.01
-   * - 3
-     - ff_hot
-     - -63.59
-     - -63.32
-     - 1.182
-     - -0.27
-     - -0.23
-     - 0.03
-   * - 7
-     - ff_hot
-     - -2.16
-     - 0.00
-     - 1.815
-     - -2.16
-     - -1.19
-     - 0.11
-   * - 11
-     - ff_hot
-     - 61.31
-     - 63.49
-     - 1.095
-     - -2.19
-     - -2.00
-     - 0.17
-   * - 14
-     - ff_hot
-     - 91.10
-     - 91.76
-     - 0.626
-     - -0.66
-     - -1.06
-     - 0.16
+     - -0.56
+   * - ff_hot
+     - held input
+     - +0.71
+     - +0.60
+     - -0.36
+     - -0.62
+     - -0.74
 
-The concern holds at ff_hot. The r7_residue row is met at ss_cold, where the residue reaches 0.89 mV at the
-input (T14), and missed at ff_hot, where it reaches 2.00 mV (T11) and T7 and T14 are over 1 mV as well.
-Before the changes the residue reached 7.6 mV at ss_cold and 5.4 mV at ff_hot. The held input is within
-0.3 mV of its settled value, so the residue is the core's. It is largest on the comparators that read dn
-(k = 7, 11 and 14), which see the largest steps, and the comparators on the P drain (k = 0 and 3) keep
-within 0.25 mV.
+The r7_residue row is met at ff_hot (0.73 mV) and missed at tt (1.88 mV) and ss_cold (4.98 mV). Every residue
+lies on the side of the sample before the step. At tt and ff_hot the held input carries nearly all of it, and
+what the core and the comparators add is at most 0.41 and 0.23 mV (worst_residue_after_hold_input_mv). At
+ss_cold the core adds up to 3.3 mV on top of 2.3 mV in the held input.
 
-Two points limit what the table says. The deck reads the core's nodes at the strobe, but the comparators
-now hold their gates from the moment the switches open, which was 263 ps before the strobe at tt in the R1
-run and was not measured at ss_cold or ff_hot. The drains have had less time to settle at that moment, so
-the residue that the comparators hold may be larger than the table shows. The residue at the gates was not
-measured. Also, the settled values are not zero at T_k, because the clock edges move the core before the
-strobe (see R1) and the trims come from the DC bench. At ff_hot they reach 92 mV at T0 and T14, against
-11 mV at ss_cold, and the run does not show why. This offset is the same in every cycle and drops out of
-the residue.
+The R7 records show where it comes from. When the comparator switches close after the strobe, each comparator's
+gates still hold the sample before the step, and the eight comparators on each drain pull the drains back
+towards it: dn - tp7 moves by 245 mV at tt and 320 mV at ss_cold against the settled cycle. The drains recover
+with a time constant of roughly 0.7 ns at tt and 0.9 ns at ss_cold. Part of the recovery reaches the hold
+capacitors through the input pair, so at tt the held input, already 0.7 mV short at the end of tracking, drifts
+by another 1.3 mV during the hold. At ss_cold the strobe is 2.0 ns wide and the switches close only about
+0.3 ns after the clock falls, so the drains have about 4.5 ns to recover before the switches open again and are
+still 4 to 9 mV (input-referred) off at the clock edge.
+
+The earlier run at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The earlier R7 deck, with the trims written into it, read settled values of -91.9 mV at T0 and +91.8 mV at T14
+at ff_hot, against 11 mV at ss_cold. We repeated it on the circuits it was written for, in a copy of the
+project at that revision, with a probe bench added there that reads the clock edge, clk_sample's half-supply
+crossing and the strobe (``signoff sim benches/review.toml r7_probe --corner C --samples 0``, not kept).
+The plain deck reproduced -91.924 and +91.761 mV exactly.
+
+.. list-table:: Earlier circuit, comparator 14 at T14 in the settled cycle (mV)
+   :header-rows: 1
+
+   * - Corner
+     - clk_sample at half supply before the strobe (ps)
+     - dn - tp7 before the clock edge
+     - At clk_sample's half-supply crossing
+     - At the strobe
+     - Gates before the clock edge
+     - Gates at the strobe
+   * - tt
+     - 286
+     - +4.1
+     - +89.1
+     - +30.6
+     - +4.8
+     - +26.8
+   * - ss_cold
+     - 566
+     - +9.6
+     - +88.4
+     - +7.5
+     - +9.4
+     - +20.9
+   * - ff_hot
+     - 220
+     - +1.5
+     - +90.5
+     - +91.8
+     - +2.2
+     - +40.5
+
+The +-92 mV was neither a residue nor an artefact of the fixture. It was the channel charge that the comparator
+switches gave up as clk_sample rose, and it was the same in every cycle. Each drain carries eight switches and
+each outer tap one, so at ff_hot the drains rose by about 138 mV (dn to 2.05 V, above the 1.98 V supply) while
+tp7 rose by 47 mV. At tt and ss_cold the drains had partly or mostly recovered by the strobe, but at ff_hot the
+strobe came only 220 ps after the switch phase crossed half supply and the drains still carried the whole
+kick. Being the same in the stepped and the settled cycle, it dropped out of the residue. It did reach the
+comparators' gates, 38 mV of it at ff_hot, because a switch passes the drains' level until its gate is nearly at
+the supply, and that part is what moved the clocked T14 in R1. In the present circuit the charge-return devices
+keep it off the gates. The core's nodes at T14 still sit +43.1 mV (ff_hot), +21.9 mV (tt) and +4.6 mV (ss_cold)
+away at the strobe, but comparator 14's gates hold -0.1, -1.2 and +0.8 mV (R7 runs above).
+
+Comparator benches
+------------------
+
+``benches/comparator.sp`` and ``benches/comparator_offset.sp`` drive clk_sample_b as the complement of
+clk_sample, leading its rising edge by 130 ps and its falling edge by 90 ps, as the clock generator does at tt
+(phases run below). The offset bench has 900 ohm on one input and 300 ohm on the other.
+
+.. list-table:: Comparator at tt (``signoff sim benches/review.toml comparator --corner tt --samples 0``,
+   and ``comparator_offset`` at tt with ``--samples 0`` and ``--samples 12``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Decision at 1 mV / 10 mV
+     - 0.58 / 0.50 ns
+   * - Wrong decisions, memory errors
+     - 0, 0
+   * - Power (core and clock load)
+     - 54.1 uW (44.5 and 9.6)
+   * - Input capacitance, inp / inn
+     - 82.4 / 71.3 fF
+   * - Kick at the strobe, inp / inn
+     - -1.40 / -1.42 fC
+   * - Kick at reconnection, inp / inn
+     - +1.39 / +1.41 fC
+   * - Offset without mismatch, hysteresis
+     - +1.54 mV, 0 mV
+   * - Offset over 12 mismatch samples
+     - sigma 0.96 mV, mean 0.73 mV, -1.27 to +2.01 mV
+
+Both rows are met: the decision at 1 mV (2 ns allowed) and the offset sigma (1.3 mV allowed).
+
+Block runs at the crossings
+---------------------------
+
+Each block's shortest bench ran once at the two earlier crossings ff_cold (ff, -40 C, 1.62 V, passives high)
+and ss_hot (ss, 125 C, 1.62 V, passives low) and at three more: ss_hot_hv (ss, 125 C, 1.98 V, low),
+ff_cold_high (ff, -40 C, 1.98 V, high) and ss_hot_high (ss, 125 C, 1.62 V, high), all in one
+``make -k review-blocks``. The track-and-hold's gain and pedestal come from the held samples of the linearity
+bench's fixture, and the core's figures from its DC trim search, both from
+``signoff sim benches/review.toml linearity --corner C --samples 0``. The rows of that bench in
+``benches/review.toml`` are those of the crossings configuration.
+
+.. list-table:: Track-and-hold and core DC run (linearity bench)
+   :header-rows: 1
+
+   * - Crossing
+     - hold_gain
+     - held_zero_mv
+     - tail_trim
+     - offset_trim
+     - fs_error_lsb
+     - offset_mv
+     - dnl_lsb
+     - inl_lsb
+   * - ff_cold
+     - 1.0272
+     - -0.0003
+     - 24
+     - 32
+     - +0.038
+     - -0.439
+     - 0.049
+     - 0.069
+   * - ss_hot
+     - 1.0350
+     - -0.0024
+     - 4
+     - 30
+     - -0.037
+     - +0.850
+     - 0.050
+     - 0.074
+   * - ss_hot_hv
+     - 1.0602
+     - -0.0004
+     - 7
+     - 32
+     - +0.034
+     - -0.758
+     - 0.075
+     - 0.109
+   * - ff_cold_high
+     - 1.0527
+     - -0.0008
+     - 27
+     - 32
+     - -0.056
+     - -0.420
+     - 0.057
+     - 0.091
+   * - ss_hot_high
+     - 1.0305
+     - -0.0029
+     - 3
+     - 30
+     - -0.107
+     - +0.920
+     - 0.048
+     - 0.065
+
+Every row is met. The tail code spans 3 (ss_hot_high) to 27 (ff_cold_high), which leaves three codes to spare
+at the bottom and four at the top, where the row asks for two. The pedestal at zero input is below 3 uV, and
+the signal-dependent part of the hold step shows in the gain, which is 1.03 to 1.06.
+
+.. list-table:: Comparator (``signoff sim benches/review.toml comparator --corner C --samples 0`` and
+   ``comparator_offset`` likewise)
+   :header-rows: 1
+
+   * - Crossing
+     - Input common mode (V)
+     - Decision at 1 mV (ns)
+     - Decision at 10 mV (ns)
+     - Power (uW)
+     - Offset without mismatch (mV)
+     - Hysteresis (mV)
+   * - ff_cold
+     - 1.05
+     - 1.10
+     - 0.90
+     - 33.0
+     - +1.02
+     - 0.04
+   * - ss_hot
+     - 1.05
+     - 1.67
+     - 1.38
+     - 36.6
+     - +0.47
+     - 0.43
+   * - ss_hot_hv
+     - 1.9
+     - 0.57
+     - 0.50
+     - 75.7
+     - +1.23
+     - 0
+   * - ff_cold_high
+     - 1.9
+     - 0.33
+     - 0.28
+     - 74.5
+     - +1.62
+     - 0
+   * - ss_hot_high
+     - 1.05
+     - 1.67
+     - 1.38
+     - 36.6
+     - +0.47
+     - 0.43
+
+The comparator decides correctly at every crossing, with no memory error, and meets the 2 ns row everywhere.
+The benches take their input common mode from the supply, so ss_hot and ss_hot_high differ only in the
+passives, which the comparator bench does not hold, and give the same figures.
+
+The clock phases come from ``signoff sim benches/review.toml review_phases --corner C --samples 0``, which runs
+the fixture at zero input and the reset trims and reads its third cycle. All edges are at half supply except the
+switch's, which is taken where clk_sample reaches 0.75 vdd. The bench fails its row if any of the order checks
+marked below is not positive.
+
+.. list-table:: Clock phases (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Strobe delay from clk
+     - Strobe width
+     - Switch off before the strobe (checked)
+     - clk_sample_b ahead of clk_sample, opening (checked)
+     - Same, closing (checked)
+     - Switch closing after the strobe ends (checked)
+     - Strobe end before clk falls (checked)
+     - Tracking after the strobe (checked)
+     - Hold after clk falls
+     - clk_sample_b rising before the track-phase end (checked)
+   * - tt
+     - 802
+     - 1266
+     - 240
+     - 130
+     - 81
+     - 541
+     - 1932
+     - 382
+     - 615
+     - 2087
+   * - ss_cold
+     - 1322
+     - 2030
+     - 470
+     - 210
+     - 35
+     - 966
+     - 648
+     - 598
+     - 999
+     - 717
+   * - ff_hot
+     - 676
+     - 952
+     - 186
+     - 100
+     - 53
+     - 386
+     - 2372
+     - 258
+     - 531
+     - 2570
+   * - ff_cold
+     - 876
+     - 1381
+     - 289
+     - 146
+     - 12
+     - 559
+     - 1744
+     - 411
+     - 694
+     - 1892
+   * - ss_hot
+     - 1143
+     - 1977
+     - 319
+     - 178
+     - 212
+     - 861
+     - 881
+     - 673
+     - 915
+     - 1147
+   * - ss_hot_hv
+     - 830
+     - 1350
+     - 215
+     - 125
+     - 143
+     - 576
+     - 1820
+     - 402
+     - 621
+     - 2008
+   * - ff_cold_high
+     - 633
+     - 822
+     - 191
+     - 108
+     - 15
+     - 372
+     - 2545
+     - 200
+     - 466
+     - 2654
+   * - ss_hot_high
+     - 1143
+     - 1976
+     - 331
+     - 177
+     - 211
+     - 856
+     - 881
+     - 673
+     - 915
+     - 1152
+
+The phases keep their order at every corner and crossing. Two margins are thin. clk_sample_b leads
+clk_sample's falling edge by only 12 and 15 ps at ff_cold and ff_cold_high, where the clock generator is built
+for 100 to 200 ps. At ss_cold the strobe ends 0.65 ns before the clock falls and the switches reconnect only
+0.72 ns before the track phase ends, which is the late reconnection behind R7's residue there.
