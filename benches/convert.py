@@ -32,7 +32,7 @@ from measure.linearity import linearity  # noqa: E402
 from measure.power import average_power  # noqa: E402
 from measure.quantizer import THRESHOLDS_V, code_error, ideal_codes  # noqa: E402
 from measure.waveform import rising_edges, values_at  # noqa: E402
-from measure.wrdata import read_wrdata  # noqa: E402
+from measure.wrdata import read_record as read_named  # noqa: E402
 
 REPLAY_TB = ROOT / "tb" / "comtaf_logic_replay_tb.sv"
 LOGIC_RTL = ROOT / "rtl" / "comtaf_logic.sv"
@@ -103,15 +103,7 @@ def record_deck(header, netlist, vdd, search, kind, period, count):
 
 
 def read_record(path):
-    wave = read_wrdata(path, len(VECTORS), single_scale=True)
-    if not wave.names:
-        raise MeasureError(f"{path} has no header line, so its columns cannot be checked")
-    for column, (found, wanted) in enumerate(zip(wave.names, VECTORS), start=2):
-        if found != wanted:
-            raise MeasureError(f"{path} holds {found} in column {column}, where the bench writes {wanted}")
-    if np.any(np.diff(wave.scale) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return type(wave)(tuple(SIGNALS), wave.scale, wave.values)
+    return read_named(path, VECTORS, SIGNALS, "the bench writes")
 
 
 def samples(wave, vdd, first, count):

@@ -14,7 +14,7 @@ from measure.clocked import code_bracket  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.quantizer import FULL_SCALE_TOP_V, LSB_V  # noqa: E402
 from measure.waveform import rising_edges, values_at, word  # noqa: E402
-from measure.wrdata import read_wrdata  # noqa: E402
+from measure.wrdata import read_record as read_named  # noqa: E402
 
 VECTORS = ["held", "v(xadc.clk_latch)", *(f"v(code{b})" for b in range(4)), "v(cal_done)", "v(cal_error)",
            *(f"v(off{b})" for b in range(6)), *(f"v(tail{b})" for b in range(5)), "v(rst_n)", "supply", "v(diff)",
@@ -27,15 +27,7 @@ LATENCY_CYCLES = 2
 
 
 def read_record(path):
-    wave = read_wrdata(path, len(VECTORS), single_scale=True)
-    if not wave.names:
-        raise MeasureError(f"{path} has no header line, so its columns cannot be checked")
-    for column, (found, wanted) in enumerate(zip(wave.names, VECTORS), start=2):
-        if found != wanted:
-            raise MeasureError(f"{path} holds {found} in column {column}, where the decks write {wanted}")
-    if np.any(np.diff(wave.scale) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return type(wave)(tuple(SIGNALS), wave.scale, wave.values)
+    return read_named(path, VECTORS, SIGNALS, "the decks write")
 
 
 def transition(inputs, codes, boundary):

@@ -55,9 +55,9 @@ xstf tail vdd tf1 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=2 ad=1.04 as=2.09 
 
 * Tail DAC
 * Binary-weighted steps of two units (about 33 uA against the reference's 5/0.5 at 25 uA), written as
-* fingers of the drawn unit. The trim search picks codes 3 (slow and hot at 1.62 V, passives high) to 27
+* fingers of the drawn unit. The trim search picks codes 3 (slow and hot at 1.62 V, passives high) to 28
 * (fast and cold at 1.98 V, passives high) over the corners and their crossings, which leaves three codes
-* to spare at the bottom and four at the top
+* to spare at either end
 xmt4 ts4 ibias vss vss sky130_fd_pr__nfet_01v8 w=105.6 l=0.5 nf=32 ad=15.3 as=16.3 pd=9.28 ps=16.5
 xst4 tail tail4 ts4 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=0.58 ps=19.16
 xmt3 ts3 ibias vss vss sky130_fd_pr__nfet_01v8 w=52.8 l=0.5 nf=16 ad=7.66 as=8.61 pd=4.64 ps=11.8

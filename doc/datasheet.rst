@@ -2,64 +2,110 @@ Comtaf datasheet
 ================
 
 Comtaf converts a 400 mVpp differential input around 1.15 V into a 4-bit code at 125 MS/s. It calibrates
-itself after every reset, in 89 clock cycles, against a +175 mV reference that the system applies when the
+itself after every reset, in 76 clock cycles, against a +175 mV reference that the system applies when the
 converter asks for it.
 
 How it works
 ------------
 
-A transmission-gate track-and-hold (``comtaf_th``) samples the input 0.4 ns after the clock falls. The held
-voltage drives one lvt NMOS pair (``comtaf_core``) whose loads are four parallel res_high_po strings a side,
-each tapped at seven points. With the pair's currents :math:`I_P` and :math:`I_N`, a tap at fraction
-:math:`a` of the load (counted from vdd) on the P side crosses the N drain when :math:`a I_P = I_N`, and
-the same holds with the sides exchanged, so every threshold is the pair's overdrive :math:`I_{SS}/g_m` times a
-function of its tap fraction alone. Comparator 7 compares the two drains, comparator 7 + j the N drain with P
-tap j, and comparator 7 - j N tap j with the P drain. Because every threshold scales with the same overdrive,
-tap matching sets the linearity and the pair's own mismatch only sets the offset.
+A transmission-gate track-and-hold (``comtaf_th``) tracks the input while the clock is high and holds it
+from the falling edge. The held voltage drives one lvt NMOS pair (``comtaf_core``) whose loads are four
+parallel res_high_po strings a side, each tapped at seven points. With the pair's currents :math:`I_P` and
+:math:`I_N`, a tap at fraction :math:`a` of the load (counted from vdd) on the P side crosses the N drain
+when :math:`a I_P = I_N`, and the same holds with the sides exchanged, so every threshold is the pair's
+overdrive :math:`I_{SS}/g_m` times a function of its tap fraction alone. Comparator 7 compares the two
+drains, comparator 7 + j the N drain with P tap j, and comparator 7 - j N tap j with the P drain. Because
+every threshold scales with the same overdrive, tap matching sets the linearity and the pair's own mismatch
+only sets the offset.
 
 Each of the 15 comparators (``comtaf_comparator``) reaches its two nodes through PMOS switches that open
-about 100 ps before the strobe, so the StrongARM latch's kickback lands on its own gates and not on the
-preamplifier. A NAND SR latch holds each decision until the next strobe. The logic (``comtaf_logic``)
-registers the thermometer word on the falling clock edge and counts its ones, so a single bubble costs at
-most one code. The code lags the sampling edge by two clock cycles.
+before the strobe, so the StrongARM latch's kickback lands on its own gates and not on the preamplifier.
+As each switch opens, a shorted PMOS on each of its nodes, driven by a complementary phase, takes back the
+switch's channel charge. Without it the eight switches on a drain would lift the drain several times more
+than the single switch on a tap, and every threshold would move by its own amount. A NAND SR latch holds
+each decision until the next strobe. The logic (``comtaf_logic``) registers the thermometer word on the
+falling clock edge and counts its ones, so a single bubble costs at most one code. The code lags the
+sampling edge by two clock cycles.
 
-Calibration
------------
+Clock phases
+------------
+
+``comtaf_clock_gen`` makes every phase from the input clock with kit cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Phase
-     - Cycles
+     - Starts
+     - Ends
+   * - Comparator switches open (clk_sample high)
+     - clk rises
+     - the strobe ends
+   * - Return devices (clk_sample_b), complementary
+     - just before clk_sample rises (130 ps at tt)
+     - just before clk_sample falls (12 ps at the fast, cold corners)
+   * - Strobe (clk_latch)
+     - one clkdlybuf4s25 after clk rises
+     - after three clkdlybuf4s50 stages, or when clk falls
+   * - Track (in_on)
+     - after the first stage of the strobe chain
+     - clk falls, which starts the hold
+   * - Calibration short (sh_on)
+     - as the track phase, while cal_short is high
+     - as the track phase
+
+Every stage of the strobe chain is reset by the delayed clock, so a slow chain never reaches into the next
+cycle. At the slow corners the strobe can last until the clock falls, and the comparator inputs then
+reconnect as the hold starts.
+
+Calibration
+-----------
+
+Edges are falling clock edges counted from the release of rst_n. Every trial writes a trim and is decided
+on a single comparator decision, taken from a sample that was held a full cycle after the write. The gain
+trials last longer because a tail bit that turns on kicks the shared bias line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges
+     - Phase
      - Input
      - Decision
-   * - Offset search
-     - 29
+   * - 1 and 2
+     - reset synchronizer
      - shorted to vcm
-     - comparator 7, majority of 3
-   * - Reference check
-     - at most 16
+     -
+   * - 4 to 22
+     - offset search, six trials of three cycles
+     - shorted to vcm
+     - comparator 7
+   * - 22 to 38
+     - reference check, tail code 0
      - +175 mV (cal_ref high)
-     - three successive ones from comparator 14, after a wait of 13 cycles
-   * - Gain search
-     - 25
+     - three successive ones from comparator 14, read 12 to 14 cycles after cal_ref rose
+   * - 38 to 63
+     - gain search, five trials of five cycles
      - +175 mV
-     - comparator 14, majority of 3
-   * - Offset touch-up
-     - 19
+     - comparator 14
+   * - 63 to 76
+     - offset touch-up, three trials of three cycles after four cycles of settling
      - shorted to vcm
-     - comparator 7, in a window of eight codes around the first result
-   * - Done
-     - 89 in all
+     - comparator 7, in a window of eight codes from four below the first result
+   * - 76
+     - cal_done rises
      - the signal
-     - cal_done high
+     -
 
-The offset DAC steers 31 units of about 1.3 uA between the two drains (a step near 1 mV at the input at tt).
-The tail DAC adds 31 steps of 30 uA to a fixed 185 uA, which covers the current that the DC trim search needs
-at every process and temperature pair with two codes to spare. A higher tail code raises every threshold. When calibration is done,
-half a step of each DAC is switched in, which centres both searches' residuals. cal_error rises when a
-search ends on its first or last code or when the reference never arrives. The reference must be settled
-within 12 cycles of cal_ref rising.
+When the reference check fails, the gain search is skipped and cal_done rises at edge 51 with cal_error.
+cal_error also rises when a search ends on its first or last code. The reference must be settled within
+12 cycles of cal_ref rising.
+
+The offset DAC is sign and magnitude. From code 32 up, code - 32 double units of about 1.25 uA flow into
+dp, and from code 31 down, 31 - code double units flow into dn, so only the correction flows in the loads.
+A step is about 1 mV at the input at tt. The tail DAC adds five binary bits of 2 to 32 units of about
+16.5 uA to a fixed 24 units (about 400 uA). A higher tail code raises every threshold. When calibration is
+done, one unit of each DAC is switched in, half a step, which centres both searches' residuals.
 
 The converter has no feedback amplifier and no self-biased block (the tail bias comes from the system's
 25 uA), so it has no stability or start-up figures.
@@ -84,7 +130,7 @@ Ports
      - 25 uA into the core's mirror
    * - clk
      - in
-     - 125 MHz, 50% duty
+     - 125 MHz, 50 % duty
    * - rst_n
      - in
      - active-low reset of the logic, restarts calibration
@@ -104,9 +150,12 @@ Ports
 Performance
 -----------
 
-All figures are from the schematic (transistors with estimated wire loads), from ``signoff run
-signoff/comtaf.toml`` at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistors) and ff_hot (1.98 V,
-125 C, fast resistors). No layout is drawn yet, and the real-number model is not built yet.
+The core is drawn (``layout/comtaf_core.py``, 91.1 x 306.4 um) and every figure below simulates its
+extracted netlist with the rest of the converter as schematics with estimated wire loads. The figures are
+from the clean-clone CI run recorded in ``doc/timing.rst`` at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+slow resistors) and ff_hot (1.98 V, 125 C, fast resistors), except the ramp at ss_cold and ff_hot, which
+was run once outside CI (``signoff sim signoff/comtaf.toml ramp --corner C``). The real-number model is not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -119,27 +168,27 @@ signoff/comtaf.toml`` at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistor
      - Bench
    * - Calibration, cycles from reset release
      - at most 100
-     - 89
-     - 89
-     - 89
+     - 76
+     - 76
+     - 76
      - cal
-   * - Tail code chosen by the calibration
-     - 2 to 29
-     - 21
-     - 26
-     - 19
-     - cal
+   * - Tail code, calibration (trim search)
+     -
+     - 13 (14)
+     - 21 (20)
+     - 8 (8)
+     - cal, linearity
    * - Offset after calibration
      - +-6 mV
-     - 0.07 mV
-     - 0.11 mV
-     - 0.06 mV
+     - -0.92 mV
+     - 0.13 mV
+     - -0.93 mV
      - cal
    * - Full-scale error after calibration
      - +-0.5 LSB
-     - -0.03 LSB
-     - -0.07 LSB
-     - 0.00 LSB
+     - -0.056 LSB
+     - 0.007 LSB
+     - 0.003 LSB
      - cal
    * - Worst code error, 55.3 MHz sine at 125 MS/s
      - 1 LSB
@@ -147,51 +196,78 @@ signoff/comtaf.toml`` at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistor
      - 1 LSB
      - 1 LSB
      - sine
-   * - Worst code error, full-scale ramp, and missing codes
+   * - Worst code error, ramp, and missing codes
      - 1 LSB, none
      - 1 LSB, none
-     -
-     -
+     - 1 LSB, none
+     - 1 LSB, none
      - ramp
-   * - DNL after the trim search, worst over 12 mismatch samples
+   * - Clocked DNL and INL of the ramp
+     - 0.5 LSB (tt)
+     - 0.061, 0.088 LSB
+     - 0.048, 0.048 LSB
+     - 0.085, 0.126 LSB
+     - ramp
+   * - DNL and INL after the trim search
      - 0.5 LSB
-     - 0.20 LSB
+     - 0.046, 0.081 LSB
+     - 0.056, 0.066 LSB
+     - 0.080, 0.102 LSB
+     - linearity
+   * - DNL, worst over 12 mismatch samples
+     - 0.5 LSB
+     - 0.27 LSB
      - 0.13 LSB
-     - 0.42 LSB
+     - 0.31 LSB
      - linearity
-   * - INL, endpoint line, worst over 12 mismatch samples
+   * - INL, worst over 12 mismatch samples
      - 0.5 LSB
-     - 0.23 LSB
-     - 0.18 LSB
-     - 0.48 LSB
+     - 0.33 LSB
+     - 0.16 LSB
+     - 0.24 LSB
      - linearity
-   * - Offset before trim, range over 12 mismatch samples
+   * - Offset after the trim search, 12 mismatch samples
+     - +-6 mV
+     - -0.63 to 0.86 mV
+     - -0.63 to 0.27 mV
+     - -0.84 to 0.87 mV
+     - linearity
+   * - Offset before trim, 12 mismatch samples
      - printed only
-     - -5.1 to 1.7 mV
-     - -4.9 to 2.4 mV
-     - -5.5 to 0.8 mV
+     - -6.4 to 3.6 mV
+     - -6.6 to 3.7 mV
+     - -5.9 to 3.0 mV
      - linearity
+   * - Residue of a full-scale step
+     - 0.5 LSB
+     - 0.087 LSB
+     - 0.249 LSB
+     - 0.034 LSB
+     - settling
    * - Converter supply power at 125 MS/s, without the logic
-     - 
-     - 2.48 mW
-     - 2.26 mW
-     - 2.85 mW
+     -
+     - 2.56 mW
+     - 2.33 mW
+     - 2.80 mW
      - sine
-   * - Supply power with the logic as kit cells
+   * - Supply power with the logic as 364 kit cells
      - 4.5 mW
-     - 2.77 mW
+     - 2.87 mW
      -
      -
      - power
    * - Worst code error, 55.3 MHz sine at 200 MS/s (stretch)
      - 1 LSB
-     - 3 LSB
+     - 1 LSB
      -
      -
      - sine_fast
 
-The held input is referred to in the sine and ramp figures, as the specification asks. The calibration
-figures are referred to the bench's input, where the reference is applied, so the track-and-hold's gain
-(1.047 at tt) is trimmed out with the rest. The mismatch figures are from 12-sample runs of the linearity
-bench at each corner (``signoff sim signoff/comtaf.toml linearity --corner C``), made after its comparator
-bracket was widened (see the design notes).
+The sine and ramp code errors are taken against an ideal quantizer of the held input, as the specification
+asks, and the clocked transitions against the bench input. The calibration figures are referred to the
+bench input, where the reference is applied, so the track-and-hold's gain is trimmed out with the rest.
+
+The sine, ramp and power benches run the trim search of the linearity bench at their own clock and then
+convert with the trims held at its codes, their comparators' words coded by the logic's RTL. The
+calibration itself runs with its logic in ngspice in the cal bench, and lands within one tail code of that
+search at every corner.

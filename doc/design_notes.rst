@@ -6,8 +6,8 @@ Each entry records a design failure met while building Comtaf: what failed, its 
 Tail DAC range missed the hot corners
 -------------------------------------
 
-The first tail DAC (fixed part 400 uA, 25 uA steps) left ff_hot needing a code below 0: the top transition
-was already 180 mV at code 0 (core DC run, ``build/dev`` exploration deck, ff_hot). The plan's current ratios
+The first tail DAC (fixed part 400 uA, 25 uA steps) left ff_hot needing a code below 0, because the top
+transition there was already above 175 mV at code 0. The plan's current ratios
 (1.54 x and 0.59 x of tt) came from hand estimates, and with the lvt pair and these loads the spread is
 narrower but shifted down. The range now comes from DC runs at tt, ss_cold, ff_hot and the crossings ff_cold
 and ss_hot: 200 uA plus 31 steps of 30 uA, which leaves the hot corners near code 3 and ff_cold near code 23.
@@ -34,99 +34,177 @@ The offset at tt then ends at -0.02 mV (12 samples from -0.41 to 0.51 mV, linear
 Track-and-hold lost a fifth of the signal at ss_cold
 ----------------------------------------------------
 
-With standard-VT gates the held sine at ss_cold peaked near 165 mV for a 200 mV input (T/H and clock
-generator alone, 55.3 MHz, ``build/dev`` deck), and the whole-converter sine at ss_cold held only 123 mV. At
+With standard-VT gates the whole-converter sine at ss_cold held only 123 mV for a 200 mV input. At
 1.62 V and -40 C the NMOS of each gate is off at 1.15 V and the PMOS has little overdrive. Both are now lvt
-(PMOS 12/0.35, NMOS 4/0.15), which holds 199 mV at ss_cold. Wider gates tracked better still but made the
-signal-dependent hold step grow to 12 % at ff_hot.
+(PMOS 12/0.35, NMOS 4/0.15), and the track-and-hold's gain is now 1.040, 1.029 and 1.064 at tt, ss_cold and
+ff_hot (hold samples of the linearity bench in the CI run). Wider gates tracked better still but made the
+signal-dependent hold step grow at ff_hot.
 
 Comparator switches opened after the strobe
 -------------------------------------------
 
-In the whole converter at tt the comparator switch phase crossed half supply 161 ps after the strobe (the R1
-review run, ``make review-r1``), so the latches' kick reached the drains and taps, and the clocked top
-transition sat 14.9 mV below the DC one. One clkbuf_4 drove 30 switch gates and 60 fF of wire, and the
-latches' kick coupled back into that net. An earlier check of the clock generator alone, without the
-comparators, had shown the phase 80 ps ahead. The switch phase now has a clkbuf_16 and the strobe a
-clkdlybuf4s25 delay, which puts the switch phase at three quarters of the supply 144 ps (ff_hot) to 375 ps
-(ss_cold) ahead of the strobe in the whole converter (``build/dev`` timing deck).
+In the first whole converter at tt the comparator switch phase crossed half supply 161 ps after the strobe
+(the R1 review run), so the latches' kick reached the drains and taps, and the clocked top transition sat
+14.9 mV below the DC one. One clkbuf_4 drove 30 switch gates and 60 fF of wire, and the latches' kick
+coupled back into that net. The switch phase now has a clkbuf_16, and the strobe starts one
+clkdlybuf4s25 after the clock, so the switches are open before the latches fire at every corner
+(``signoff sim benches/review.toml review_phases --corner C``: 186 ps at ff_hot to 470 ps at ss_cold).
 
 Tracking started before the strobe
 ----------------------------------
 
 With the longer strobe delay the track phase, timed by its own delay cell from the clock, began 129 ps
-before the strobe at tt (R1 review run). The track phase is now taken from the strobe through one buffer,
-so tracking starts 0.45 ns after the strobe at tt and the hold starts about 1.1 ns after clk falls.
-
-Tail switch drop over budget
-----------------------------
-
-The bit-4 tail switch dropped 34 mV at ss_cold with the top code (``make review-r5``), over the 30 mV
-budget. Every tail switch is now 1.25 times wider, and the drop is 27 mV.
-
-Comparator budgets not all met
-------------------------------
-
-The comparator's own benches (``benches/comparator.sp`` and ``benches/comparator_offset.sp``, 12 samples a
-corner) meet the plan's decision time (1.93 ns at 1 mV at ss_cold) but miss four of its budgets. The input
-capacitance through the closed switch is 70 to 82 fF against 50 fF, because the 20 um2 input pair that holds
-the offset down sets it. The offset sigma is 1.21, 1.13 and 1.39 mV at tt, ss_cold and ff_hot against 1.3 mV.
-The power at tt is 52.3 uW against about 50 uW, of which 7 uW is the weak pull-down that keeps the latch's
-tail node from creeping up in reset. At ss_cold a decision moves the next one by 0.7 to 1.05 mV, because
-the floating gates drop about 0.5 V during evaluation and must recover through the switch.
-
-The switches also add an offset that depends on the two source impedances: with 900 ohm on one input and
-300 ohm on the other and no node capacitance, the offset is -4.3 mV at tt and -9.8 mV at ff_hot, and zero
-with equal impedances. With the drain's and the tap's capacitances added (700 fF and 90 fF) it is +1.5 and
-+3.3 mV. The linearity bench measures every comparator at its own resistances, so this offset is in its
-transitions, and the calibration trims it out of the top transition in the converter.
-
-Drain settling after the switches reconnect
--------------------------------------------
-
-When the comparator switches reconnect after reset, the gates, pulled about 0.8 V down during evaluation,
-share their charge with the drains, and each drain carries eight of them. The R7 review run, made while
-the switches still opened after the strobe, found up to 7.6 mV of input-referred residue at the next strobe
-at ss_cold and 5.4 mV at ff_hot, against a budget of about 1 mV. With the clock phases fixed, the same run
-(``make review-r7``) gives at most 0.89 mV at ss_cold and 2.0 mV at ff_hot (threshold 11), so ff_hot is
-still over. The ways out are a smaller input pair (which costs offset), precharging the gates before they
-reconnect, or a lighter drain.
+before the strobe at tt (R1 review run), so the held input moved while the latches decided. The track phase
+now starts at the first stage of the strobe chain, after the latches have fired, and ends where the clock
+falls, so the hold starts at the falling edge.
 
 Clocked transitions differ from the DC ones
 -------------------------------------------
 
-With the clock phases fixed, the R1 run at tt (``make review-r1``) still puts the clocked top transition
-24.6 mV below the DC one from the linearity bench. About 7 mV of it is the track-and-hold's gain of 1.047,
-which the linearity bench leaves out. The rest is charge that each comparator's switch leaves on its own
-gate when it opens, which depends on the two nodes it reads, a drain with eight switches against a tap
-with one. The calibration trims it out of the top transition, and the ramp and sine rows hold, but the
-inner transitions move by other amounts. Dummy switches on a complementary switch phase from the clock
-generator would cancel most of this charge. They change the comparator's and the clock generator's ports,
-so they are left for the next revision, together with a model agreement row that will measure the
-clocked transitions.
+The review of the first cut found the converter's own clocked INL at 0.27 LSB at tt and 0.34 LSB at
+ff_hot, where the DC linearity rows gave 0.03 to 0.06 LSB, and the calibration at tail codes 21, 26 and 19
+where the DC trim search chose 15, 22 and 8. The cause is the charge that each comparator's input switch
+drops on both of its nodes when it opens. A drain carries eight switches and a tap one, so the drains
+rise by several times as much as the taps as the switches open, and each tap follows its drain by its own
+fraction of the string. Every threshold therefore moves by an amount that grows with its tap's distance from
+the drain, which bends the transfer and, at the top, moves the transition that the gain search trims.
 
-The same charge makes the whole-converter calibration choose higher tail codes than the DC trim search:
-21 against 15 at tt, 26 against 22 at ss_cold and 19 against 8 at ff_hot (cal and linearity benches). At
-ff_cold, where the DC search picks 25, the whole-converter calibration picks 27 and ends with a full-scale
-error of -0.07 LSB and an offset of 0.08 mV (``signoff sim benches/review.toml cal --corner ff_cold``), so
-four codes are left at the top. At ss_hot it picks 14 and ends at -0.03 LSB and 0.11 mV.
+Each input node now has a shorted PMOS (0.9/0.35, lvt) on a complementary switch phase, which takes the
+channel charge back as the switch opens, and a smaller one (0.42/0.35) on each gate side. The complementary
+phase is built one gate shorter than the switch phase and leads it (130 ps as the switches open at tt, as
+little as 12 ps as they close at ff_cold, review_phases bench), and two cross-coupled inv_4 cells keep the
+lead from growing. The return devices are sized for that lead. The linearity bench now takes every
+comparator's threshold from the whole clocked converter without its logic (its drain shared with seven other
+switches, the clock generator's own phases, the track-and-hold's gain), so its search lands where the
+calibration does: tail code 14, 20 and 8 against the calibration's 13, 21 and 8 at tt, ss_cold and ff_hot (CI
+run). The ramp bench's clocked INL is 0.088, 0.048 and 0.126 LSB and its DNL 0.061, 0.048 and 0.085 LSB at tt,
+ss_cold and ff_hot (``signoff sim signoff/comtaf.toml ramp --corner C``), and each clocked transition lies
+within 0.043, 0.039 and 0.073 LSB of the DC one (``doc/review_runs.rst``).
 
-Comparator offsets outside the linearity bench's bracket
----------------------------------------------------------
+A delay cell with a broken model at ss
+--------------------------------------
 
-The linearity bench bisected each comparator's offset within +-10 mV, which held for the first comparator.
-The final comparator's switches add up to 12 mV at the comparator input where its two source impedances
-differ, and 12 of the 36 mismatch runs of the first whole sign-off run stopped with the offset outside the
-bracket. The bracket is now +-30 mV with two more bisection rounds, and the ff_hot run then finished all
-12 samples (``signoff sim signoff/comtaf.toml linearity --corner ff_hot``).
+The first short strobe was timed by dlygate4sd3 cells. At ss the kit's model for one of its transistors
+falls into a bin whose parameters ngspice rejects (Dsub and Pclm negative), and the cell then switches far
+faster than at tt, so the strobe at ss was much shorter than intended. signoff runs ngspice with
+the model check off, so nothing failed. The strobe is now three clkdlybuf4s50 stages, each gated by the
+delayed clock so that a slow chain can never reach into the next cycle, and the benches that build the
+clocked converter (linearity, convert, settling) turn the model check back on, so such a bin now stops the
+run.
 
-Sine at 200 MS/s misses by 3 LSB
+Tail code changes kick the bias line
+------------------------------------
+
+When a tail bit turns on, its mirror unit pulls charge from the shared gate line, and the line then
+recovers through the reference device. With three-cycle gain trials the top comparator decided 12 ns after
+the write while the tail current was still about three codes low, so the gain search ended high. The tail
+mirrors are now at half their former length (unit 3.3/0.5, reference 5/0.5), which halves the gate area on
+the line, and each gain trial now lasts five cycles and is decided on the sample strobed about 28 ns after
+the write. Calibration is done 76 cycles after reset release (cal bench), within the 100 allowed.
+
+The offset DAC's common current moved the top transition
+--------------------------------------------------------
+
+The first six-bit offset DAC was offset-binary, with every unit on one drain or the other. The mid code then
+put 32 units into the loads, which lowered both drains and moved the outer thresholds by more than the tail
+trim could take back at tt. The DAC is now sign and magnitude: five magnitude bits of double units, steered to
+dp or dn by the sign bit, so only the correction flows in the loads. A code moves the offset by about 1.0 mV
+at ss_cold, 1.3 mV at tt and 1.9 mV at ff_hot (offsets before and after trim of the CI run's mismatch
+samples), so the range at ss_cold is about +-31 mV against the plan's +-19 mV, 9.6 times the 3.2 mV sigma of
+the offset before trim.
+
+Conversion benches slowed by the co-simulated logic
+---------------------------------------------------
+
+A deck with any XSPICE instance takes about three times as many time points, because every digital event
+adds a breakpoint, and the simulator options we tried (trtol, reltol) cut time points only by moving
+figures. The whole converter with
+its logic in d_cosim took about 6 CPU-seconds a cycle, so the ramp and sine decks alone would have used the
+whole CI budget. The calibration still runs in ngspice with its logic at every corner (cal bench). The ramp,
+sine and 200 MS/s benches now run the trim search of the linearity bench at their own clock, convert at
+those trims without the logic, and code the comparators' words with the RTL in Icarus, which is exact,
+because after calibration the logic only registers and counts them.
+
+Settling after a full-scale step
 --------------------------------
 
-The stretch run at 200 MS/s (sine_fast bench, tt) calibrates and converts, but its worst sample is 3 LSB
-from the ideal code. At 5 ns the clock generator's fixed delays leave the preamplifier about 1.9 ns between
-the hold and the strobe at tt, against 3.4 ns at 125 MS/s (timing deck in ``build/dev``). The cause has not
-been analysed further, and the row gates nothing.
+The first R7 review run, made while the switches still opened after the strobe, found up to 7.6 mV of
+input-referred residue at the next strobe at ss_cold and 5.4 mV at ff_hot. The review of the first cut
+found that at ss, 125 C, 1.62 V with the passives high the converter converted a
+55.3 MHz sine with errors of up to 2 LSB, each towards the previous sample's code. The drains carry eight
+comparators' gates, which the latches pull down during evaluation, and the charge they bring back when the
+switches reconnect must settle before the next sample is isolated. The short strobe reconnects the switches
+well before the clock falls at tt, and the track-and-hold holds from the falling edge, which gives the drains
+most of a cycle. At that crossing the three-stage strobe still ends late, so the switches reconnect near the
+falling edge, when the hold starts. The settling bench steps the held input across the full scale and reads
+what is left of the step at each comparator's gates where its switch opens. It first read 0.1 ns before the
+clock edge, up to 1 ns before the switches open at the slow corners, which overstated the residue there.
+Read where the switches open it gives 0.33 LSB there and 0.087, 0.249 and 0.034 LSB at tt,
+ss_cold and ff_hot (CI run), against the 0.5 LSB of the new rows.
+
+Residue over the review's placeholder
+-------------------------------------
+
+The R7 review run (``make review-r7``), now at the trims of its own search and read at the comparator gates,
+leaves 1.88 mV of a full-scale step at tt and 4.98 mV at ss_cold, against the review's placeholder of 1 mV
+(0.73 mV at ff_hot). When the switches close after the strobe, each comparator's gates still hold the sample
+from before the step, and the eight comparators on each drain pull the drain-to-tap difference back by about
+245 mV at tt and 320 mV at ss_cold. The drains recover with time constants near 0.7 ns (tt) and 0.9 ns
+(ss_cold), and part of the recovery couples through the input pair into the hold capacitors. At ss_cold the
+strobe still runs until about 0.3 ns after the clock falls. The specification's half an LSB is far from
+reached, and the ``step_residue`` rows at 0.5 LSB are met, so the placeholder stays open in
+``signoff/pending``. The ways out are a shorter strobe at the slow corners, a reset of the comparator gates
+to a common level before they reconnect, and a larger hold capacitor for the held input's share.
+
+Pair headroom at the end of the offset range
+--------------------------------------------
+
+The R5 review run (``make review-r5``) at the top tail code and offset code 63 leaves the input pair 0.076 V
+above saturation at ss_cold and 0.046 V at ff_cold, against 0.1 V. The sign-and-magnitude DAC puts all of its
+31 double units into the P drain at that code, where the offset-binary one split them, and each code costs
+about 3 mV of headroom. The row holds up to code 55 at ss_cold and about 45 at ff_cold (``--at ocode=N``),
+while the CI run's mismatch samples reach codes 24 to 35. More headroom would need a lower load or common
+mode, which costs gain or tail headroom, so the case stays open in ``signoff/pending``.
+
+Tail range at the fast, cold crossing
+-------------------------------------
+
+At ff, -40 C and 1.98 V with the passives high the first cut's calibration railed at tail code 31. Its range
+had been set from DC searches, which landed up to 11 codes below the clocked calibration. With the switch
+charge returned the two agree, and the DAC's range was set again from the searches at every corner and
+crossing: the fixed part is 24 units and the bits are 2 to 32 units. The search now picks 28 at
+that crossing (CI run, ``signoff/crossings.toml``), and the whole-converter calibration there picks 27
+with no cal_error and a full-scale error of 0.06 LSB (``signoff sim benches/review.toml cal --corner
+ff_cold_high``).
+
+Sine at 200 MS/s
+----------------
+
+The stretch run at 200 MS/s gave 3 LSB in the first cut. At 5 ns the clock generator's fixed delays leave
+the preamplifier far less time between the hold and the strobe than at 8 ns. With the short strobe it now
+gives 1 LSB, with 31 of 64 samples a code off (sine_fast bench, CI run). The row gates nothing.
+
+Comparator thresholds outside the bisection bracket
+---------------------------------------------------
+
+The first linearity bench bisected each comparator's offset within +-10 mV, and 12 of the 36 mismatch runs of
+the first whole sign-off run stopped with an offset outside it, because the final comparator's switches add up
+to 12 mV where its two source impedances differ. The bench now bisects each comparator's threshold in the
+clocked converter around the core's own DC differential at zero input, and stops if any threshold reaches
+the bracket's edge, within +-20 mV in six rounds.
+
+Mismatch samples that mixed two cores
+-------------------------------------
+
+The first CI run of the clocked linearity bench stopped in 5 of its 36 mismatch samples with a comparator
+threshold outside the bisection bracket, and the thresholds that it did find spread over +-30 mV in a pattern
+that followed each comparator's distance from the middle, where the comparators' own offsets are about
+1 mV. The kit draws each device's mismatch in the order the netlist expands, and the search's deck held the
+core alone while the clocked fixture put the track-and-hold first, so the two decks of one sample held two
+different cores. In tt sample 11 the fixture's core gave DC differentials about 12 % below the search's
+core at every comparator. The fixture now puts the core first, and its DC differentials then equal the
+search's to the last digit. Four mismatch samples at ss_cold afterwards found every threshold within
+4.5 mV (``signoff sim signoff/comtaf.toml linearity --corner ss_cold --samples 4``).
 
 Failures in the benches and the build
 -------------------------------------
@@ -153,3 +231,15 @@ These cost time rather than performance, and each has its fix in place.
   clean 100 ps edges, which cut the breakpoints from about 17,000 to a few hundred.
 - The device tables first gave an fT 15 % high, because BSIM4's cgg leaves out the overlap capacitances.
   fT now adds them.
+- The reset test held bit 14 low through the reference check, so the check always failed and the test never
+  ran the gain search. Bit 14 now stays high through the check and is random in the search, and the test
+  checks that cal_done rises at edge 76.
+- The ramp bench first stepped its input by 1.25 mV, exactly 0.05 LSB, and the bench input it reads at each
+  track end differs from the stimulus by a little, so its widest bracket came out at 0.0501 LSB. The steps
+  are now 1.2 mV.
+- After the offset DAC gained its sixth bit and the comparator its return phase, the taps and levels decks
+  still had the old ports and the planted top-level fault's patch no longer applied. Each now has the
+  current ports, and the levels deck checks that its fixed trims are still the calibration's.
+- The power bench first loaded the logic's flop states with .ic on about 600 nodes, which made each
+  operating-point iteration slow (27 s for the operating point alone). The flop outputs are now held by
+  switches that open before the window.

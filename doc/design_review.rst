@@ -2,8 +2,11 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was drawn, by readers who worked concrete cases through it
-at its worst corners. A second reading of the plan added cases C1 and C2. The table keeps each finding with
-its fix and the test or run that covers it. Figures quoted here name the run that produced them; the results
+at its worst corners. A second reading of the plan added cases C1 and C2. The first cut was then read as a
+design review and run against cases that its own configurations leave out (F1 to F6), and the changes that
+followed (a complementary switch phase, new comparator ports, a sign-and-magnitude offset DAC with a sixth
+bit, a new strobe chain) were reviewed by a reader who had no part in them (A1 to A4). The table keeps each
+finding with its fix and the test or run that covers it. Figures quoted here name the run that produced them; the results
 of the runs themselves are in ``doc/review_runs.rst``.
 
 .. list-table::
@@ -19,11 +22,11 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - Strobe kickback of eight latch inputs lands on each drain while each tap carries one, so at tt the top
        comparator sees its drain 0.28 V below its tap and the gain search rails.
      - serious
-     - PMOS input switches in every comparator open 140 to 380 ps before the strobe and close after reset, so
-       the strobe charge lands on the comparator's own gates. Still open: the switches' own charge moves the
-       clocked top transition 24.6 mV below the DC one at tt, which the calibration trims out.
-     - ``make review-r1``: th, core and 15 comparators clocked at tt, held input stepped through +175 mV
-       +-2 LSB, printing v(dn) - v(tp7) at the strobe; the ramp bench.
+     - PMOS input switches in every comparator open before the strobe and close after reset, so the strobe
+       charge lands on the comparator's own gates. The switches' own charge, which moved the clocked
+       transitions (F1), is taken back by return devices on a complementary phase.
+     - ``make review-r1``: the clocked converter at the trims of its own search, held input stepped through
+       +175 mV, T14 against the same run's DC T14; the ramp bench's clocked transitions.
    * - R2
      - Linearity closes only at tt: at ff_hot the outer gain is about 0.6 and a 3 mV comparator sigma fails the
        12-sample mismatch rows.
@@ -43,7 +46,8 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - serious
      - Pair at L = 0.5 um; tail DAC range set from DC runs of the core at all five process and temperature
        pairs with spare codes at both ends; cal_error on a railed code.
-     - ``cal`` and ``linearity`` benches print tail_trim at every corner; the crossings are recorded once.
+     - ``cal`` and ``linearity`` benches print tail_trim at every corner; the ``tail_trim_spare`` row holds the
+       search two codes from either end at seven crossings (``signoff/crossings.toml``).
    * - R5
      - vcm = 1.1 V starves the tail at ss_cold (0.14 to 0.19 V across it at the top code).
      - moderate
@@ -54,15 +58,18 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - CI exceeds 30 minutes at the plan's own caps.
      - serious
      - Whole-converter deck at most 5 CPU-minutes, a linearity sample at most 1.5, faults aimed at cheap items.
-     - Timing table in ``doc/timing.rst``, from a whole sign-off run. Missed: a deck takes 19 to 29 minutes.
+       The conversion benches now run without the co-simulated logic (F4).
+     - Timing table in ``doc/timing.rst``, from a clean-clone CI run. Missed: the cal bench (about 12
+       CPU-minutes, with the logic in ngspice), the ramp (12.3) and the power bench (6.5) are still over 5
+       CPU-minutes a run, though the whole run is within its 140.
    * - R7
      - The drain time constant with taps is 0.75 to 0.94 ns, and the reset kick leaves 2 to 6 mV at the next
        strobe.
      - serious
-     - Elmore constant at most 0.6 ns at ss_cold; kickback residue kept as its own error term. Still open:
-       the residue is at most 0.89 mV at ss_cold but 2.0 mV at ff_hot.
-     - ``make review-r7``: clocked core and comparators at ss_cold and ff_hot, stepping from -FS to each
-       threshold and reading each comparator's differential at the strobe.
+     - Elmore constant at most 0.6 ns at ss_cold; kickback residue kept as its own error term, now measured
+       where each comparator's switch opens (F2).
+     - ``make review-r7``; the settling bench's ``step_residue`` rows at every corner and at the slow, hot
+       crossing.
    * - R8
      - Model agreement compared against the model's own source data measures only interpolation.
      - serious
@@ -73,8 +80,9 @@ of the runs themselves are in ``doc/review_runs.rst``.
    * - R9
      - The logic runs in d_cosim and draws nothing from vdd, so the power row leaves it out.
      - moderate
-     - Power bench runs the sine deck, then the synthesised logic as kit cells driven by that run's thermometer
-       words, and adds both and the ibias branch.
+     - Power bench takes the sine bench's record, then runs the synthesised logic as kit cells on that
+       record's thermometer words for nine samples, its flops loaded from a gate-level run, and adds both and
+       the ibias branch.
      - ``power`` bench.
    * - R10
      - 55 MHz at 125 MS/s repeats every 25 samples, leaving gaps of 1.78 LSB between held values.
@@ -97,17 +105,18 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - One tail code moves the top transition 0.16 to 0.18 LSB at ff_hot, and an uncentred search leaves up to a
        full step.
      - minor
-     - Half a step added to the fixed tail current, so the search's residual is centred.
+     - Half a step of each DAC switched in when cal_done rises, so each search's residual is centred (a fixed
+       half step only moves the point the search finds).
      - ``linearity`` bench prints t14 at the chosen and the next tail code at every corner.
    * - C1
      - The tail range is set at ss_cold and ff_hot, where process and temperature partly cancel. Fast silicon
        when cold and slow silicon when hot need more and less current than either.
      - serious
      - The range comes from DC runs of the core at ff_cold and ss_hot too, with two codes to spare at each end.
-     - ``signoff/crossings.toml``: the linearity bench's trim search at ff_cold, ss_hot, ff_hot at 1.62 V and
-       ss_cold at 1.98 V, with rows for two spare tail codes, full scale, offset, DNL and INL. ``make
-       review-crossings``: the whole-converter calibration at ff_cold (tail code 27, -0.07 LSB) and ss_hot
-       (tail code 14, -0.03 LSB), run once.
+     - ``signoff/crossings.toml``: the linearity bench's trim search at seven crossings of process, supply,
+       temperature and passives, with rows for two spare tail codes, full scale, offset, DNL and INL. The
+       whole-converter calibration at the crossings is run once (``make review-crossings``,
+       ``doc/review_runs.rst``).
    * - C2
      - The reference check accepts a user's full-scale input that is still present when cal_ref rises, and the
        gain is trimmed to it.
@@ -115,3 +124,75 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - The logic waits 13 cycles after cal_ref rises before it looks for three successive bit-14 ones; the
        reference must be settled by then.
      - Logic bench case with the input at +200 mV until the reference arrives 11 cycles after cal_ref.
+   * - F1
+     - The linearity rows come from DC sweeps at tail codes the converter never calibrates to, and its own
+       clocked INL is 0.27 LSB at tt and 0.34 LSB at ff_hot.
+     - serious
+     - Return devices take back each comparator switch's charge; the linearity bench takes every comparator's
+       threshold from the whole clocked converter without its logic, so its search lands on the
+       calibration's tail code.
+     - Ramp bench rows ``clocked_dnl``, ``clocked_inl`` and ``clocked_resolution`` at tt; the ramp once at
+       ss_cold and ff_hot and the side-by-side of DC and clocked transitions in ``doc/review_runs.rst``.
+       Held: clocked INL 0.088, 0.048 and 0.126 LSB at tt, ss_cold and ff_hot, within 0.073 LSB of the DC
+       transitions.
+   * - F2
+     - At ss, 125 C, 1.62 V with passives high a sine converts with 2 LSB errors towards the previous sample.
+     - serious
+     - Short strobe that reconnects the comparator inputs early, hold from the falling clock edge; the
+       residue is read where each comparator's switch opens.
+     - ``step_residue`` rows (settling bench) at tt, ss_cold and ff_hot and at ``ss_hot_high`` in
+       ``signoff/crossings.toml``. Held: 0.33 LSB at that crossing.
+   * - F3
+     - At ff, -40 C, 1.98 V with passives high the calibration rails at tail code 31.
+     - serious
+     - Tail range set again from searches that now agree with the calibration.
+     - ``tail_trim_spare`` row at ``ff_cold_high`` in ``signoff/crossings.toml``; the whole-converter
+       calibration there, run once (``doc/review_runs.rst``). Held: search 28, calibration
+       27.
+   * - F4
+     - A clean-clone CI costs 167 CPU-minutes, with the core, the model and the flow still to come.
+     - serious
+     - Conversion benches without the co-simulated logic and with a windowed ramp, a shorter cal record, a
+       power bench whose logic runs for nine samples.
+     - ``doc/timing.rst`` from a clean-clone CI run. Held: 119 CPU-minutes, no run above 12.5.
+   * - F5
+     - Review decks with trim codes written in, a wave record without a header or cut short that still gives
+       figures, logic benches that fail only through make's ordering.
+     - moderate
+     - Review benches take their codes from their own search; the levels bench keeps fixed codes and checks
+       that they are still the calibration's; the post scripts refuse such records; make failures fail the
+       logic bench.
+     - ``tests/test_convert_post.py`` and ``tests/test_convert.py``; ``levels_codes_current`` row;
+       ``benches/logic.sh``. Held.
+   * - F6
+     - The offset DAC spans about +-11 mV at ss_cold, about 4.5 sigma of the spread before trim.
+     - moderate
+     - Sign-and-magnitude DAC with a sixth bit.
+     - ``offset_mismatch`` and ``offset_before_trim`` rows. Held: about +-31 mV at ss_cold, 9.6 sigma of the
+       offset before trim.
+   * - A1
+     - The short strobe's dlygate4sd3 cells fall into a model bin that ngspice rejects at ss, and signoff runs
+       with the model check off, so the strobe was three times too short there with no error.
+     - serious
+     - Strobe chain of clkdlybuf4s50 stages, each reset by the delayed clock; the benches that build the
+       clocked converter turn the model check back on.
+     - Linearity, conversion and settling benches at every corner and crossing. Held.
+   * - A2
+     - A tail bit's mirror unit kicks the shared bias line, and 12 ns later the top threshold is still about
+       three codes off, so three-cycle gain trials end high.
+     - serious
+     - Tail mirrors at half length, five-cycle gain trials.
+     - Logic bench with the kick in its converter model; cal bench at every corner. Held: calibration within
+       one tail code of the search at tt, ss_cold and ff_hot (13, 21 and 8 against 14, 20 and 8).
+   * - A3
+     - The 321-sample ramp with the logic co-simulated would cost about 30 CPU-minutes alone.
+     - serious
+     - Ramp of 215 samples, fine only near each transition, without the co-simulated logic.
+     - ``doc/timing.rst``. Held.
+   * - A4
+     - The linearity fixture strobes its first sample after the operating point, which differs from the
+       converter's steady state by about 2 mV at the slow, hot corners.
+     - minor
+     - None yet. The search lands within two tail codes of the calibration at the slow, hot crossing.
+     - Calibration at ``ss_hot_high`` (tail code 5 against the search's 3, full-scale error
+       +0.25 LSB), run once. Open.

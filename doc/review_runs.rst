@@ -439,6 +439,298 @@ clk_sample, leading its rising edge by 130 ps and its falling edge by 90 ps, as 
 
 Both rows are met: the decision at 1 mV (2 ns allowed) and the offset sigma (1.3 mV allowed).
 
+Clocked and DC transitions
+--------------------------
+
+The linearity bench takes each comparator's threshold from the clocked converter without its logic and
+then sweeps the core at DC, while the ramp bench converts a slow ramp with the whole clocked converter at
+the same search's trims. Both run their own trim search, and the calibration, with the logic in ngspice,
+lands within one tail code of it at every corner. The tt figures are from the clean-clone CI run, and the
+ramp at ss_cold and ff_hot from ``signoff sim signoff/comtaf.toml ramp --corner C``, run once outside CI at
+the same circuit. The core is the extracted one throughout.
+
+.. list-table:: Trim codes and clocked linearity
+   :header-rows: 1
+
+   * - Corner
+     - Search offset and tail code
+     - Calibration offset and tail code
+     - Clocked DNL (LSB)
+     - Clocked INL (LSB)
+     - DC DNL (LSB)
+     - DC INL (LSB)
+     - Worst clocked minus DC (LSB)
+   * - tt
+     - 32, 14
+     - 32, 13
+     - 0.061
+     - 0.088
+     - 0.046
+     - 0.081
+     - 0.043
+   * - ss_cold
+     - 30, 20
+     - 31, 21
+     - 0.048
+     - 0.048
+     - 0.056
+     - 0.066
+     - 0.039
+   * - ff_hot
+     - 32, 8
+     - 32, 8
+     - 0.085
+     - 0.126
+     - 0.080
+     - 0.102
+     - 0.073
+
+The ramp's steps are 1.2 mV near each transition, so every clocked transition is bracketed to 0.048 LSB and
+a difference below about 0.05 LSB is within that bracket. The first cut's clocked INL was 0.27 LSB at tt and
+0.34 LSB at ff_hot, with the calibration four to eleven tail codes above the DC search.
+
+.. list-table:: Transitions in mV, DC from the linearity bench and clocked from the ramp bench, and their
+   difference in LSB
+   :header-rows: 1
+
+   * - Transition
+     - tt DC
+     - tt clocked
+     - tt difference
+     - ss_cold DC
+     - ss_cold clocked
+     - ss_cold difference
+     - ff_hot DC
+     - ff_hot clocked
+     - ff_hot difference
+   * - T0
+     - -177.7
+     - -178.0
+     - -0.010
+     - -173.4
+     - -174.3
+     - -0.036
+     - -177.2
+     - -178.0
+     - -0.034
+   * - T1
+     - -153.5
+     - -154.2
+     - -0.028
+     - -150.0
+     - -149.3
+     - +0.025
+     - -154.0
+     - -154.2
+     - -0.009
+   * - T2
+     - -128.6
+     - -129.2
+     - -0.024
+     - -125.2
+     - -124.3
+     - +0.036
+     - -129.4
+     - -130.4
+     - -0.042
+   * - T3
+     - -103.7
+     - -104.2
+     - -0.020
+     - -100.5
+     - -100.5
+     - -0.003
+     - -103.8
+     - -105.4
+     - -0.066
+   * - T4
+     - -77.8
+     - -78.0
+     - -0.009
+     - -75.4
+     - -75.5
+     - -0.004
+     - -78.4
+     - -78.0
+     - +0.015
+   * - T5
+     - -52.3
+     - -53.0
+     - -0.026
+     - -50.3
+     - -49.3
+     - +0.037
+     - -52.4
+     - -54.2
+     - -0.073
+   * - T6
+     - -26.5
+     - -26.8
+     - -0.014
+     - -24.9
+     - -24.3
+     - +0.024
+     - -26.6
+     - -26.8
+     - -0.007
+   * - T7
+     - -0.5
+     - -0.6
+     - -0.003
+     - +0.4
+     - +0.7
+     - +0.010
+     - -0.8
+     - -0.6
+     - +0.007
+   * - T8
+     - +25.2
+     - +25.6
+     - +0.018
+     - +25.9
+     - +25.7
+     - -0.011
+     - +24.7
+     - +25.6
+     - +0.034
+   * - T9
+     - +51.0
+     - +51.8
+     - +0.031
+     - +51.3
+     - +50.7
+     - -0.024
+     - +50.5
+     - +49.4
+     - -0.043
+   * - T10
+     - +76.8
+     - +76.8
+     - +0.002
+     - +76.5
+     - +76.9
+     - +0.016
+     - +76.0
+     - +75.6
+     - -0.015
+   * - T11
+     - +101.9
+     - +103.0
+     - +0.043
+     - +101.5
+     - +101.9
+     - +0.014
+     - +101.7
+     - +101.8
+     - +0.003
+   * - T12
+     - +127.5
+     - +128.0
+     - +0.018
+     - +126.3
+     - +126.9
+     - +0.021
+     - +126.6
+     - +128.0
+     - +0.054
+   * - T13
+     - +151.9
+     - +153.0
+     - +0.043
+     - +150.8
+     - +150.7
+     - -0.005
+     - +151.0
+     - +151.8
+     - +0.030
+   * - T14
+     - +176.0
+     - +176.8
+     - +0.031
+     - +174.7
+     - +175.7
+     - +0.039
+     - +175.4
+     - +175.6
+     - +0.009
+
+Residue after a full-scale step
+-------------------------------
+
+The settling bench (``benches/settling.py``) holds a level near comparator 14's, comparator 0's and comparator
+7's threshold for two samples, steps to the far end of the range and back, and compares each comparator's
+gates where its switch opens on the sample after the step with the same sample two cycles earlier. The
+residue is referred to the held input by the core's DC slope at that comparator.
+
+.. list-table:: Worst residue of the three comparators (CI run; the crossing from ``signoff/crossings.toml``)
+   :header-rows: 1
+
+   * - Corner
+     - step_residue_lsb
+     - Core
+   * - tt
+     - 0.087
+     - extracted
+   * - ss_cold
+     - 0.249
+     - extracted
+   * - ff_hot
+     - 0.034
+     - extracted
+   * - ss_hot_high (ss, 125 C, 1.62 V, passives high)
+     - 0.331
+     - schematic
+
+Whole-converter calibration at the crossings
+--------------------------------------------
+
+The calibration bench (``benches/cal.sp``, the whole converter with its logic in d_cosim) ran once at four
+crossings with ``signoff sim benches/review.toml cal --corner C --samples 0`` (``make review-crossings``),
+on the schematic core. The search's tail code is the linearity bench's at the same crossing in the CI run.
+
+.. list-table:: Calibration at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - cal_cycles
+     - Tail code (search)
+     - Offset code
+     - cal_error
+     - Offset (mV)
+     - Full-scale error (LSB)
+   * - ff_cold (ff, -40 C, 1.62 V, passives high)
+     - 76
+     - 24 (24)
+     - 30
+     - 0
+     - 0.087
+     - 0.125
+   * - ff_cold_high (ff, -40 C, 1.98 V, passives high)
+     - 76
+     - 27 (28)
+     - 30
+     - 0
+     - 0.057
+     - 0.063
+   * - ss_hot (ss, 125 C, 1.62 V, passives low)
+     - 76
+     - 5 (4)
+     - 30
+     - 0
+     - 1.114
+     - 0.066
+   * - ss_hot_high (ss, 125 C, 1.62 V, passives high)
+     - 76
+     - 5 (3)
+     - 30
+     - 0
+     - 1.114
+     - 0.247
+
+The first cut railed at tail code 31 with cal_error at ff_cold_high; it now ends at 27 with four codes to
+spare. At ss_hot_high the calibration picks two codes above the search and ends a quarter of an LSB high,
+the largest full-scale error of any run. The cause has not been separated (review finding A4).
+
 Block runs at the crossings
 ---------------------------
 

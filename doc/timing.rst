@@ -1,65 +1,72 @@
 Simulation time
 ===============
 
-The whole-converter decks dominate the sign-off run. Each transient point evaluates about 450 comparator
-transistors, and a 125 MHz cycle needs 110 to 170 points, so one cycle costs about 5 CPU-seconds at tt and
-more at ss_cold, where the latches regenerate slowly. Removing the comparators from a deck cut its time
-sevenfold in a 40 ns check (``build/dev`` speed decks), which is why the plan's budget of 5 CPU-minutes a deck
-was not reached. Every run below is one ngspice process on one thread.
+The whole ``.ci/run`` on a clean clone of commit 820d44d took 20.1 minutes on 8 cores and 119.0 CPU-minutes
+(117.1 user and 1.9 system, from the shell's ``time``), against the 140 CPU-minutes that the current issue
+allows. On two cores that is about an hour. Every run is one ngspice process on one thread, and the longest,
+the cal bench at ss_cold, took 12.5 minutes, against the 25 allowed.
 
-.. list-table:: Wall time of each run in a whole ``signoff run signoff/comtaf.toml`` on 8 cores, from the
-   start of its deck to its last log line (a clean clone, eight runs at a time, so close to CPU time). The
-   power and levels figures are from their own runs at tt.
+.. list-table:: Runs of the clean-clone CI run. Each figure is the time from the first to the last file of
+   the run's folder, with eight runs at a time on eight cores, so it is close to, and slightly above, the
+   run's CPU time.
    :header-rows: 1
 
-   * - Bench
-     - Cycles
-     - tt
-     - ss_cold
-     - ff_hot
-     - Plan's budget
-   * - ramp
-     - 228
-     - 28.8 min
-     -
-     -
-     - 5 CPU-min
-   * - sine
-     - 164
-     - 22.4 min
-     - 23.2 min
-     - 20.1 min
-     - 5 CPU-min
-   * - cal
-     - 162
-     - 21.0 min
-     - 22.3 min
-     - 18.7 min
-     - 5 CPU-min
-   * - power (sine deck, then the logic as kit cells)
-     - 164
-     - about 44 min
-     -
-     -
-     - 7 CPU-min
-   * - levels
-     - 18
-     - under 1 min
-     -
-     -
-     -
-   * - linearity, one sample
-     - DC and 11 short transients
-     - about 1.5 min
-     - about 1.5 min
-     - about 1.5 min
-     - 1.5 CPU-min
+   * - Configuration and bench
+     - Runs
+     - Minutes a run
+     - Minutes in all
+   * - comtaf: cal (calibration with the logic in d_cosim, 115 cycles)
+     - 3
+     - 11.5 to 12.5
+     - 35.9
+   * - comtaf: linearity (3 corners, 12 mismatch samples at each)
+     - 39
+     - 0.6 to 1.1, mean 0.82
+     - 31.9
+   * - comtaf: ramp (trim search, 219 cycles)
+     - 1
+     - 12.3
+     - 12.3
+   * - comtaf: sine (trim search, 68 cycles)
+     - 3
+     - 4.1 to 4.8
+     - 13.4
+   * - comtaf: power (sine record, then 9 samples of the logic as kit cells)
+     - 1
+     - 6.5
+     - 6.5
+   * - comtaf: sine_fast (trim search, 68 cycles at 5 ns)
+     - 1
+     - 2.8
+     - 2.8
+   * - comtaf: settling
+     - 3
+     - 0.5 to 0.6
+     - 1.7
+   * - comtaf: levels
+     - 1
+     - 0.7
+     - 0.7
+   * - core: linearity on the extracted core
+     - 3
+     - 0.9 to 1.0
+     - 2.8
+   * - crossings: linearity at seven crossings, settling at one
+     - 8
+     - 0.9 to 1.6
+     - 9.1
 
-The logic bench, the reset test and the unit tests take under a minute together. The crossings
-configuration runs four linearity samples in about 3 minutes.
+The rest of the run (the unit tests, the logic's lint, synthesis, benches and d_cosim library, the layout,
+its extraction, DRC and LVS, and the three planted faults) takes the remaining few CPU-minutes. The faults
+check of the main configuration took 68 s and that of the core 5 s.
 
-The whole CI run is therefore set by the power bench, whose logic run alone takes about 27 minutes of the
-44. The first whole run, with the planted circuit fault still aimed at the ramp bench, took 80 minutes on 8
-cores. The fault now aims at the levels bench, which takes under a minute, and the whole ``.ci/run`` on a
-clean clone then took 54.5 minutes (256 CPU-minutes), against the 30 minutes the plan aimed at. A lighter comparator model for the decks is not an option,
-because the rows must be met by transistors.
+Each deck that holds the whole converter spends about 14 s expanding the kit's device subcircuits before it
+simulates anything (the operating point alone of a linearity fixture's deck from an earlier CI run took
+14.7 s, 13.8 of it expansion). A linearity run is that fixture, with its six bisection rounds, and two
+short searches on the core alone.
+
+The calibration bench keeps the logic in ngspice, and a deck with any XSPICE instance takes about three
+times as many time points, so the cal bench costs about 6 CPU-seconds a cycle, where the ramp and sine
+records cost about 3. The conversion benches therefore run without the logic and code the comparators'
+words with the RTL afterwards (``doc/design_notes.rst``). The clean-clone run of the first cut, whose ramp,
+sine and power benches co-simulated the logic, cost 167 CPU-minutes.

@@ -74,3 +74,16 @@ def read_wrdata(path, signals, single_scale=False):
         if np.any(data[:, 0::2] != scale[:, None]):
             raise MeasureError(f"{path}: scale columns disagree, so the vectors do not share one scale")
     return WrData(names, scale, values)
+
+
+def read_record(path, vectors, signals, writer="the bench writes"):
+    """A single-scale wrdata record whose header must name exactly `vectors`, renamed to `signals`."""
+    wave = read_wrdata(path, len(vectors), single_scale=True)
+    if not wave.names:
+        raise MeasureError(f"{path} has no header line, so its columns cannot be checked")
+    for column, (found, wanted) in enumerate(zip(wave.names, vectors), start=2):
+        if found != wanted:
+            raise MeasureError(f"{path} holds {found} in column {column}, where {writer} {wanted}")
+    if np.any(np.diff(wave.scale) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return WrData(tuple(signals), wave.scale, wave.values)

@@ -41,7 +41,7 @@ review-comparator:
 	signoff sim $(REVIEW_CONFIG) comparator_offset --corner tt --samples 12
 
 review-crossings:
-	$(call review_run,cal,ff_cold ss_hot)
+	$(call review_run,cal,ff_cold ss_hot ff_cold_high ss_hot_high)
 
 # Each block's shortest bench once at every crossing; make -k carries on past a failing bench
 review-blocks:

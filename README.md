@@ -21,42 +21,68 @@ vinp - vinn > (k - 7) x 25 mV. The design is described in `doc/datasheet.rst`, t
 
 ## Results
 
-Every figure below is from the schematic (transistors, with estimated wire loads) unless marked, and names the
-run that made it. The rows that are not met yet, and every part not built yet, are listed in `signoff/pending`,
-which CI prints.
+The core (`comtaf_core`: input pair, tapped load strings and both trim DACs) is drawn by `layout/comtaf_core.py`
+and passes Magic's and KLayout's rule decks and LVS; every bench of `signoff/comtaf.toml` simulates its
+extracted netlist (capacitance only), with the track-and-hold, the comparators and the clock generator as
+schematics with estimated wire loads. The Kind column says which. The rows that are not met yet, and every
+part not built yet, are listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | Result | Corners | Kind | Run |
+| Row | Limit | Result | Corners | Kind | Bench |
 |---|---|---|---|---|---|
-| Ramp, worst code error against the held input | at most 1 LSB | 1 LSB, no missing code | tt | schematic | ramp bench |
-| 55.3 MHz sine at 125 MS/s, worst code error | at most 1 LSB | 1 LSB at tt, ss_cold and ff_hot | all three | schematic | sine bench |
-| Calibration cycles after reset release | at most 100 | 89 | all three | schematic | cal bench |
-| Offset after calibration, input-referred | within +-6 mV | 0.06 to 0.11 mV | all three | schematic | cal bench |
-| Full-scale error after calibration | within +-0.5 LSB | -0.07 to 0.00 LSB | all three | schematic | cal bench |
-| DNL, worst, after the trim search | at most 0.5 LSB | 0.017 to 0.037 LSB; over 12 mismatch samples up to 0.20 (tt), 0.13 (ss_cold), 0.42 (ff_hot) | all three | schematic | linearity bench |
-| INL, worst, endpoint line | at most 0.5 LSB | 0.027 to 0.059 LSB; over 12 mismatch samples up to 0.23 (tt), 0.18 (ss_cold), 0.48 (ff_hot) | all three | schematic | linearity bench |
-| Offset after the trim search, mismatch | within +-6 mV | -0.8 to 0.9 mV | all three | schematic | linearity bench |
-| Offset before trim, printed only | none | -5.5 to 2.4 mV over the mismatch samples | all three | schematic | linearity bench |
-| Supply power at 125 MS/s, 55.3 MHz sine | at most 4.5 mW | 2.77 mW: converter 2.48 (ibias branch 0.05 of it), logic as 338 kit cells 0.29 | tt | schematic | power bench |
-| Thermometer word at every code's centre | no wrong bit | none wrong | tt | schematic | levels bench |
-| Logic bench failures, reset test unknown bits | 0 and 0 | 0 and 0 | none | RTL | logic bench |
-| Stretch: 55.3 MHz sine at 200 MS/s | at most 1 LSB (printed only) | 3 LSB, missed | tt | schematic | sine_fast bench |
+| Ramp, worst code error against the held input | at most 1 LSB | 1 LSB, no missing code | tt | extracted core | ramp |
+| Ramp, clocked DNL and INL against the endpoint line | at most 0.5 LSB | 0.061 and 0.088 LSB, bracketed to 0.048 LSB | tt | extracted core | ramp |
+| 55.3 MHz sine at 125 MS/s, worst code error | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted core | sine |
+| Calibration cycles after reset release | at most 100 | 76 | tt, ss_cold, ff_hot | extracted core | cal |
+| Offset after calibration, input-referred | within +-6 mV | -0.93 to 0.13 mV | tt, ss_cold, ff_hot | extracted core | cal |
+| Full-scale error after calibration | within +-0.5 LSB | -0.056 to 0.007 LSB | tt, ss_cold, ff_hot | extracted core | cal |
+| DNL, worst, after the trim search | at most 0.5 LSB | 0.046 to 0.080 LSB; over 12 mismatch samples up to 0.27 (tt), 0.13 (ss_cold), 0.31 (ff_hot) | tt, ss_cold, ff_hot | extracted core | linearity |
+| INL, worst, endpoint line | at most 0.5 LSB | 0.066 to 0.102 LSB; over 12 mismatch samples up to 0.33 (tt), 0.16 (ss_cold), 0.24 (ff_hot) | tt, ss_cold, ff_hot | extracted core | linearity |
+| Offset after the trim search, mismatch | within +-6 mV | -0.84 to 0.87 mV | tt, ss_cold, ff_hot | extracted core | linearity |
+| Offset before trim, printed only | none | -6.6 to 3.7 mV over the mismatch samples | tt, ss_cold, ff_hot | extracted core | linearity |
+| Residue of a full-scale step where the comparators sample | at most 0.5 LSB | 0.034 to 0.249 LSB; 0.33 LSB at ss, 125 C, 1.62 V, passives high | tt, ss_cold, ff_hot and that crossing | extracted core; schematic at the crossing | settling |
+| Supply power at 125 MS/s, 55.3 MHz sine | at most 4.5 mW | 2.87 mW: converter 2.56 (ibias branch 0.05 of it), logic as 364 kit cells 0.31 | tt | extracted core | power |
+| Thermometer word at every code's centre, and its fixed trims still the calibration's | no wrong bit, no stale check | none | tt | extracted core | levels |
+| Drawn core: INL after the trim search, DRC, LVS | at most 0.5 LSB, clean | 0.066 to 0.102 LSB, no violation, match | tt, ss_cold, ff_hot | extracted core | `signoff/core.toml` |
+| Trim search at seven crossings: tail code 2 to 29, full scale, offset, DNL, INL | as the rows | tail codes 3 to 28, every row met | crossings | schematic | `signoff/crossings.toml` |
+| Logic bench failures, reset test unknown bits | 0 and 0 | 0 and 0 | none | RTL | logic |
+| Stretch: 55.3 MHz sine at 200 MS/s | at most 1 LSB (printed only) | 1 LSB | tt | extracted core | sine_fast |
 | ENOB, model agreement, flow | see the specification | not built yet | | model | listed in signoff/pending |
 
-The figures come from `signoff run signoff/comtaf.toml` on a clean clone with 8 cores, and the mismatch
-figures from 12-sample runs of the linearity bench at each corner (`signoff sim signoff/comtaf.toml
-linearity --corner C`), made after its comparator bracket was widened to +-30 mV. The trim search of the
-linearity bench also runs at four crossings of process, supply, temperature and passives
-(`signoff run signoff/crossings.toml`), where it picks tail codes 6 to 25 of 0 to 31.
+Every figure comes from the clean-clone CI run recorded in `doc/timing.rst` (`.ci/run`, which runs `signoff run`
+on the three configurations in `signoff/`), except the ramp at ss_cold and ff_hot
+(`signoff sim signoff/comtaf.toml ramp --corner C`, clocked INL 0.048 and 0.126 LSB), which was run once
+outside CI. The sine, ramp and power benches convert at the trims of their own trim search, with the
+comparators' words coded by the logic's RTL; the cal bench runs the whole converter with its logic in
+ngspice through d_cosim, and its tail code lands within one code of that search at every corner.
+
+Known misses and weak points beside the rows:
+
+- The R7 review run leaves 1.88 mV (tt) and 4.98 mV (ss_cold) of a full-scale step at the comparator gates,
+  against the review's 1 mV placeholder (`make review-r7`). The specification's half an LSB is far off, and
+  the `step_residue` rows are met, but the case is open in `signoff/pending`.
+- The R5 review run at offset code 63 leaves the input pair 0.076 V (ss_cold) and 0.046 V (ff_cold) above
+  saturation against 0.1 V (`make review-r5`). It holds to code 55 and 45, beyond the codes the mismatch
+  runs reach (24 to 35), and is open in `signoff/pending`.
+- The comparator's own offset sigma is 0.96 mV at tt (`make review-comparator`), within its 1.3 mV budget.
+  The mismatch rows keep at least 0.16 LSB of margin at every corner; the closest is INL 0.33 LSB in tt
+  sample 6.
+- At ss, 125 C, 1.62 V with passives high the calibration picks tail code 5 where the trim search picks 3,
+  and ends with a full-scale error of +0.25 LSB (`doc/review_runs.rst`). The cause has not been
+  separated. A slower recovery of the bias line after a tail bit switches, and the fixture's first strobe
+  from an operating point (review finding A4), are the candidates.
+
+![Drawn core](doc/comtaf_core_layout.png)
 
 ## Getting started
 
 Two commands do all the set-up on a fresh machine with the tools listed below:
 
-    make convert    # converts a 55.3 MHz sine at tt and prints the codes and figures
+    make convert    # draws and extracts the core, converts a 55.3 MHz sine at tt and prints the codes
     make test       # what CI runs: unit tests, logic checks and the whole sign-off
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys (with read_slang),
-the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command.
+Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and gdstk,
+and `signoff`, the sign-off command.
 `signoff run signoff/comtaf.toml` runs every bench at the specification's corners and mismatch samples and
 holds each figure to its limit. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -68,6 +94,8 @@ everything that failed is on the pending list.
 | `make logic-check` | Lint, synthesis, reset test, self-checking bench and the co-simulation smoke deck |
 | `make taps` | Refits the tap fractions to the core's DC run at tt and rewrites them in the core |
 | `make tables` | Regenerates the gm/ID tables in `tables/` |
+| `make layout`, `make layout-png` | Draws the core into `build/layout` with gdstk, and redraws `doc/comtaf_core_layout.png` |
+| `make extracted` | Extracts the drawn core with Magic and merges its parallel units (`build/extracted`) |
 | `make review-r1`, `review-r5`, `review-r7` | Review runs outside CI (`doc/review_runs.rst`) |
-| `make review-comparator`, `review-crossings` | The comparator's own benches, and the whole-converter calibration at ff_cold and ss_hot |
-| `make signoff` | `signoff run signoff/comtaf.toml` |
+| `make review-comparator`, `review-crossings`, `review-blocks` | The comparator's own benches, the whole-converter calibration at the crossings, and each block's shortest bench there |
+| `make signoff` | `signoff run` on `signoff/comtaf.toml`, `signoff/core.toml` and `signoff/crossings.toml` |
