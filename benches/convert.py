@@ -36,8 +36,9 @@ from measure.wrdata import read_record as read_named  # noqa: E402
 
 REPLAY_TB = ROOT / "tb" / "comtaf_logic_replay_tb.sv"
 LOGIC_RTL = ROOT / "rtl" / "comtaf_logic.sv"
-VECTORS = ["held", "v(clk)", "v(clk_latch)", "v(in_on)", "v(stim)", "supply", *(f"v(therm{k})" for k in range(15))]
-SIGNALS = ["held", "clk", "clk_latch", "in_on", "diff", "supply", *(f"therm{k}" for k in range(15))]
+VECTORS = ["held", "v(clk)", "v(clk_latch)", "v(in_on)", "v(stim)", "supply", "ibias_branch",
+           *(f"v(therm{k})" for k in range(15))]
+SIGNALS = ["held", "clk", "clk_latch", "in_on", "diff", "supply", "ibias", *(f"therm{k}" for k in range(15))]
 
 # The record starts at the fifth sample: the operating point has the trims settled, and four cycles give
 # the held input and the latches' previous decisions the history that every later sample has
@@ -95,10 +96,11 @@ def record_deck(header, netlist, vdd, search, kind, period, count):
                      "0", period)
     stop = CLOCK_FALL + (WARMUP_SAMPLES + count + 1) * period + 0.5e-9
     lines += [".control", "set num_threads=1", *MODEL_CHECK,
-              "save v(hp) v(hn) v(clk) v(clk_latch) v(in_on) v(stim) i(vdd) "
+              "save v(hp) v(hn) v(clk) v(clk_latch) v(in_on) v(stim) i(vdd) @ibias[current] @ribias[i] "
               + " ".join(f"v(therm{k})" for k in range(15)),
               f"tran 1n {stop:.5e}", "set wr_vecnames", "set wr_singlescale", "let held = v(hp) - v(hn)",
-              "let supply = -i(vdd)", "wrdata record.txt " + " ".join(VECTORS), ".endc", ".end"]
+              "let supply = -i(vdd)", "let ibias_branch = @ibias[current] + @ribias[i]",
+              "wrdata record.txt " + " ".join(VECTORS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -21,7 +21,7 @@ from linearity import BenchError  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.power import average_power  # noqa: E402
 from measure.waveform import rising_edges, values_at, word  # noqa: E402
-from measure.wrdata import WrData, read_wrdata  # noqa: E402
+from measure.wrdata import WrData, read_record  # noqa: E402
 
 LOGIC_RTL = ROOT / "rtl" / "comtaf_logic.sv"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -63,8 +63,6 @@ CALIBRATION_WORD = 0x007F
 LOGIC_CYCLES = 9
 WINDOW_WORD = 1
 
-NGSPICE_FAILURE = (r"^Error|simulation interrupted|no such vector|aborted|cannot open|could not find|"
-                   r"non-existent node")
 VVP_FAILURE = r"^\s*(warning|error)\b"
 
 
@@ -87,10 +85,11 @@ def run_tool(folder, name, command, failure=None):
 
 
 def run(folder, name, text):
-    """One ngspice run of the deck text in folder."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    return run_tool(folder, name, ["ngspice", "-b", str(deck)], NGSPICE_FAILURE)
+    """One ngspice run of the deck text in folder, as the conversion bench runs its decks; returns its output
+    and the CPU seconds it took."""
+    before = cpu_seconds()
+    output = convert.run(folder, name, text)
+    return output, cpu_seconds() - before
 
 
 def includes_kit(header_text):
@@ -100,38 +99,9 @@ def includes_kit(header_text):
 
 # converter record
 
-def bias_deck(deck):
-    """The record deck, also writing the ibias branch's current to bias.txt."""
-    lines = deck.rstrip("\n").split("\n")
-
-    # the branch is the fixture's 25 uA source and its 10 Mohm shunt, both drawing from vdd and so held in supply
-    for name in ("ibias", "ribias"):
-        if not any(re.match(rf"{name}\s+vdd\s+ibias\s", line, re.IGNORECASE) for line in lines):
-            raise BenchError(f"the record deck has no {name} from vdd to ibias")
-    saves = [i for i, line in enumerate(lines) if line.startswith("save ")]
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(saves) != 1 or len(ends) != 1 or ends[0] < saves[0]:
-        raise BenchError("the record deck has no single save line ahead of a single .endc")
-    lines[saves[0]] += " @ibias[current] @ribias[i]"
-    lines[ends[0]:ends[0]] = ["let ibias_branch = @ibias[current] + @ribias[i]", "wrdata bias.txt ibias_branch"]
-    return "\n".join(lines) + "\n"
-
-
-def read_bias(path, scale):
-    wave = read_wrdata(path, 1, single_scale=True)
-    if wave.names != ("ibias_branch",):
-        raise BenchError(f"{path} holds {' '.join(wave.names) or 'no vector names'}, not ibias_branch")
-    if wave.scale.shape != scale.shape or np.any(wave.scale != scale):
-        raise BenchError(f"{path} is not on the time axis of the record")
-    return wave
-
-
 def read_logic(path, names, stop):
-    wave = read_wrdata(path, len(names), single_scale=True)
-    written = tuple(name if name == "supply" else f"v({name})" for name in names)
-    if wave.names != written:
-        raise BenchError(f"{path} holds {' '.join(wave.names) or 'no vector names'}")
-    wave = type(wave)(tuple(names), wave.scale, wave.values)
+    written = [name if name == "supply" else f"v({name})" for name in names]
+    wave = read_record(path, written, names, "the logic deck writes")
     if wave.scale[-1] < stop * (1 - 1e-6):
         raise BenchError(f"{path} ends at {wave.scale[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     return wave
@@ -599,7 +569,7 @@ def check_window(logic, edges, level, trims, codes, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record", type=Path,
-                        help="development only: take record.txt and bias.txt from this folder of an earlier run, "
+                        help="development only: take record.txt from this folder of an earlier run, "
                              "not from a trim search and a simulation")
     args = parser.parse_args()
 
@@ -616,10 +586,9 @@ def main():
     else:
         before = cpu_seconds()
         search = convert.trim_search(folder, header, netlist, vdd, PERIOD, sweeps=False)
-        run(folder, "record", bias_deck(convert.record_deck(header, netlist, vdd, search, KIND, PERIOD, SAMPLES)))
+        run(folder, "record", convert.record_deck(header, netlist, vdd, search, KIND, PERIOD, SAMPLES))
         source, converter_seconds = folder, cpu_seconds() - before
     record = convert.read_record(source / "record.txt")
-    bias = read_bias(source / "bias.txt", record.scale)
     _, _, words, _ = convert.samples(record, vdd, FIRST_SAMPLE, SAMPLES)
     values = packed(words)
     before = cpu_seconds()
@@ -671,7 +640,7 @@ def main():
     check_window(logic, window_edges, level, int(gate.trims[state_cycle]), codes[window], values[window])
 
     analog = average_power(record.scale, record["supply"], vdd, start, finish)
-    ibias = average_power(bias.scale, bias["ibias_branch"], vdd, start, finish)
+    ibias = average_power(record.scale, record["ibias"], vdd, start, finish)
     logic_power = average_power(logic.scale, logic["supply"], vdd, logic_start, logic_finish)
     window_rate = toggle_rate(values[WINDOW_WORD:WINDOW_WORD + LOGIC_CYCLES + 1])
     record_rate = toggle_rate(values)

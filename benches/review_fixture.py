@@ -4,7 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from linearity import BenchError, strobe_edge  # noqa: E402
 from measure.waveform import rising_edges  # noqa: E402
-from measure.wrdata import read_wrdata  # noqa: E402
+from measure.wrdata import read_record as read_named  # noqa: E402
 
 # a new level arrives this long after the clock edge that strobes the sample before it, while the
 # track-and-hold tracks
@@ -51,13 +50,8 @@ def record_lines(name, probes, stop, step):
 
 
 def read_record(path, probes):
-    wave = read_wrdata(path, len(probes), single_scale=True)
-    wanted = tuple(probe for probe, _ in probes)
-    if wave.names != wanted:
-        raise BenchError(f"{path} holds {', '.join(wave.names)}, where the deck writes {', '.join(wanted)}")
-    if np.any(np.diff(wave.scale) < 0):
-        raise BenchError(f"{path}: time runs backwards")
-    return wave
+    names = [probe for probe, _ in probes]
+    return read_named(path, names, names, "the deck writes")
 
 
 def edges(wave, name, level, falling=False):

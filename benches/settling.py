@@ -11,8 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from linearity import (INPUTS, MODEL_CHECK, OFFSET_BITS, PERIOD, SLOPE_STEP_V, TAIL_BITS,  # noqa: E402
-                       TYPICAL_HOLD_GAIN, BenchError, core_fixture, fixture, run, search_deck, search_results,
-                       set_code, strobe_edge)
+                       BenchError, core_fixture, fixture, run, set_code, strobe_edge, trim_search)
 from measure.errors import MeasureError  # noqa: E402
 from measure.quantizer import LSB_V  # noqa: E402
 
@@ -103,10 +102,9 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # the trim codes from the logic's searches on the core, ideal comparators
-    text = run(folder, "search", search_deck(header, netlist, vdd, [0.0] * 15, TYPICAL_HOLD_GAIN, 0.0, 0.0,
-                                             sweeps=False))
-    _, offset_code, tail_code, _, _ = search_results(text)
+    # the trim codes of the linearity bench's search, which lands where the calibration does
+    search = trim_search(folder, header, netlist, vdd, sweeps=False)
+    offset_code, tail_code = search.offset_code, search.tail_code
     slopes = slopes_at_levels(run(folder, "slopes", slope_deck(header, netlist, vdd, offset_code, tail_code)))
 
     text = run(folder, "settling", settling_deck(header, netlist, vdd, offset_code, tail_code))

@@ -2,6 +2,10 @@ Design notes
 ============
 
 Each entry records a design failure met while building Comtaf: what failed, its cause and its fix.
+Figures that name the CI run come from ``signoff/comtaf.toml`` and ``signoff/core.toml``, which simulate the
+drawn core's extracted netlist with the other blocks as schematics, or from ``signoff/crossings.toml`` and
+``benches/review.toml``, which simulate the schematics. Older entries name the review run that gave them,
+which simulated the schematics of the time.
 
 Tail DAC range missed the hot corners
 -------------------------------------
@@ -142,6 +146,10 @@ clock edge, up to 1 ns before the switches open at the slow corners, which overs
 Read where the switches open it gives 0.33 LSB there and 0.087, 0.249 and 0.034 LSB at tt,
 ss_cold and ff_hot (CI run), against the 0.5 LSB of the new rows.
 
+A drain equalizer, a switch across the drains closed at the start of the hold, was tried while the strobe
+chain still used the dlygate4sd3 cells whose model is broken at ss. Its residues came from that chain and
+did not describe the circuit. It was taken out, and the settling rows are met without it.
+
 Residue over the review's placeholder
 -------------------------------------
 
@@ -176,6 +184,18 @@ crossing: the fixed part is 24 units and the bits are 2 to 32 units. The search 
 that crossing (CI run, ``signoff/crossings.toml``), and the whole-converter calibration there picks 27
 with no cal_error and a full-scale error of 0.06 LSB (``signoff sim benches/review.toml cal --corner
 ff_cold_high``).
+
+Calibration above the search at the slow, hot crossing
+------------------------------------------------------
+
+At ss, 125 C, 1.62 V with the passives high the whole-converter calibration picks tail code 5 where the
+linearity bench's search picks 3, and ends with a full-scale error of +0.25 LSB (``signoff sim
+benches/review.toml cal --corner ss_hot_high``), within the +-0.5 LSB row but the largest of any run. At
+ss_hot, with the passives low, it picks 5 against the search's 4 and ends at +0.07 LSB. The cause has not
+been separated. The bias line recovers more slowly after a tail bit switches at slow and hot silicon, and
+the fixture strobes its first sample from an operating point, which the architecture review found about
+2 mV from the converter's steady state there (finding A4). A longer last gain trial would test the first;
+it stays open.
 
 Sine at 200 MS/s
 ----------------

@@ -61,7 +61,8 @@ def record(inputs, words, gain=GAIN):
     held = gain * np.where(in_on, diff, per_cycle[cycle]) + PEDESTAL
     therm = np.where((point >= 12)[:, None], decided[cycle + 1], decided[cycle])
 
-    data = [held, clk * VDD, clk_latch * VDD, in_on * VDD, diff, np.full(index.size, 2e-3), *(therm.T * VDD)]
+    data = [held, clk * VDD, clk_latch * VDD, in_on * VDD, diff, np.full(index.size, 2e-3), np.full(index.size, 25e-6),
+            *(therm.T * VDD)]
     return time, np.column_stack([time] + data)
 
 
@@ -171,11 +172,11 @@ def test_record_without_header_fails(tmp_path):
 
 
 @pytest.mark.parametrize("names, drop, message", [
-    ([name for name in convert.VECTORS if name != "supply"], "supply", "header has 21 names where 21 vectors give 22"),
+    ([name for name in convert.VECTORS if name != "supply"], "supply", "header has 22 names where 22 vectors give 23"),
     ([name.replace("v(clk_latch)", "v(xadc.clk_latch)") for name in convert.VECTORS], None,
      r"holds v\(xadc.clk_latch\) in column 4, where the bench writes v\(clk_latch\)"),
     ([{"v(therm3)": "v(therm4)", "v(therm4)": "v(therm3)"}.get(name, name) for name in convert.VECTORS], None,
-     r"holds v\(therm4\) in column 11, where the bench writes v\(therm3\)"),
+     r"holds v\(therm4\) in column 12, where the bench writes v\(therm3\)"),
 ])
 def test_record_with_other_vectors_fails(tmp_path, names, drop, message):
     table = random_record()[3]

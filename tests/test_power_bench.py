@@ -249,50 +249,23 @@ def record_text(tmp_path):
     return power.convert.record_deck(str(header), str(netlist), 1.8, search, power.KIND, power.PERIOD, power.SAMPLES)
 
 
-def test_bias_deck_writes_the_ibias_branch(tmp_path):
+def test_record_deck_writes_the_ibias_branch(tmp_path):
     text = record_text(tmp_path)
     assert "sin(0 0.2 5.530000e+07" in text
-    lines = power.bias_deck(text).splitlines()
+    lines = text.splitlines()
+    assert "ibias vdd ibias 25u" in lines and "ribias vdd ibias 10meg" in lines
+    assert "let ibias_branch = @ibias[current] + @ribias[i]" in lines
     save = [line for line in lines if line.startswith("save ")]
-    assert len(save) == 1 and save[0].endswith(" @ibias[current] @ribias[i]")
-    end = lines.index(".endc")
-    assert lines[end - 2:end] == ["let ibias_branch = @ibias[current] + @ribias[i]", "wrdata bias.txt ibias_branch"]
-    assert lines[end - 3].startswith("wrdata record.txt ")
-    assert lines[-1] == ".end"
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("\nibias vdd ibias", "\nibias vss ibias"), "no ibias from vdd"),
-    (lambda text: text.replace("\nribias vdd ibias", "\n* ribias"), "no ribias from vdd"),
-    (lambda text: text.replace(".endc", ".endc\n.control\n.endc"), "single save"),
-    (lambda text: text.replace("\nsave ", "\nsave v(x)\nsave "), "single save"),
-    (lambda text: text.replace(".endc\n", ""), "single save"),
-])
-def test_bias_deck_refuses(tmp_path, change, message):
-    with pytest.raises(power.BenchError, match=message):
-        power.bias_deck(change(record_text(tmp_path)))
-
-
-def test_read_bias_must_share_the_record_time_axis(tmp_path):
-    path = tmp_path / "bias.txt"
-    path.write_text(" time ibias_branch\n 0 2.5e-05\n 1e-09 2.5e-05\n")
-    assert power.read_bias(path, np.array([0.0, 1e-9]))["ibias_branch"] == pytest.approx([25e-6, 25e-6])
-    with pytest.raises(power.BenchError, match="time axis"):
-        power.read_bias(path, np.array([0.0, 2e-9]))
-    with pytest.raises(power.BenchError, match="time axis"):
-        power.read_bias(path, np.array([0.0, 1e-9, 2e-9]))
-    path.write_text(" time supply\n 0 2.5e-05\n 1e-09 2.5e-05\n")
-    with pytest.raises(power.BenchError, match="not ibias_branch"):
-        power.read_bias(path, np.array([0.0, 1e-9]))
-    path.write_text(" 0 2.5e-05\n 1e-09 2.5e-05\n")
-    with pytest.raises(power.BenchError, match="no vector names"):
-        power.read_bias(path, np.array([0.0, 1e-9]))
+    assert len(save) == 1 and "@ibias[current] @ribias[i]" in save[0]
+    written = [line for line in lines if line.startswith("wrdata record.txt ")]
+    assert len(written) == 1 and " ibias_branch " in written[0]
 
 
 def test_logic_record_names_must_match(tmp_path):
     path = tmp_path / "logic.txt"
     path.write_text(" time supply v(code0)\n 0 1e-3 0\n 1e-9 1e-3 1.8\n")
-    with pytest.raises(power.BenchError, match="holds"):
+    message = r"holds v\(code0\) in column 3, where the logic deck writes v\(code1\)"
+    with pytest.raises(power.MeasureError, match=message):
         power.read_logic(path, ["supply", "code1"], 1e-9)
     assert power.read_logic(path, ["supply", "code0"], 1e-9)["code0"][1] == pytest.approx(1.8)
     with pytest.raises(power.BenchError, match="ends at"):
