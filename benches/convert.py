@@ -76,6 +76,14 @@ def sample_time(index, period):
     return CLOCK_FALL + index * period + HOLD_DELAY
 
 
+def held_inputs(inputs, period):
+    """Piecewise-linear bench input that reaches each input at its sample's hold instant after the warm-up,
+    which holds the first."""
+    points = [(0.0, inputs[0])]
+    points += [(sample_time(WARMUP_SAMPLES + k, period), value) for k, value in enumerate(inputs)]
+    return "pwl(" + " ".join(f"{time:.5e} {value:.6e}" for time, value in points) + ")"
+
+
 def stimulus(kind, period, count):
     """Source value of the differential bench input, for count record samples after the warm-up."""
     if kind == "sine":
@@ -85,15 +93,18 @@ def stimulus(kind, period, count):
     inputs = ramp_inputs()
     if inputs.size != count:
         raise BenchError(f"the ramp holds {inputs.size} samples, not {count}")
-    points = [(0.0, inputs[0])]
-    points += [(sample_time(WARMUP_SAMPLES + k, period), value) for k, value in enumerate(inputs)]
-    return "pwl(" + " ".join(f"{time:.5e} {value:.6e}" for time, value in points) + ")"
+    return held_inputs(inputs, period)
 
 
 def record_deck(header, netlist, vdd, search, kind, period, count):
-    lines = [f"comtaf {kind}: the converter at the search's trims, its comparators' words recorded"]
-    lines += fixture(header, netlist, vdd, search.offset_code, search.tail_code, stimulus(kind, period, count),
-                     "0", period)
+    title = f"comtaf {kind}: the converter at the search's trims, its comparators' words recorded"
+    return trims_record_deck(title, header, netlist, vdd, search.offset_code, search.tail_code,
+                             stimulus(kind, period, count), period, count)
+
+
+def trims_record_deck(title, header, netlist, vdd, offset_code, tail_code, source, period, count):
+    """The converter without its logic at the given trims, count samples after the warm-up into record.txt."""
+    lines = [title, *fixture(header, netlist, vdd, offset_code, tail_code, source, "0", period)]
     stop = CLOCK_FALL + (WARMUP_SAMPLES + count + 1) * period + 0.5e-9
     lines += [".control", "set num_threads=1", *MODEL_CHECK,
               "save v(hp) v(hn) v(clk) v(clk_latch) v(in_on) v(stim) i(vdd) @ibias[current] @ribias[i] "

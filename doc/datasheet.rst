@@ -270,4 +270,5 @@ bench input, where the reference is applied, so the track-and-hold's gain is tri
 The sine, ramp and power benches run the trim search of the linearity bench at their own clock and then
 convert with the trims held at its codes, their comparators' words coded by the logic's RTL. The
 calibration itself runs with its logic in ngspice in the cal bench, and lands within one tail code of that
-search at every corner.
+search at every corner. The cal bench's offset and full-scale error come from slow ramps converted at the
+trims that its logic chose.

@@ -120,14 +120,15 @@ the offset before trim.
 Conversion benches slowed by the co-simulated logic
 ---------------------------------------------------
 
-A deck with any XSPICE instance takes about three times as many time points, because every digital event
-adds a breakpoint, and the simulator options we tried (trtol, reltol) cut time points only by moving
-figures. The whole converter with
-its logic in d_cosim took about 6 CPU-seconds a cycle, so the ramp and sine decks alone would have used the
-whole CI budget. The calibration still runs in ngspice with its logic at every corner (cal bench). The ramp,
-sine and 200 MS/s benches now run the trim search of the linearity bench at their own clock, convert at
-those trims without the logic, and code the comparators' words with the RTL in Icarus, which is exact,
-because after calibration the logic only registers and counts them.
+A deck with any XSPICE instance takes about three times as many time points, because every digital event adds
+a breakpoint, and the simulator options we tried (trtol, reltol) cut time points only by moving figures. The
+whole converter with its logic in d_cosim took about 6 CPU-seconds a cycle, so the ramp and sine decks alone
+would have used the whole CI budget. The calibration still runs in ngspice with its logic at every corner (cal
+bench), from reset to just after cal_done; the slow ramps that give its offset and full-scale error then run
+without the logic at the trims the logic chose, because in the co-simulated deck their 36 cycles took about
+180 time points each against about 65. The ramp, sine and 200 MS/s benches now run the trim search of the
+linearity bench at their own clock, convert at those trims without the logic, and code the comparators' words
+with the RTL in Icarus, which is exact, because after calibration the logic only registers and counts them.
 
 Settling after a full-scale step
 --------------------------------

@@ -160,9 +160,9 @@ of the runs themselves are in ``doc/review_runs.rst``.
        figures, logic benches that fail only through make's ordering.
      - moderate
      - Review benches take their codes from their own search; the levels bench keeps fixed codes and checks
-       that they are still the calibration's; the post scripts refuse such records; make failures fail the
+       that they are still the calibration's; the record readers refuse such records; make failures fail the
        logic bench.
-     - ``tests/test_convert_post.py`` and ``tests/test_convert.py``; ``levels_codes_current`` row;
+     - ``tests/test_convert.py`` and ``tests/test_cal.py``; ``levels_codes_current`` row;
        ``benches/logic.sh``. Held.
    * - F6
      - The offset DAC spans about +-11 mV at ss_cold, about 4.5 sigma of the spread before trim.

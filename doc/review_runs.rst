@@ -684,7 +684,8 @@ residue is referred to the held input by the core's DC slope at that comparator.
 Whole-converter calibration at the crossings
 --------------------------------------------
 
-The calibration bench (``benches/cal.sp``, the whole converter with its logic in d_cosim) ran once at four
+The calibration bench as it was at commit c12e4cc (``benches/cal.sp``, the whole converter with its logic in
+d_cosim through the calibration and the ramps after it) ran once at four
 crossings with ``signoff sim benches/review.toml cal --corner C --samples 0`` (``make review-crossings``),
 on the schematic core. The search's tail code is the linearity bench's at the same crossing in the CI run.
 

@@ -52,8 +52,10 @@ Every figure comes from the clean-clone CI run recorded in `doc/timing.rst` (`.c
 on the three configurations in `signoff/`), except the ramp at ss_cold and ff_hot
 (`signoff sim signoff/comtaf.toml ramp --corner C`, clocked INL 0.048 and 0.126 LSB), which was run once
 outside CI. The sine, ramp and power benches convert at the trims of their own trim search, with the
-comparators' words coded by the logic's RTL; the cal bench runs the whole converter with its logic in
-ngspice through d_cosim, and its tail code lands within one code of that search at every corner.
+comparators' words coded by the logic's RTL. The cal bench runs the whole converter with its logic in
+ngspice through d_cosim until calibration is done, and converts its offset and full-scale ramps at the
+trims the logic chose. Its tail code lands within one code of the search at every corner, so the linearity
+figures describe the converter within one tail code of the operating point it calibrates itself to.
 
 Known misses and weak points beside the rows:
 
