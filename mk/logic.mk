@@ -3,6 +3,7 @@
 LOGIC_RTL     := rtl/comtaf_logic.sv
 LOGIC_COSIM   := $(LOGIC_RTL) rtl/comtaf_logic_cosim.sv
 LOGIC_TB      := tb/comtaf_logic_tb.sv
+LOGIC_MODEL   := model/comtaf_adc_model.sv
 LOGIC_RESET   := tb/comtaf_logic_reset_tb.sv
 LOGIC_OUT     := build/tb
 COSIM_DIR     := build/cosim
@@ -59,20 +60,23 @@ logic_zero = grep -Eq '^$(2) = 0$$' $(1) || { echo "$(1): $(2) is not 0"; exit 1
 
 LOGIC_BENCH_BIN := $(LOGIC_OUT)/logic_bench/comtaf_logic_tb
 
+# Model parameters at tt, read by the bench at run time
+LOGIC_PARAMETERS ?= tests/cases/model_parameters_tt.txt
+
 # Verilator bench, the one that signoff runs
-$(LOGIC_BENCH_BIN): $(LOGIC_RTL) $(LOGIC_TB) mk/logic.mk
+$(LOGIC_BENCH_BIN): $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB) mk/logic.mk
 	rm -rf $(LOGIC_OUT)/logic_bench
 	mkdir -p $(LOGIC_OUT)
 	verilator --binary --timing --timescale 1ns/1ps -Wno-WIDTHEXPAND --build-jobs 1 \
 		--top-module comtaf_logic_tb -Mdir $(LOGIC_OUT)/logic_bench -o comtaf_logic_tb \
-		$(LOGIC_RTL) $(LOGIC_TB) > $(LOGIC_OUT)/logic_bench.build.log 2>&1 \
+		$(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_TB) > $(LOGIC_OUT)/logic_bench.build.log 2>&1 \
 		|| { tail -30 $(LOGIC_OUT)/logic_bench.build.log; exit 1; }
 
 # The runs that benches/logic.sh reads. They fail when a build or a simulation
 # fails or a figure is missing, but leave the figures to signoff, because a
 # planted fault must show as a failed row rather than a bench that cannot run.
 logic-bench-run: $(LOGIC_BENCH_BIN)
-	@$(call logic_run,$(LOGIC_BENCH_BIN),$(LOGIC_OUT)/logic_bench.log)
+	@$(call logic_run,$(LOGIC_BENCH_BIN) +parameters=$(LOGIC_PARAMETERS),$(LOGIC_OUT)/logic_bench.log)
 	@$(call logic_figure,$(LOGIC_OUT)/logic_bench.log,logic_bench_failures)
 	@$(call logic_figure,$(LOGIC_OUT)/logic_bench.log,logic_bench_listed_misses)
 
@@ -92,8 +96,8 @@ logic-reset: logic-reset-run
 # The same bench under Icarus, as a second simulator
 logic-bench-icarus:
 	mkdir -p $(LOGIC_OUT)
-	iverilog -g2012 -o $(LOGIC_OUT)/comtaf_logic_tb.vvp $(LOGIC_TB) $(LOGIC_RTL)
-	@$(call logic_run,vvp -n $(LOGIC_OUT)/comtaf_logic_tb.vvp,$(LOGIC_OUT)/logic_bench_icarus.log)
+	iverilog -g2012 -o $(LOGIC_OUT)/comtaf_logic_tb.vvp $(LOGIC_TB) $(LOGIC_MODEL) $(LOGIC_RTL)
+	@$(call logic_run,vvp -n $(LOGIC_OUT)/comtaf_logic_tb.vvp +parameters=$(LOGIC_PARAMETERS),$(LOGIC_OUT)/logic_bench_icarus.log)
 	@$(call logic_figure,$(LOGIC_OUT)/logic_bench_icarus.log,logic_bench_failures)
 	@$(call logic_zero,$(LOGIC_OUT)/logic_bench_icarus.log,logic_bench_failures)
 

@@ -1,4 +1,4 @@
-// Self-checking bench: comtaf_logic around a behavioural converter model
+// Self-checking bench: comtaf_logic inside the real-number model, with converter errors made around it
 
 `timescale 1ns / 1ps
 
@@ -7,9 +7,7 @@ module comtaf_logic_tb;
     localparam real PERIOD       = 8.0;
     localparam real SAMPLE_DELAY = 0.4;
     localparam real LATCH_DELAY  = 0.3;
-    localparam real REFERENCE_MV = 175.0;
-    localparam real LSB_MV       = 25.0;
-    localparam real OFFSET_STEP  = 1.0;
+    localparam real REFERENCE    = 0.175;
     localparam int  NEVER        = -1;
 
     // Tail bias kick, in tail codes 12 ns after a tail bit turns on, and its decay in ns
@@ -18,8 +16,9 @@ module comtaf_logic_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
-    logic [14:0] therm = '0;
+    real         vin = 0.0;
     logic [3:0]  code;
+    logic [14:0] therm;
     logic [5:0]  offset_trim;
     logic [4:0]  tail_trim;
     logic        cal_short;
@@ -27,35 +26,32 @@ module comtaf_logic_tb;
     logic        cal_done;
     logic        cal_error;
 
-    comtaf_logic dut (.*);
+    real         noise_scale = 0.0;
+    int unsigned noise_seed = 1;
+    real         overdrive_scale = 1.0;
+    real         pair_offset = 0.0;
+    logic [14:0] therm_flip = '0;
+
+    // The parameter file comes from +parameters=FILE
+    comtaf_adc_model #(
+        .SAMPLE_DELAY(SAMPLE_DELAY),
+        .LATCH_DELAY(LATCH_DELAY)
+    ) model (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Converter model settings, one set a case
-    real pair_offset_mv = 0.0;
-    real gain_scale     = 1.0;
-    real user_mv        = 0.0;
-    real noise_mv       = 0.0;
+    // Converter errors and input, one set a case
+    real gain_scale      = 1.0;
+    real user_input      = 0.0;
+    real noise_mv        = 0.0;
     int  reference_delay = 0;
-    bit  random_input   = 1'b0;
-    bit  bubbles        = 1'b0;
-    bit  upsets         = 1'b0;
+    bit  random_input    = 1'b0;
+    bit  bubbles         = 1'b0;
+    bit  upsets          = 1'b0;
 
     int  errors = 0;
     int  case_number = 0;
     int unsigned state = 32'h2545f491;
-
-    // Overdrive relative to tail code 16, from the tail DAC current
-    function automatic real overdrive(input real tail);
-        return $sqrt((0.55 + 0.034 * tail) / (0.55 + 0.034 * 16));
-    endfunction
-
-    function automatic real threshold_mv(input int k, input int offset, input real tail);
-        real vov;
-        vov = overdrive(tail);
-        return gain_scale * vov * (k - 7) * LSB_MV + pair_offset_mv
-             - (offset - 31.5) * OFFSET_STEP / vov;
-    endfunction
 
     // xorshift32, so every simulator draws the same sequence
     function automatic int unsigned random();
@@ -69,11 +65,29 @@ module comtaf_logic_tb;
         return (random() % 1000000 + 0.5) / 1000000.0;
     endfunction
 
-    function automatic real gaussian();
-        real u1, u2;
-        u1 = uniform();
-        u2 = uniform();
-        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307 * u2);
+    // Model thresholds as the searches see them, with the centre state off
+    function automatic real threshold(input int k, input int offset, input int tail, input real scale,
+                                      input real shift);
+        return model.threshold_at(k, offset, tail, 0, scale, shift);
+    endfunction
+
+    function automatic real held_short();
+        return model.hold_short;
+    endfunction
+
+    function automatic real held_reference();
+        return model.hold_gain * REFERENCE + model.hold_zero;
+    endfunction
+
+    // Overdrive between tail codes, for the kick
+    function automatic real overdrive_at(input real tail, input int centre);
+        int  low;
+        real fraction;
+        low = int'($floor(tail));
+        if (low >= 31) return model.overdrive(31, centre);
+        fraction = tail - low;
+        return model.overdrive(low, centre)
+             + fraction * (model.overdrive(low + 1, centre) - model.overdrive(low, centre));
     endfunction
 
     // Edge count from the release of rst_n
@@ -113,21 +127,48 @@ module comtaf_logic_tb;
 
     always @(negedge cal_ref) reference_due = 1'b0;
 
+    // Converter input: the reference once it has arrived, else the user's
+    // input. It is set just after each falling edge, where the reference
+    // arrives, and just after each sample, where a random input moves on.
+    real random_level = 0.0;
+
+    function automatic void drive_input();
+        if (reference_due && $realtime >= reference_time)
+            vin = REFERENCE;
+        else if (random_input)
+            vin = random_level;
+        else
+            vin = user_input;
+    endfunction
+
+    always @(negedge clk) begin
+        #0.01;
+        drive_input();
+    end
+
     // The reference may arrive up to 11 cycles after cal_ref rises, because
     // the check reads the samples taken 12 to 14 cycles after it and the
     // first sample after the reference arrives is not clean.
     //
-    // A sample taken less than a cycle after its trims, switches or reference
-    // moved gets every decision inverted, so a decision taken from it is
-    // always wrong. When a tail bit turns on, the comparators see a tail code
-    // lower by TAIL_KICK_CODES at 12 ns after the write, decaying with
-    // TAIL_KICK_TAU. That is 0.41 codes at the strobe 20 ns after the write
-    // and 0.055 codes at 28 ns.
+    // The model's thresholds settle far within a cycle, so the bench makes
+    // the hazards that the logic's timing avoids. A sample taken less than a
+    // cycle after its trims, switches or reference moved gets every decision
+    // inverted, so a decision taken from it is wrong. Note that the model's
+    // track-and-hold can itself hold only part of an input step (at tt about
+    // two thirds of it, 0.39 ns after the step), and the inversion then
+    // makes a decision right when the step crosses the threshold. A case
+    // that needs a wrong decision at an input step therefore keeps the input
+    // before the step on the same side of the threshold as the input after
+    // it. When a tail bit turns on, the overdrive scale makes the comparators
+    // see a tail code lower by TAIL_KICK_CODES at 12 ns after the write,
+    // decaying with TAIL_KICK_TAU. That is 0.41 codes at the strobe 20 ns
+    // after the write and 0.055 codes at 28 ns.
     //
     // With upsets set, clean samples also get upsets on bits 7 and 14, never
     // two within three samples and never during the reference check. Each
     // trial is decided by one sample, so an upset on that sample costs the
-    // trial.
+    // trial. Inversions, upsets and bubbles reach the logic through the
+    // model's therm_flip mask.
     int          sample_index = 0;
     int          since_upset = 0;
     logic [13:0] conditions_before = '0;
@@ -136,64 +177,61 @@ module comtaf_logic_tb;
     logic [14:0] expected_therm [0:1023];
 
     always @(negedge clk) begin
-        real         vin;
+        realtime     edge_time;
+        real         kick;
         real         tail_seen;
-        realtime     now;
         bit          clean;
         bit          reference_up;
         logic [13:0] conditions;
-        logic [14:0] decision;
+        logic [14:0] flip;
         int          index;
         int          bubble;
 
-        #(SAMPLE_DELAY);
-        now = $realtime;
+        // Just after the model's sample
+        edge_time = $realtime;
+        #(SAMPLE_DELAY + 0.05);
         index = sample_index;
         sample_index = sample_index + 1;
 
-        reference_up = reference_due && now >= reference_time;
+        reference_up = reference_due && edge_time + SAMPLE_DELAY >= reference_time;
         conditions = {offset_trim, tail_trim, cal_short, cal_ref, reference_up};
         clean = conditions == conditions_before;
         conditions_before = conditions;
 
-        // Tail code at the strobe, half a period after the edge. The kick is
-        // clamped at tail code 0 to keep the overdrive real on the sample right
-        // after the write, which is inverted anyway.
-        if ((tail_trim & ~tail_before) != 0) kick_time = now - SAMPLE_DELAY;
+        // Tail kick at this sample's strobe, half a period after the edge
+        if ((tail_trim & ~tail_before) != 0) kick_time = edge_time;
         tail_before = tail_trim;
-        tail_seen = tail_trim - TAIL_KICK_CODES
-                  * $exp((12.0 - (now - SAMPLE_DELAY + PERIOD / 2 - kick_time)) / TAIL_KICK_TAU);
-        if (tail_seen < 0.0) tail_seen = 0.0;
+        kick = TAIL_KICK_CODES * $exp((12.0 - (edge_time + PERIOD / 2 - kick_time)) / TAIL_KICK_TAU);
+        if (kick < 1.0e-6) begin
+            overdrive_scale = gain_scale;
+        end else begin
+            tail_seen = tail_trim - kick;
+            if (tail_seen < 0.0) tail_seen = 0.0;
+            overdrive_scale = gain_scale * overdrive_at(tail_seen, cal_done)
+                            / model.overdrive(tail_trim, cal_done);
+        end
 
-        if (cal_short)
-            vin = 0.0;
-        else if (reference_up)
-            vin = REFERENCE_MV;
-        else if (random_input)
-            vin = 440.0 * uniform() - 220.0;
-        else
-            vin = user_mv;
-
-        for (int k = 0; k < 15; k++)
-            decision[k] = vin + noise_mv * gaussian() > threshold_mv(k, offset_trim, tail_seen);
+        flip = '0;
         since_upset++;
         if (!clean) begin
-            decision = ~decision;
+            flip = '1;
         end else if (upsets && since_upset > 2 && random() % 3 == 0 && !(cal_ref && tail_trim == 0)) begin
-            decision[7] = !decision[7];
-            decision[14] = !decision[14];
+            flip[7] = 1'b1;
+            flip[14] = 1'b1;
             since_upset = 0;
         end
         if (bubbles && random() % 4 == 0) begin
             bubble = random() % 15;
-            decision[bubble] = !decision[bubble];
+            flip[bubble] = !flip[bubble];
         end
+        therm_flip = flip;
 
-        expected_therm[index % 1024] = decision;
+        if (random_input) random_level = 0.440 * uniform() - 0.220;
+        drive_input();
 
         @(posedge clk);
-        #(LATCH_DELAY);
-        therm = decision;
+        #(LATCH_DELAY + 0.05);
+        expected_therm[index % 1024] = therm;
     end
 
     // Encoder: the sample taken after falling edge n shows on code after edge n+2
@@ -255,75 +293,143 @@ module comtaf_logic_tb;
         #1;
     endtask
 
-    // Last code whose decision keeps its trial bit, as a noiseless search finds it
-    function automatic int offset_target(input int tail, input int low, input int high);
-        int best;
-        best = low;
-        for (int c = low; c <= high; c++)
-            if (threshold_mv(7, c, tail) >= 0.0) best = c;
-        return best;
+    // Codes a noiseless successive-approximation search finds. A trial bit
+    // stays while the midscale threshold is at or above the shorted input,
+    // or while the top threshold is below the reference.
+    function automatic int offset_target(input int tail, input int low, input int bits, input real scale,
+                                         input real shift);
+        int found;
+        found = 0;
+        for (int n = bits - 1; n >= 0; n--)
+            if (threshold(7, low + found + (1 << n), tail, scale, shift) >= held_short())
+                found += 1 << n;
+        return low + found;
     endfunction
 
-    function automatic int tail_target(input int offset);
-        int best;
-        best = 0;
-        for (int c = 0; c <= 31; c++)
-            if (threshold_mv(14, offset, c) < REFERENCE_MV) best = c;
-        return best;
+    // A gain decision is strobed 28 ns after its trial was written, so it
+    // still sees 0.055 codes of the kick
+    function automatic int tail_target(input int offset, input real scale, input real shift);
+        real kick;
+        real tail_seen;
+        real scale_seen;
+        int  found;
+        int  trial;
+        kick = TAIL_KICK_CODES * $exp((12.0 - (3 * PERIOD + PERIOD / 2)) / TAIL_KICK_TAU);
+        found = 0;
+        for (int n = 4; n >= 0; n--) begin
+            trial = found + (1 << n);
+            tail_seen = trial - kick;
+            scale_seen = scale * overdrive_at(tail_seen, 0) / model.overdrive(trial, 0);
+            if (threshold(14, offset, trial, scale_seen, shift) < held_reference()) found = trial;
+        end
+        return found;
     endfunction
+
+    // Gain scale that puts the top threshold on the reference at tail code
+    // tail, after the offset search at that scale
+    function automatic real gain_at(input int tail, input real shift);
+        real scale;
+        real overdrive_part;
+        real rest;
+        int  offset;
+        scale = 1.0;
+        for (int pass = 0; pass < 3; pass++) begin
+            offset = offset_target(16, 0, 6, scale, shift);
+            rest = threshold(14, offset, tail, 0.0, shift);
+            overdrive_part = threshold(14, offset, tail, 1.0, shift) - rest;
+            scale = (held_reference() - rest) / overdrive_part;
+        end
+        return scale;
+    endfunction
+
+    // Pair offset that leaves the midscale threshold 8 mV beyond the offset DAC's reach
+    function automatic real offset_beyond(input int offset, input real direction);
+        return held_short() - threshold(7, offset, 16, 1.0, 0.0) + direction * 0.008;
+    endfunction
+
+    // Pair offset that leaves the top threshold at tail code 0 8 mV below the reference
+    function automatic real top_below_reference(input int offset, input real scale);
+        return held_reference() - threshold(14, offset, 0, scale, 0.0) - 0.008;
+    endfunction
+
+    // Every case runs in one process, so Verilator expands the case body once
+    string case_name;
+    real   case_offset_mv;
+    real   case_scale;
+    int    case_delay;
+    real   case_user_mv;
+    bit    case_reference;
+    bit    case_error;
+    bit    case_request = 1'b0;
 
     task automatic run_case(
         input string name,
         input real   offset_mv,
         input real   scale,
         input int    delay,
-        input real   user,
+        input real   user_mv,
         input bit    expect_reference,
         input bit    expect_error
     );
+        case_name = name;
+        case_offset_mv = offset_mv;
+        case_scale = scale;
+        case_delay = delay;
+        case_user_mv = user_mv;
+        case_reference = expect_reference;
+        case_error = expect_error;
+        case_request = 1'b1;
+        wait (!case_request);
+    endtask
+
+    always begin
         int window_low, want_first, want_offset, want_tail, want_done, want_off;
+
+        wait (case_request);
 
         // Each case draws from its own seed, so adding a case moves no other
         case_number++;
         state = 32'h2545f491 ^ (case_number * 32'h9e3779b9);
+        noise_seed = case_number;
         case_listed = sweep_listed;
         case_errors = 0;
-        pair_offset_mv = offset_mv;
-        gain_scale = scale;
-        reference_delay = delay;
-        user_mv = user;
+        pair_offset = case_offset_mv * 1.0e-3;
+        gain_scale = case_scale;
+        reference_delay = case_delay;
+        user_input = case_user_mv * 1.0e-3;
+        noise_scale = noise_mv * 1.0e-3 / model.noise(7);
         run_reset();
         wait_done(120);
 
-        want_done = expect_reference ? 76 : 51;
-        want_off = expect_reference ? 63 : 38;
-        if (!cal_done) fail({name, ": cal_done never rose"});
+        want_done = case_reference ? 76 : 51;
+        want_off = case_reference ? 63 : 38;
+        if (!cal_done) fail({case_name, ": cal_done never rose"});
         else if (done_edge != want_done)
-            fail($sformatf("%s: cal_done at edge %0d, expected %0d", name, done_edge, want_done));
+            fail($sformatf("%s: cal_done at edge %0d, expected %0d", case_name, done_edge, want_done));
         if (reference_on_edge != 22 || reference_off_edge != want_off)
-            fail($sformatf("%s: cal_ref high from edge %0d to %0d, expected 22 to %0d", name,
+            fail($sformatf("%s: cal_ref high from edge %0d to %0d, expected 22 to %0d", case_name,
                            reference_on_edge, reference_off_edge, want_off));
-        if (cal_error !== expect_error)
-            fail($sformatf("%s: cal_error %b, expected %b", name, cal_error, expect_error));
+        if (cal_error !== case_error)
+            fail($sformatf("%s: cal_error %b, expected %b", case_name, cal_error, case_error));
         if (cal_short !== 1'b0 || cal_ref !== 1'b0)
-            fail({name, ": cal_short or cal_ref still high after cal_done"});
+            fail({case_name, ": cal_short or cal_ref still high after cal_done"});
 
-        want_first = offset_target(16, 0, 63);
+        want_first = offset_target(16, 0, 6, gain_scale, pair_offset);
         if (noise_mv == 0.0 && offset_first != want_first)
-            fail($sformatf("%s: first offset %0d, expected %0d", name, offset_first, want_first));
+            fail($sformatf("%s: first offset %0d, expected %0d", case_name, offset_first, want_first));
         if (noise_mv > 0.0 && (offset_first > want_first + 1 || offset_first + 1 < want_first))
-            fail($sformatf("%s: first offset %0d, expected within one of %0d", name, offset_first,
+            fail($sformatf("%s: first offset %0d, expected within one of %0d", case_name, offset_first,
                            want_first));
 
-        want_tail = expect_reference ? tail_target(offset_first) : 16;
+        want_tail = case_reference ? tail_target(offset_first, gain_scale, pair_offset) : 16;
         window_low = offset_first < 4 ? 0 : offset_first > 60 ? 56 : offset_first - 4;
-        want_offset = offset_target(want_tail, window_low, window_low + 7);
+        want_offset = offset_target(want_tail, window_low, 3, gain_scale, pair_offset);
         if (noise_mv == 0.0 && (tail_trim != want_tail || offset_trim != want_offset))
-            fail($sformatf("%s: trims %0d/%0d, expected %0d/%0d", name,
+            fail($sformatf("%s: trims %0d/%0d, expected %0d/%0d", case_name,
                            offset_trim, tail_trim, want_offset, want_tail));
         if (noise_mv > 0.0 && (tail_trim > want_tail + 1 || tail_trim + 1 < want_tail
                                || offset_trim > want_offset + 1 || offset_trim + 1 < want_offset))
-            fail($sformatf("%s: trims %0d/%0d, expected within one of %0d/%0d", name,
+            fail($sformatf("%s: trims %0d/%0d, expected within one of %0d/%0d", case_name,
                            offset_trim, tail_trim, want_offset, want_tail));
 
         // Trims and flags hold
@@ -335,21 +441,53 @@ module comtaf_logic_tb;
             repeat (20) @(negedge clk);
             #1;
             if (offset_trim != offset_held || tail_trim != tail_held || !cal_done
-                || cal_error !== expect_error)
-                fail({name, ": outputs moved after cal_done"});
+                || cal_error !== case_error)
+                fail({case_name, ": outputs moved after cal_done"});
         end
 
+        // Residual and top threshold in the centre state, held-domain mV
         $display("%-22s offset %2d -> %2d  tail %2d  residual %6.2f mV  T14 %6.1f mV  done %0d  error %b",
-                 name, offset_first, offset_trim, tail_trim, threshold_mv(7, offset_trim, tail_trim),
-                 threshold_mv(14, offset_trim, tail_trim), done_edge, cal_error);
+                 case_name, offset_first, offset_trim, tail_trim,
+                 1.0e3 * (model.threshold_at(7, offset_trim, tail_trim, 1, gain_scale, pair_offset)
+                          - held_short()),
+                 1.0e3 * model.threshold_at(14, offset_trim, tail_trim, 1, gain_scale, pair_offset),
+                 done_edge, cal_error);
 
         if (case_listed && case_errors != 0) misses++;
         case_listed = 1'b0;
-    endtask
+        case_request = 1'b0;
+    end
 
     initial begin
-        int sweep_misses;
+        int  sweep_misses;
+        real gain_low_rail;
+        real gain_above_range;
+        real gain_high_rail;
+        real offset_high_rail;
+        real offset_low_rail;
+
+        // The model reads its file at time zero
         #1;
+        if (model.noise(7) <= 0.0) $fatal(1, "comtaf_logic_tb: the model gives comparator 7 no noise");
+
+        // Rails from the model: the gain at which the search ends between tail
+        // codes 0 and 1, 15 % beyond the gain at which tail 0 still reaches
+        // the reference, 30 % below the gain at tail 31, and pair offsets
+        // beyond the offset DAC's ends
+        gain_low_rail = $sqrt(gain_at(0, 0.0) * gain_at(1, 0.0));
+        gain_above_range = 1.15 * gain_at(0, 0.0);
+        gain_high_rail = 0.70 * gain_at(31, 0.0);
+        offset_high_rail = 1.0e3 * offset_beyond(63, 1.0);
+        offset_low_rail = 1.0e3 * offset_beyond(0, -1.0);
+
+        // The low offset codes can lift the top threshold several times as far
+        // as the midscale one (at tt, code 0 lifts T14 by 187 mV and T7 by
+        // 60 mV at tail code 0). We go deeper when needed, so the reference
+        // check still passes at code 0 and the rest of the calibration runs.
+        if (top_below_reference(0, 1.0) < offset_low_rail * 1.0e-3)
+            offset_low_rail = 1.0e3 * top_below_reference(0, 1.0);
+        $display("rails: gain %.3f, %.3f and %.3f, pair offset %.1f and %.1f mV", gain_low_rail,
+                 gain_above_range, gain_high_rail, offset_high_rail, offset_low_rail);
 
         // Normal calibrations
         run_case("nominal", 0.0, 1.00, 0, 0.0, 1'b1, 1'b0);
@@ -361,22 +499,27 @@ module comtaf_logic_tb;
         run_case("reference_4_late", 5.0, 1.10, 4, -200.0, 1'b1, 1'b0);
         run_case("reference_8_late", 5.0, 1.10, 8, 0.0, 1'b1, 1'b0);
         run_case("reference_11_late", 5.0, 1.10, 11, -200.0, 1'b1, 1'b0);
-        run_case("reference_12_late", 5.0, 1.10, 12, -200.0, 1'b0, 1'b1);
+
+        // The reference arrives on the first sample that the check reads. The
+        // input before it lies above the reference, so even a partly tracked
+        // sample lies above the top threshold and its inversion fails the check.
+        run_case("reference_12_late", 5.0, 1.10, 12, 200.0, 1'b0, 1'b1);
+
         run_case("full_scale_before_reference", 5.0, 0.86, 11, 200.0, 1'b1, 1'b0);
         run_case("reference_13_late", 5.0, 1.10, 13, -200.0, 1'b0, 1'b1);
         run_case("reference_missing", 5.0, 1.10, NEVER, 0.0, 1'b0, 1'b1);
 
         // Railed searches
-        run_case("offset_railed_high", 40.0, 1.00, 0, 0.0, 1'b1, 1'b1);
-        run_case("offset_railed_low", -40.0, 1.00, 0, 0.0, 1'b1, 1'b1);
-        run_case("gain_railed_low", 0.0, 1.39, 0, 0.0, 1'b1, 1'b1);
+        run_case("offset_railed_high", offset_high_rail, 1.00, 0, 0.0, 1'b1, 1'b1);
+        run_case("offset_railed_low", offset_low_rail, 1.00, 0, 0.0, 1'b1, 1'b1);
+        run_case("gain_railed_low", 0.0, gain_low_rail, 0, 0.0, 1'b1, 1'b1);
 
         // Bit 14 stays low even at tail code 0, so this reads as a missing reference
-        run_case("gain_too_high", 0.0, 1.60, 0, 0.0, 1'b0, 1'b1);
+        run_case("gain_too_high", 0.0, gain_above_range, 0, 0.0, 1'b0, 1'b1);
 
-        run_case("gain_railed_high", 0.0, 0.55, 0, 0.0, 1'b1, 1'b1);
+        run_case("gain_railed_high", 0.0, gain_high_rail, 0, 0.0, 1'b1, 1'b1);
 
-        // Comparator noise
+        // Comparator noise, scaled to 1 mV on comparator 7
         noise_mv = 1.0;
         run_case("noise_1mV", 3.0, 1.05, 0, 0.0, 1'b1, 1'b0);
 
@@ -399,7 +542,7 @@ module comtaf_logic_tb;
         sweep_listed = 1'b0;
 
         // Reset in the middle of a calibration
-        pair_offset_mv = 0.0;
+        pair_offset = 0.0;
         gain_scale = 1.0;
         reference_delay = 0;
         run_reset();

@@ -1,0 +1,518 @@
+#!/usr/bin/env python3
+"""The real-number model's parameters from block runs, its ENOB, and its transitions against the transistors'.
+
+Every parameter comes from a run of the blocks at the bench's own corner and sample: the core's DC
+transitions at every tail code and its offset DAC's shifts at every offset code (core alone), each
+comparator's threshold and the track-and-hold's gain and hold step in the clocked converter (the fixture
+of benches/linearity.py, at the codes of its trim search), the track bandwidth from an AC run, what the
+drains and comparator gates keep of the previous sample (settling run), and the noise sampled onto each
+comparator's gates (.noise, an estimate). The model (model/comtaf_adc_model.sv, with the product's
+comtaf_logic inside) then calibrates itself and converts a coherent sine.
+
+At the typical corner the bench also bisects every code transition of the clocked converter on held DC
+inputs at the codes of the model's own calibration, and the same bisection through the model gives the
+model's transitions. The transistor side never sees the model's parameters beyond its bracket.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import settling  # noqa: E402
+from linearity import (INPUTS, MODEL_CHECK, OFFSET_BITS, PERIOD, TAIL_BITS, BenchError,  # noqa: E402
+                       core_fixture, fixture, run, set_code, strobe_edge, trim_search)
+from measure.errors import MeasureError  # noqa: E402
+from measure.linearity import crossing, linearity  # noqa: E402
+from measure.quantizer import LSB_V, THRESHOLDS_V  # noqa: E402
+from measure.spectrum import COHERENT_CYCLES, COHERENT_SAMPLES, enob_fft  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+
+TAIL_CODES = 2 ** TAIL_BITS
+OFFSET_CODES = 2 ** OFFSET_BITS
+REFERENCE_OFFSET = 32
+SLOPE_TAIL = 16
+# DC sweeps of the core at every tail code: the transitions are interpolated between points, which the
+# smooth DC transfer allows at this step
+TABLE_SWEEP = (-0.5, 0.5, 0.005)
+# past the pair's full steer (about 1.4 overdrives) at every corner and tail code
+STEER_V = 0.9
+SINE_AMPLITUDE = 0.199
+# held DC inputs of the agreement: five rounds halve a bracket of half an LSB either side of the model's
+# transition to 0.8 mV, so each transition is known to 0.016 LSB
+AGREEMENT_ROUNDS = 5
+AGREEMENT_BRACKET_V = 0.5 * LSB_V
+# the model's own bisection starts an LSB either side of the ideal transitions and ends at 0.1 mV
+MODEL_ROUNDS = 9
+MODEL_SEED = 1
+
+MODEL_TB = ROOT / "tb" / "comtaf_model_tb.sv"
+MODEL_SOURCES = [ROOT / "model" / "comtaf_adc_model.sv", ROOT / "rtl" / "comtaf_logic.sv"]
+
+
+def code_lines(vdd, offset="ocode", tail="tcode"):
+    return [*set_code("o", offset, OFFSET_BITS, vdd), *set_code("t", tail, TAIL_BITS, vdd)]
+
+
+# Core alone: DC transitions at every tail code, offset DAC shifts at every offset code
+
+def core_deck(header, netlist, vdd):
+    lines = ["comtaf model: the core's DC transfer at every tail and offset code"]
+    lines += core_fixture(header, netlist, vdd)
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, "set wr_singlescale", "set wr_vecnames"]
+    differentials = [f"let d{k} = v({inp}) - v({inn})" for k, (inp, inn) in enumerate(INPUTS)]
+    names = " ".join(f"d{k}" for k in range(15))
+    for centre in (0, 1):
+        lines += [f"alter vcentre dc = {centre * vdd}", f"let ocode = {REFERENCE_OFFSET}"]
+        for tail in range(TAIL_CODES):
+            lines += [f"let tcode = {tail}", *code_lines(vdd),
+                      f"dc vin {TABLE_SWEEP[0]} {TABLE_SWEEP[1]} {TABLE_SWEEP[2]}", *differentials,
+                      f"wrdata sweep_{tail}_{centre}.txt {names}", "destroy all",
+                      f"dc vin {-STEER_V} {STEER_V} {2 * STEER_V}", *differentials,
+                      f"wrdata steer_{tail}_{centre}.txt {names}", "destroy all"]
+
+        # the offset DAC at zero input, where its shift is read
+        lines += [f"let tcode = {SLOPE_TAIL}", "alter vin dc = 0"]
+        for offset in range(OFFSET_CODES):
+            lines += [f"let ocode = {offset}", *code_lines(vdd), "op", *differentials,
+                      "echo \"offset " + f"{offset} {centre}" + "".join(f" $&d{k}" for k in range(15)) + "\"",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def core_tables(folder, text):
+    """Overdrive and tap function at every tail code and centre state, and the offset shifts."""
+    overdrive = np.zeros((TAIL_CODES, 2))
+    tap = np.zeros((15, TAIL_CODES, 2))
+    for centre in (0, 1):
+        for tail in range(TAIL_CODES):
+            sweep = read_wrdata(folder / f"sweep_{tail}_{centre}.txt", 15, single_scale=True)
+            steer = read_wrdata(folder / f"steer_{tail}_{centre}.txt", 15, single_scale=True)
+            x = sweep.scale
+            drain = sweep.values[7]
+            middle = np.argmin(np.abs(x))
+            drain_slope = (drain[middle + 1] - drain[middle - 1]) / (x[middle + 1] - x[middle - 1])
+            full_steer = (steer.values[7][-1] - steer.values[7][0]) / 2
+            if drain_slope <= 0 or full_steer <= 0:
+                raise BenchError(f"the drains do not rise with the input at tail code {tail}")
+            overdrive[tail, centre] = full_steer / drain_slope
+            for k in range(15):
+                name = f"comparator {k} at tail code {tail}, centre {centre}"
+                tap[k, tail, centre] = crossing(x, sweep.values[k], name=name) / overdrive[tail, centre]
+
+    shifts = np.full((15, OFFSET_CODES, 2), np.nan)
+    for match in re.finditer(r"^offset (\d+) (\d) (.+)$", text, re.MULTILINE):
+        values = [float(value) for value in match.group(3).split()]
+        if len(values) != 15:
+            raise BenchError(f"the offset run printed {len(values)} differentials for code {match.group(1)}")
+        shifts[:, int(match.group(1)), int(match.group(2))] = values
+    if np.isnan(shifts).any():
+        raise BenchError("the offset run printed no differentials for some offset code")
+    shifts -= shifts[:, REFERENCE_OFFSET:REFERENCE_OFFSET + 1, :]
+    return overdrive, tap, shifts
+
+
+
+def curvatures(folder, overdrive, tap):
+    """Second derivative of each comparator's differential at its transition, from a parabola through the
+    nearest sweep points, so the model can follow a shift of tens of millivolts."""
+    curvature = np.zeros((15, TAIL_CODES, 2))
+    slope = np.zeros((15, TAIL_CODES, 2))
+    for centre in (0, 1):
+        for tail in range(TAIL_CODES):
+            sweep = read_wrdata(folder / f"sweep_{tail}_{centre}.txt", 15, single_scale=True)
+            for k in range(15):
+                found = overdrive[tail, centre] * tap[k, tail, centre]
+                i = int(np.searchsorted(sweep.scale, found))
+                near = slice(max(i - 4, 0), i + 4)
+                fit = np.polyfit(sweep.scale[near] - found, sweep.values[k][near], 2)
+                curvature[k, tail, centre] = 2 * fit[0]
+                slope[k, tail, centre] = fit[1]
+    if np.any(slope <= 0):
+        raise BenchError("some comparator's differential falls with the input at its transition")
+    return slope, curvature
+
+
+# Track-and-hold bandwidth: the clocked converter's operating point, clock high, so the track-and-hold
+# tracks with the core as its load and the bench's 50 ohm source
+
+def track_deck(header, netlist, vdd, offset_code, tail_code):
+    lines = ["comtaf model: track bandwidth of the track-and-hold in the converter"]
+    lines += fixture(header, netlist, vdd, offset_code, tail_code, "dc 0 ac 1", "0")
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, "ac dec 40 1e6 1e11",
+              "let gain = mag(v(hp) - v(hn))", "let relative = gain / gain[0]",
+              "meas ac corner when relative=0.7071 fall=1", "let low_gain = gain[0]",
+              "echo \"track_corner $&corner\"", "echo \"track_gain $&low_gain\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def track_tau(text):
+    match = re.search(r"^track_corner (\S+)$", text, re.MULTILINE)
+    if not match:
+        raise BenchError("the track run printed no corner frequency")
+    corner = float(match.group(1))
+    if not 1e8 < corner < 1e11:
+        raise BenchError(f"track corner {corner:.3e} Hz is implausible")
+    return 1 / (2 * math.pi * corner)
+
+
+# Noise: integrated .noise at nodes that are sampled, since ngspice has no periodic noise analysis. The
+# track-and-hold's output in the converter while it tracks gives what its switches freeze on the hold
+# capacitors; each comparator's gates behind their closed switches, on the core alone with all fifteen
+# comparators as its load, give the core's noise and the switches' own as they are frozen. The latch's
+# noise while it regenerates is not in the estimate.
+
+def hold_noise_deck(header, netlist, vdd, offset_code, tail_code):
+    lines = ["comtaf model: noise frozen on the hold capacitors"]
+    lines += fixture(header, netlist, vdd, offset_code, tail_code, "dc 0 ac 1", "0")
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, "noise v(hp, hn) vstimulus dec 20 1e3 1e12",
+              "echo \"hold_noise $&onoise_total\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gate_noise_deck(header, netlist, vdd, offset_code, tail_code):
+    lines = ["comtaf model: noise on each comparator's gates behind its closed switches"]
+    lines += core_fixture(header, netlist, vdd)
+    lines += [f"xcmp{k} {inp} {inn} sample sample_b latch q{k} vdd 0 comtaf_comparator"
+              for k, (inp, inn) in enumerate(INPUTS)]
+    lines += ["vsample sample 0 0", "vsample_b sample_b 0 {vdd}", "vlatch latch 0 0"]
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, f"alter vcentre dc = {vdd}", "alter @vin[acmag] = 1",
+              f"let ocode = {offset_code}", f"let tcode = {tail_code}", *code_lines(vdd)]
+    for k in range(15):
+        lines += [f"noise v(xcmp{k}.gate_p, xcmp{k}.gate_n) vin dec 20 1e3 1e12",
+                  f"echo \"gate_noise {k} $&onoise_total\"", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_figures(hold_text, gate_text):
+    hold = re.search(r"^hold_noise (\S+)$", hold_text, re.MULTILINE)
+    gates = {int(m.group(1)): float(m.group(2))
+             for m in re.finditer(r"^gate_noise (\d+) (\S+)$", gate_text, re.MULTILINE)}
+    if not hold or sorted(gates) != list(range(15)):
+        raise BenchError("a noise run printed no integrated noise")
+    return float(hold.group(1)), np.array([gates[k] for k in range(15)])
+
+
+# What the drains and comparator gates keep of the previous sample: the settling bench's full-scale steps
+
+def memory_figures(folder, header, netlist, vdd, offset_code, tail_code, gain):
+    """The fraction of a full-scale step left at the comparator gates where they are sampled, each case's
+    residue over its held step, and the drain time constant that leaves it in half a period."""
+    slopes = settling.slopes_at_levels(
+        run(folder, "settling_slopes", settling.slope_deck(header, netlist, vdd, offset_code, tail_code)))
+    text = run(folder, "settling", settling.settling_deck(header, netlist, vdd, offset_code, tail_code))
+    found = {}
+    for match in re.finditer(r"^read (\d+) (\d+) (\S+) (\S+) (\S+)$", text, re.MULTILINE):
+        found[int(match.group(1)), int(match.group(2))] = float(match.group(4))
+    _, reads = settling.sequence()
+    fractions = []
+    for (comparator, settled, stepped), (_, level, far) in zip(reads, settling.CASES):
+        if (comparator, settled) not in found or (comparator, stepped) not in found:
+            raise BenchError(f"the settling run printed no value for comparator {comparator}")
+        residue = (found[comparator, stepped] - found[comparator, settled]) / slopes[comparator]
+        fractions.append(residue / (gain * (far - level)))
+    memory = float(np.mean(fractions))
+    if not 0 < memory < 0.5:
+        raise BenchError(f"the previous sample's share {memory:.4f} at the strobe is implausible")
+    return memory, PERIOD / 2 / math.log(1 / memory), fractions
+
+
+# Parameter file of model/comtaf_adc_model.sv: name, three indexes, value
+
+def parameter_lines(values):
+    lines = ["# comtaf_adc_model parameters, written by benches/model.py from block runs"]
+    for name, indexes, value in values:
+        padded = (list(indexes) + [0, 0, 0])[:3]
+        lines.append(f"{name} {padded[0]} {padded[1]} {padded[2]} {value:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def parameter_values(blocks):
+    values = [(name, (), blocks[name]) for name in
+              ("hold_gain", "hold_zero", "hold_short", "track_tau", "memory", "drain_tau")]
+    for tail in range(TAIL_CODES):
+        for centre in (0, 1):
+            values.append(("overdrive", (tail, centre), blocks["overdrive"][tail, centre]))
+    for k in range(15):
+        for tail in range(TAIL_CODES):
+            for centre in (0, 1):
+                for name in ("tap", "slope", "curvature"):
+                    values.append((name, (k, tail, centre), blocks[name][k, tail, centre]))
+        for offset in range(OFFSET_CODES):
+            for centre in (0, 1):
+                values.append(("offset_shift", (k, offset, centre), blocks["offset_shift"][k, offset, centre]))
+        values.append(("threshold", (k,), blocks["threshold"][k]))
+        values.append(("noise", (k,), blocks["noise"][k]))
+    return values
+
+
+def block_parameters(folder, header, netlist, vdd, period):
+    """Every model parameter from this corner's block runs, and notes on where each came from."""
+    text = run(folder, "core", core_deck(header, netlist, vdd))
+    overdrive, tap, shifts = core_tables(folder, text)
+    slope, curvature = curvatures(folder, overdrive, tap)
+
+    # the clocked converter's comparator thresholds and track-and-hold samples at its trim search's codes
+    search = trim_search(folder, header, netlist, vdd, period, sweeps=False)
+    offset_code, tail_code = search.offset_code, search.tail_code
+    tau = track_tau(run(folder, "track", track_deck(header, netlist, vdd, offset_code, tail_code)))
+    memory, drain_tau, fractions = memory_figures(folder, header, netlist, vdd, offset_code, tail_code,
+                                                  search.gain)
+    hold_noise, gate_noise = noise_figures(
+        run(folder, "hold_noise", hold_noise_deck(header, netlist, vdd, offset_code, tail_code)),
+        run(folder, "gate_noise", gate_noise_deck(header, netlist, vdd, offset_code, tail_code)))
+    noise = np.sqrt(hold_noise ** 2 + (gate_noise / slope[:, tail_code, 1]) ** 2)
+
+    blocks = {"hold_gain": search.gain, "hold_zero": search.held_zero, "hold_short": search.held_short,
+              "track_tau": tau, "memory": memory, "drain_tau": drain_tau, "overdrive": overdrive, "tap": tap,
+              "slope": slope, "curvature": curvature, "offset_shift": shifts,
+              "threshold": np.array(search.thresholds), "noise": noise}
+    notes = [f"blocks at the search's codes: offset {offset_code}, tail {tail_code}",
+             f"hold gain {search.gain:.5f}, held zero {search.held_zero * 1e3:+.3f} mV, "
+             f"held short {search.held_short * 1e3:+.3f} mV, track time constant {tau * 1e12:.1f} ps",
+             "previous sample left at the strobe " + ", ".join(f"{value:.5f}" for value in fractions)
+             + f" (comparators 14, 0, 7), mean {memory:.5f}, drain time constant {drain_tau * 1e9:.3f} ns",
+             f"noise frozen on the hold capacitors {hold_noise * 1e6:.1f} uV, at the comparator gates "
+             + " ".join(f"{value * 1e6:.0f}" for value in gate_noise) + " uV"]
+    return blocks, notes, search
+
+
+# Agreement: every transition bisected on held DC inputs, in the clocked converter and in the model alike.
+# A round holds one level a transition for one sample each, in order, after the top level once, so each
+# sample follows the level of the transition below it as on a slow ramp.
+
+def round_levels(middles):
+    return [middles[-1], *middles]
+
+
+def level_times(period, count):
+    """Each level is applied just after the strobe of the sample before it, and sample n is held where the
+    clock falls for the n-th time."""
+    change = [strobe_edge(period) + (n - 1) * period + 0.1e-9 for n in range(1, count)]
+    decide = [strobe_edge(period) + n * period + 3e-9 for n in range(count)]
+    return change, decide
+
+
+def agreement_deck(header, netlist, vdd, offset_code, tail_code, centres, period):
+    count = 16
+    change, decide = level_times(period, count)
+    lines = ["comtaf model: every transition of the clocked converter bisected on held DC inputs"]
+    lines += fixture(header, netlist, vdd, offset_code, tail_code, "pwl(0 0 1 0)", "0", period)
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, "save " + " ".join(f"v(therm{k})" for k in range(15))]
+    for k in range(15):
+        lines += [f"let low{k} = {centres[k] - AGREEMENT_BRACKET_V:.7e}",
+                  f"let high{k} = {centres[k] + AGREEMENT_BRACKET_V:.7e}"]
+    lines += ["let round = 0", f"while round lt {AGREEMENT_ROUNDS}"]
+
+    # the round's levels as a piecewise-linear source: the top level from the operating point, then each
+    # transition's middle in turn, with 50 ps edges
+    lines += [f"let middle{k} = (low{k} + high{k}) / 2" for k in range(15)]
+    points = [("0", "middle14")]
+    for n, moment in enumerate(change, start=1):
+        previous = "middle14" if n == 1 else f"middle{n - 2}"
+        points += [(f"{moment - 0.05e-9:.5e}", previous), (f"{moment:.5e}", f"middle{n - 1}")]
+    lines.append(f"let wave = vector({2 * len(points)})")
+    for index, (moment, level) in enumerate(points):
+        lines += [f"let wave[{2 * index}] = {moment}", f"let wave[{2 * index + 1}] = {level}"]
+    lines += ["alter @vstimulus[pwl] = wave", f"tran 1n {decide[-1] + 0.2e-9:.5e}"]
+
+    # decisions go into shell variables, because destroy takes the transient's vectors with it
+    for k in range(15):
+        lines += [f"meas tran bit{k} find v(therm{k}) at={decide[k + 1]:.5e}", f"set above{k} = 0",
+                  f"if bit{k} gt {vdd / 2}", f"set above{k} = 1", "end"]
+    lines += ["destroy all"]
+    for k in range(15):
+        lines += [f"let middle{k} = (low{k} + high{k}) / 2", f"if $above{k} eq 1", f"let high{k} = middle{k}",
+                  "else", f"let low{k} = middle{k}", "end"]
+    lines += ["let round = round + 1", "end"]
+    for k in range(15):
+        lines += [f"echo \"transition {k} $&low{k} $&high{k}\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed_brackets(text):
+    found = {}
+    for match in re.finditer(r"^transition (\d+) (\S+) (\S+)$", text, re.MULTILINE):
+        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if sorted(found) != list(range(15)):
+        raise BenchError("the converter's bisection printed no bracket for some transition")
+    return np.array([found[k][0] for k in range(15)]), np.array([found[k][1] for k in range(15)])
+
+
+def bracketed(low, high, centres, bracket):
+    """Transitions from a bisection's final brackets; one that stayed at a bracket's end lies outside it."""
+    outside = [k for k in range(15) if low[k] <= centres[k] - 0.999 * bracket or high[k] >= centres[k] + 0.999 * bracket]
+    return (np.asarray(low) + np.asarray(high)) / 2, outside
+
+
+
+# The model in Icarus: built once a run folder, then run for the sine and for each bisection round
+
+def build_model(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed, so the model cannot run")
+    binary = folder / "comtaf_model_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "comtaf_model_tb", "-o",
+                             str(binary), str(MODEL_TB), *map(str, MODEL_SOURCES)],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on the model: {result.stdout}{result.stderr}")
+    return binary
+
+
+def run_model(folder, binary, name, parameters, period, noise, stimulus):
+    """One model run from reset: its calibration's figures and the codes of its stimulus."""
+    codes_file = folder / f"{name}_codes.txt"
+    codes_file.unlink(missing_ok=True)
+    command = ["vvp", "-n", str(binary), f"+parameters={parameters}", f"+codes={codes_file}",
+               f"+period_ps={round(period * 1e12)}", f"+seed={MODEL_SEED}", f"+noise={int(noise)}", *stimulus]
+    result = subprocess.run(command, capture_output=True, text=True, check=False, timeout=600)
+    (folder / f"{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr):
+        raise BenchError(f"the model failed in run {name}, see {folder / (name + '.log')}")
+    found = {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\w+) = (-?\d+)$", result.stdout, re.MULTILINE)}
+    for key in ("cal_done_cycle", "offset_trim", "tail_trim", "cal_error", "samples"):
+        if key not in found:
+            raise BenchError(f"the model's run {name} printed no {key}")
+    rows = [line.split() for line in codes_file.read_text().splitlines() if line.strip()]
+    if len(rows) != found["samples"] or any(len(row) != 3 for row in rows):
+        raise BenchError(f"the model's run {name} wrote {len(rows)} code lines for {found['samples']} samples")
+    if [int(row[0]) for row in rows] != list(range(len(rows))):
+        raise BenchError(f"the model's run {name} wrote its samples out of order")
+    codes = np.array([int(row[1]) for row in rows])
+    words = np.array([[int(bit) for bit in row[2][::-1]] for row in rows])
+    return found, codes, words
+
+
+def model_sine(folder, binary, parameters, period):
+    found, codes, _ = run_model(folder, binary, "sine", parameters, period, True,
+                                [f"+sine_cycles={COHERENT_CYCLES}", f"+samples={COHERENT_SAMPLES}",
+                                 f"+amplitude={SINE_AMPLITUDE}"])
+    return found, enob_fft(codes, COHERENT_CYCLES)
+
+
+def model_transitions(folder, binary, parameters, period, later=None, bracket=LSB_V, rounds=MODEL_ROUNDS):
+    """The model's transitions by the transistors' bisection, without noise, as ngspice has none, from
+    brackets either side of the ideal transitions. With later, the model converts with that parameter
+    file once it has calibrated with the first."""
+    low = THRESHOLDS_V - bracket
+    high = THRESHOLDS_V + bracket
+    codes_seen = set()
+    for number in range(rounds):
+        middles = (low + high) / 2
+        levels = folder / f"levels_{number}.txt"
+        levels.write_text("".join(f"{value:.9e}\n" for value in round_levels(list(middles))))
+        after = [f"+parameters_after={later}"] if later else []
+        found, _, words = run_model(folder, binary, f"bisection_{number}", parameters, period, False,
+                                    [f"+levels={levels}", *after])
+        codes_seen.add((found["offset_trim"], found["tail_trim"]))
+        if words.shape != (16, 15):
+            raise BenchError(f"the model's bisection round {number} gave {words.shape[0]} words, not 16")
+        above = np.array([words[k + 1, k] for k in range(15)]) == 1
+        high = np.where(above, middles, high)
+        low = np.where(above, low, middles)
+    if len(codes_seen) != 1:
+        raise BenchError(f"the model's calibration changed between rounds: {sorted(codes_seen)}")
+    values, outside = bracketed(low, high, THRESHOLDS_V, bracket)
+    if outside:
+        raise BenchError(f"the model's transitions {outside} lie over {bracket * 1e3:g} mV from their ideal places")
+    return values, codes_seen.pop()
+
+
+
+def agreement(folder, header, netlist, vdd, period, model_values, model_codes):
+    """Worst difference of a code transition between the model and the clocked converter, in LSB."""
+    offset_code, tail_code = model_codes
+    text = run(folder, "agreement", agreement_deck(header, netlist, vdd, offset_code, tail_code, model_values,
+                                                   period))
+    low, high = printed_brackets(text)
+    transistor_values, outside = bracketed(low, high, model_values, AGREEMENT_BRACKET_V)
+    errors = (model_values - transistor_values) / LSB_V
+    notes = [f"agreement at the model's calibration codes: offset {offset_code}, tail {tail_code}"]
+    for k in range(15):
+        mark = " (at its bracket's end, so the difference is at least this)" if k in outside else ""
+        notes.append(f"transition {k + 1:2d}: model {model_values[k] * 1e3:+9.3f} mV, transistors "
+                     f"{transistor_values[k] * 1e3:+9.3f} mV, {errors[k]:+.3f} LSB{mark}")
+    return float(np.max(np.abs(errors))), len(outside), notes
+
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--period", type=float, default=PERIOD)
+    parser.add_argument("--fast-period", type=float, default=5e-9)
+    parser.add_argument("--model-only", action="store_true",
+                        help="no transistor bisection and no fast clock, for records of many runs")
+    args = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    typical = os.environ.get("SIGNOFF_CORNER") == "tt"
+
+    blocks, notes, _ = block_parameters(folder, header, netlist, vdd, args.period)
+    parameters = folder / "parameters.txt"
+    parameters.write_text(parameter_lines(parameter_values(blocks)))
+    binary = build_model(folder)
+    calibration, dynamic = model_sine(folder, binary, parameters, args.period)
+    found = [("enob", f"{dynamic.enob:.4f}"), ("sinad_db", f"{dynamic.sinad_db:.3f}"),
+             ("cal_done_cycle", calibration["cal_done_cycle"]), ("offset_trim", calibration["offset_trim"]),
+             ("tail_trim", calibration["tail_trim"]), ("cal_error", calibration["cal_error"]),
+             ("noise_worst_uv", f"{np.max(blocks['noise']) * 1e6:.1f}")]
+
+    # the model's own transitions, as the agreement bisects them, give its static figures at every corner
+    model_values, model_codes = model_transitions(folder, binary, parameters, args.period)
+    static = linearity(model_values)
+    found += [("dnl_lsb", f"{static.worst_dnl:.4f}"), ("inl_lsb", f"{static.worst_inl:.4f}")]
+    notes += [f"model transition {k + 1:2d}: {value * 1e3:+9.3f} mV, INL {inl:+.3f} LSB"
+              for k, (value, inl) in enumerate(zip(model_values, static.inl))]
+    notes.append("model DNL of codes 1 to 14: " + " ".join(f"{value:+.3f}" for value in static.dnl))
+
+    if typical and not args.model_only:
+        error, outside, agreement_notes = agreement(folder, header, netlist, vdd, args.period, model_values,
+                                                    model_codes)
+        found += [("transition_error_lsb", f"{error:.4f}"), ("transitions_outside_bracket", outside)]
+        notes += agreement_notes
+
+        # 200 MS/s: the comparators and the track-and-hold from the clocked converter at that clock, the
+        # previous sample's share from the drain time constant over the shorter half period
+        fast_folder = folder / "fast"
+        fast_folder.mkdir(exist_ok=True)
+        fast = trim_search(fast_folder, header, netlist, vdd, args.fast_period, sweeps=False)
+        fast_blocks = dict(blocks, hold_gain=fast.gain, hold_zero=fast.held_zero, hold_short=fast.held_short,
+                           threshold=np.array(fast.thresholds),
+                           memory=math.exp(-args.fast_period / 2 / blocks["drain_tau"]))
+        fast_parameters = fast_folder / "parameters.txt"
+        fast_parameters.write_text(parameter_lines(parameter_values(fast_blocks)))
+        fast_calibration, fast_dynamic = model_sine(fast_folder, binary, fast_parameters, args.fast_period)
+        found += [("enob_fast", f"{fast_dynamic.enob:.4f}"), ("fast_tail_trim", fast_calibration["tail_trim"])]
+        notes.append(f"at {1e-6 / args.fast_period:.0f} MS/s: previous sample's share {fast_blocks['memory']:.5f}, "
+                     f"calibration offset {fast_calibration['offset_trim']}, tail {fast_calibration['tail_trim']}")
+
+    # nothing is printed until every figure is known, so a failed run leaves no figures behind
+    for name, value in found:
+        print(f"{name} = {value}")
+    for note in notes:
+        print(f"# {note}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,6 @@
+# The logic through the OpenROAD flow, in build/flow
+
+.PHONY: flow
+
+flow:
+	sh flow/run.sh
