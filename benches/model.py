@@ -434,21 +434,27 @@ def model_transitions(folder, binary, parameters, period, later=None, bracket=LS
 
 
 
+def bracket_bounds(low, high, values):
+    """How far, in LSB, each value may lie from the transition that its bracket holds."""
+    return np.maximum(np.abs(np.asarray(low) - values), np.abs(np.asarray(high) - values)) / LSB_V
+
+
 def agreement(folder, header, netlist, vdd, period, model_values, model_codes):
-    """Worst difference of a code transition between the model and the clocked converter, in LSB."""
+    """Worst difference of a code transition between the model and the clocked converter, in LSB: the
+    farther end of the transistors' final bracket from the model's transition, so a bound and not an
+    estimate."""
     offset_code, tail_code = model_codes
     text = run(folder, "agreement", agreement_deck(header, netlist, vdd, offset_code, tail_code, model_values,
                                                    period))
     low, high = printed_brackets(text)
-    transistor_values, outside = bracketed(low, high, model_values, AGREEMENT_BRACKET_V)
-    errors = (model_values - transistor_values) / LSB_V
+    _, outside = bracketed(low, high, model_values, AGREEMENT_BRACKET_V)
+    bounds = bracket_bounds(low, high, model_values)
     notes = [f"agreement at the model's calibration codes: offset {offset_code}, tail {tail_code}"]
     for k in range(15):
-        mark = " (at its bracket's end, so the difference is at least this)" if k in outside else ""
+        mark = ", at its bracket's end, so outside it" if k in outside else ""
         notes.append(f"transition {k + 1:2d}: model {model_values[k] * 1e3:+9.3f} mV, transistors "
-                     f"{transistor_values[k] * 1e3:+9.3f} mV, {errors[k]:+.3f} LSB{mark}")
-    return float(np.max(np.abs(errors))), len(outside), notes
-
+                     f"{low[k] * 1e3:+9.3f} to {high[k] * 1e3:+9.3f} mV, within {bounds[k]:.3f} LSB{mark}")
+    return float(np.max(bounds)), len(outside), notes
 
 
 def main():

@@ -264,3 +264,48 @@ These cost time rather than performance, and each has its fix in place.
 - The power bench first loaded the logic's flop states with .ic on about 600 nodes, which made each
   operating-point iteration slow (27 s for the operating point alone). The flop outputs are now held by
   switches that open before the window.
+
+Model thresholds off by millivolts away from the middle offset code
+-------------------------------------------------------------------
+
+The model's first threshold equation referred each comparator's threshold and the offset DAC's change at
+its inputs to the held input through the core's slope at the transition alone. Against crossings of the
+core's own DC sweeps at tt, that left errors of up to 5 mV twelve offset codes from the middle at tail code
+16, and 11 mV at tail code 8, because the offset DAC feeds one drain and moves an outer comparator's
+differential by tens of millivolts, where its transfer is curved. The model now solves the parabola through
+the slope and curvature at each transition (both fitted to eight sweep points), which brings the error at
+tail code 16 under 0.7 mV for codes 16 to 48. Far search trials that reach past the parabola's top keep
+only their sign, which is all they need.
+
+Logic bench cases set up for the example parameters
+---------------------------------------------------
+
+With the model's parameters from the tt block runs, two logic-bench cases failed. In reference_12_late the
+track-and-hold's measured 349 ps time constant left the sample taken just after the reference arrived only
+two thirds of the way from -200 mV to +175 mV. Its raw decision was therefore already wrong, and the bench's
+inversion of samples taken within a cycle of a change made it right again. The input before the reference is
+now +200 mV, so a partly tracked sample stays above the top threshold. In offset_railed_low the offset DAC's
+code 0 lifts the top threshold far more than the middle one (187 mV against 60 mV at tail code 0), so a pair
+offset just beyond the DAC's reach also hid the reference, and the logic correctly took its missing-reference
+path. The case now derives its pair offset from the model's tables so that the top threshold stays 8 mV below
+the reference. Neither failure was in the logic. The fixed gain scales of the other cases suit the tt file:
+with the model's parameters at tt and -40 C, full_scale_before_reference (scale 0.86) rails the gain search
+at tail 31, and the single noise_1mV case lands two codes high. The logic bench reads only the tt file.
+
+Logic missed setup at the slow corner with the kit's full adders
+----------------------------------------------------------------
+
+The first pass through the OpenROAD flow mapped the encoder's count of ones onto the kit's full adders, a
+chain of eight slow cells that missed setup by 0.03 ns at ss, 100 C, 1.60 V. The flow now leaves adder
+mapping to ABC (``ADDER_MAP_FILE`` empty). An output budget of 2 ns after the falling edge also failed at
+the slow corner, because the clock tree and a register's clock-to-output alone take about 2.2 ns. The trims
+have until the next track-and-hold sample, so the SDC gives them 3 ns after the falling edge.
+
+Thermometer word constrained too early
+--------------------------------------
+
+The flow's first SDC let the thermometer word arrive at most 1 ns after the rising edge, which a latch's
+buffer meets on its own but the converter does not: the strobe alone starts 1.32 ns after the edge at
+ss_cold (clock-phase run) and a comparator may take 2 ns to decide 1 mV. The SDC now allows 3.5 ns, and the
+routed logic still keeps 0.21 ns of setup slack at the kit's slow corner (flow bench on this tree), because
+each thermometer bit goes straight into its register.

@@ -73,10 +73,14 @@ of the runs themselves are in ``doc/review_runs.rst``.
    * - R8
      - Model agreement compared against the model's own source data measures only interpolation.
      - serious
-     - Transistor transitions from the clocked converter at the calibration's codes, bisected on held DC
-       inputs; the model run at the same codes.
-     - ``model_agreement`` row, once the model exists, with a planted dynamic-only comparator fault. Not built
-       yet.
+     - Transistor transitions from the clocked converter at the model's own calibration codes, bisected on
+       held DC inputs (five rounds of sixteen samples); the model bisected the same way. The model's
+       comparator thresholds come from the clocked converter at zero input, so a comparator's dynamic error
+       that is the same at every input is in the model as well.
+     - ``model_agreement`` row (@AGREE@ at tt, CI run). The planted fault ``tail_bits_swapped``, a bus-order
+       slip in the top netlist that the model's core runs cannot see, fails it (@FAULT_AGREE@ in its own run).
+       A dynamic-only fault on one comparator (comparator 11's charge return on its switch's own phase) was
+       run once instead of planted: @DYNAMIC_TRIAL@
    * - R9
      - The logic runs in d_cosim and draws nothing from vdd, so the power row leaves it out.
      - moderate

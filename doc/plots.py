@@ -66,10 +66,11 @@ def linearity(run, out):
             raise PlotError(f"the model bench at {corner} printed {len(inl)} transitions, not 15")
         axes.plot(range(1, 16), inl, marker="o", markersize=3, label=f"model, {corner}")
     text = command_log(run, "tt")
-    pairs = re.findall(r"^# transition +\d+: model +(\S+) mV, transistors +(\S+) mV, (\S+) LSB", text, re.MULTILINE)
-    if len(pairs) != 15:
-        raise PlotError(f"the model bench at tt printed {len(pairs)} agreement lines, not 15")
-    transistors = np.array([float(pair[1]) for pair in pairs])
+    brackets = re.findall(r"^# transition +\d+: model +\S+ mV, transistors +(\S+) to +(\S+) mV", text,
+                          re.MULTILINE)
+    if len(brackets) != 15:
+        raise PlotError(f"the model bench at tt printed {len(brackets)} agreement lines, not 15")
+    transistors = np.array([(float(low) + float(high)) / 2 for low, high in brackets])
     line = transistors[0] + (transistors[-1] - transistors[0]) * np.arange(15) / 14
     axes.plot(range(1, 16), (transistors - line) / ((transistors[-1] - transistors[0]) / 14), marker="x",
               linestyle="--", color="black", label="transistors, tt (clocked)")

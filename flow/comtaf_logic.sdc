@@ -14,9 +14,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {therm[*] rs
 set_load 0.01 [all_outputs]
 
 # Comparator words
-# The latches resolve after the rising edge and their buf_1 drivers settle
-# therm within 1 ns of it. The earliest change is taken as 0.2 ns.
-set_input_delay -max 1.0 -clock clk [get_ports {therm[*]}]
+# The strobe reaches the latches up to 1.32 ns after the rising edge (ss_cold
+# clock-phase run), a comparator sets its SR latch on a 1 mV input within
+# 2 ns of the strobe (the comparator bench's limit, 1.67 ns at the slowest
+# crossing), and its buf_1 adds about 0.2 ns, so therm can move as late as
+# 3.5 ns. The earliest change is taken as 0.2 ns.
+set_input_delay -max 3.5 -clock clk [get_ports {therm[*]}]
 set_input_delay -min 0.2 -clock clk [get_ports {therm[*]}]
 
 # Outputs, launched on the falling edge

@@ -130,3 +130,13 @@ def test_parameter_lines_cover_every_table():
                       "drain_tau": 1, "overdrive": 64, "tap": 960, "slope": 960, "curvature": 960,
                       "offset_shift": 1920, "threshold": 15, "noise": 15}
     assert ["threshold", "14", "0", "0"] == entries[[e[:2] for e in entries].index(["threshold", "14"])][:4]
+
+
+def test_bracket_bounds_take_the_far_end():
+    values = np.zeros(15)
+    low = np.full(15, -0.0002)
+    high = np.full(15, 0.0006)
+    low[3], high[3] = -0.0009, 0.0001
+    bounds = model.bracket_bounds(low, high, values)
+    assert bounds[0] == pytest.approx(0.0006 / 0.025)
+    assert bounds[3] == pytest.approx(0.0009 / 0.025)

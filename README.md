@@ -44,9 +44,12 @@ part not built yet, are listed in `signoff/pending`, which CI prints.
 | Thermometer word at every code's centre, and its fixed trims still the calibration's | no wrong bit, no stale check | none | tt | extracted core | levels |
 | Drawn core: INL after the trim search, DRC, LVS | at most 0.5 LSB, clean | 0.066 to 0.102 LSB, no violation, match | tt, ss_cold, ff_hot | extracted core | `signoff/core.toml` |
 | Trim search at seven crossings: tail code 2 to 29, full scale, offset, DNL, INL | as the rows | tail codes 3 to 28, every row met | crossings | schematic | `signoff/crossings.toml` |
-| Logic bench failures, reset test unknown bits | 0 and 0 | 0 and 0 | none | RTL | logic |
+| ENOB, 55.0 MHz at 125 MS/s | at least 3.6 bits | @ENOB_RANGE@ | tt, ss_cold, ff_hot | model | model |
+| Model against the clocked transistors, worst transition at the model's calibration codes | at most 0.15 LSB | @AGREE@ | tt | model; extracted core | model |
+| Logic bench failures (around the model, tt parameters), reset test unknown bits | 0 and 0 | 0 and 0 | none | RTL | logic |
+| Logic through the OpenROAD flow: router violations, worst setup and hold slack at the slow and fast corners with 5 % derate | 0, 0 ns, 0 ns | @FLOW@ | kit's ss and ff | routed logic | flow |
 | Stretch: 55.3 MHz sine at 200 MS/s | at most 1 LSB (printed only) | 1 LSB | tt | extracted core | sine_fast |
-| ENOB, model agreement, flow | see the specification | not built yet | | model | listed in signoff/pending |
+| Stretch: ENOB of 3.8 bits (the row judges the 125 MS/s figure) | at least 3.8 bits (printed only) | @ENOB_RANGE@; at 200 MS/s @ENOB_FAST@ | tt, ss_cold, ff_hot | model | model |
 
 Every figure comes from the clean-clone CI run recorded in `doc/timing.rst` (`.ci/run`, which runs `signoff run`
 on the three configurations in `signoff/`), except the ramp at ss_cold and ff_hot
@@ -83,8 +86,9 @@ Two commands do all the set-up on a fresh machine with the tools listed below:
     make test       # what CI runs: unit tests, logic checks and the whole sign-off
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys (with read_slang),
-Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and gdstk,
-and `signoff`, the sign-off command.
+Magic, netgen and KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, pytest and gdstk (matplotlib for `make plots` only), and `signoff`,
+the sign-off command.
 `signoff run signoff/comtaf.toml` runs every bench at the specification's corners and mismatch samples and
 holds each figure to its limit. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -101,3 +105,8 @@ everything that failed is on the pending list.
 | `make review-r1`, `review-r5`, `review-r7` | Review runs outside CI (`doc/review_runs.rst`) |
 | `make review-comparator`, `review-crossings`, `review-blocks` | The comparator's own benches, the whole-converter calibration at the crossings, and each block's shortest bench there |
 | `make signoff` | `signoff run` on `signoff/comtaf.toml`, `signoff/core.toml` and `signoff/crossings.toml` |
+| `make model-example`, `model-example-verilator` | The real-number model on example parameters in Icarus, and the same run in Verilator, whose codes must match |
+| `make model-parameters` | Rewrites `tests/cases/model_parameters_tt.txt`, the logic bench's parameters, from the model bench at tt |
+| `make flow` | The logic through the OpenROAD flow and its timing, in `build/flow` |
+| `make model-record-frequency`, `model-record-drift`, `model-record-mismatch` | Model records too long for CI (`doc/datasheet.rst`) |
+| `make plots` | Redraws the datasheet's plots from the sign-off run's model bench and the frequency record |
