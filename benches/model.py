@@ -1,18 +1,6 @@
 #!/usr/bin/env python3
-"""The real-number model's parameters from block runs, its ENOB, and its transitions against the transistors'.
-
-Every parameter comes from a run of the blocks at the bench's own corner and sample: the core's DC
-transitions at every tail code and its offset DAC's shifts at every offset code (core alone), each
-comparator's threshold and the track-and-hold's gain and hold step in the clocked converter (the fixture
-of benches/linearity.py, at the codes of its trim search), the track bandwidth from an AC run, what the
-drains and comparator gates keep of the previous sample (settling run), and the noise sampled onto each
-comparator's gates (.noise, an estimate). The model (model/comtaf_adc_model.sv, with the product's
-comtaf_logic inside) then calibrates itself and converts a coherent sine.
-
-At the typical corner the bench also bisects every code transition of the clocked converter on held DC
-inputs at the codes of the model's own calibration, and the same bisection through the model gives the
-model's transitions. The transistor side never sees the model's parameters beyond its bracket.
-"""
+"""Model bench: the real-number model's parameters from block runs, its ENOB, and its transitions against the
+clocked converter's."""
 
 import argparse
 import math
@@ -49,7 +37,7 @@ TABLE_SWEEP = (-0.5, 0.5, 0.005)
 STEER_V = 0.9
 SINE_AMPLITUDE = 0.199
 # held DC inputs of the agreement: five rounds halve a bracket of half an LSB either side of the model's
-# transition to 0.8 mV, so each transition is known to 0.016 LSB
+# transition to 0.8 mV, so the figure can resolve 0.031 LSB
 AGREEMENT_ROUNDS = 5
 AGREEMENT_BRACKET_V = 0.5 * LSB_V
 # the model's own bisection starts an LSB either side of the ideal transitions and ends at 0.1 mV

@@ -183,7 +183,7 @@ Performance
 The core is drawn (``layout/comtaf_core.py``, 91.1 x 306.4 um) and every transistor figure below simulates
 its extracted netlist with the rest of the converter as schematics with estimated wire loads (kind
 "extracted core"). Model figures come from the real-number model with parameters from the same corner's
-block runs (kind "model"). The figures are from the clean-clone CI run recorded in ``doc/timing.rst`` at tt
+block runs (kind "model"). The figures are from the clean-clone CI run of commit e2b5049 recorded in ``doc/timing.rst`` at tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistors) and ff_hot (1.98 V, 125 C, fast resistors), except
 the ramp at ss_cold and ff_hot, which was run once outside CI (``signoff sim signoff/comtaf.toml ramp
 --corner C``).
@@ -214,16 +214,16 @@ the ramp at ss_cold and ff_hot, which was run once outside CI (``signoff sim sig
      - cal, linearity, model
    * - Offset after calibration
      - +-6 mV
-     - -0.92 mV
-     - 0.13 mV
-     - -0.93 mV
+     - -1.00 mV
+     - 0.05 mV
+     - -1.01 mV
      - extracted core
      - cal
    * - Full-scale error after calibration
      - +-0.5 LSB
-     - -0.056 LSB
-     - 0.007 LSB
-     - 0.003 LSB
+     - -0.070 LSB
+     - -0.007 LSB
+     - 0.050 LSB
      - extracted core
      - cal
    * - Worst code error, 55.3 MHz sine at 125 MS/s
@@ -284,28 +284,28 @@ the ramp at ss_cold and ff_hot, which was run once outside CI (``signoff sim sig
      - linearity
    * - Residue of a full-scale step
      - 0.5 LSB
-     - 0.087 LSB
-     - 0.249 LSB
+     - 0.089 LSB
+     - 0.245 LSB
      - 0.034 LSB
      - extracted core
      - settling
    * - ENOB, 55.0 MHz at 125 MS/s
      - at least 3.6 bits (stretch 3.8)
-     - @ENOB_TT@
-     - @ENOB_SS@
-     - @ENOB_FF@
+     - 4.023
+     - 4.025
+     - 4.020
      - model
      - model
    * - DNL and INL of the model after its own calibration
      -
-     - @MDL_TT@
-     - @MDL_SS@
-     - @MDL_FF@
+     - 0.052, 0.097 LSB
+     - 0.170, 0.170 LSB
+     - 0.045, 0.084 LSB
      - model
      - model
    * - Model against transistors, worst transition
      - 0.15 LSB (tt)
-     - @AGREE@
+     - at most 0.031 LSB
      -
      -
      - model; extracted core
@@ -333,7 +333,7 @@ the ramp at ss_cold and ff_hot, which was run once outside CI (``signoff sim sig
      - sine_fast
    * - ENOB, 55.0 MHz at 200 MS/s (stretch figure, printed only)
      - 3.8 bits
-     - @ENOB_FAST@
+     - 3.77
      -
      -
      - model
@@ -352,7 +352,7 @@ trims that its logic chose. The model calibrates itself with the same logic, and
 The specification's stretch row for ENOB is judged on the 125 MS/s figure, which the model meets at every
 corner. At 200 MS/s, with the comparators' thresholds and the track-and-hold's samples from the clocked
 converter at a 5 ns clock and the drains' share of the previous sample from their time constant over the
-shorter half period, the model gives @ENOB_FAST@ bits at tt, short of 3.8.
+shorter half period, the model gives 3.77 bits at tt, short of 3.8.
 
 Power
 -----
@@ -387,15 +387,15 @@ parasitics and a 5 % derate.
    * - Figure
      - Value
    * - Router violations
-     - @ROUTE@
+     - 0
    * - Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V
-     - @SETUP@ ns
+     - 0.210 ns (slow corner)
    * - Worst hold slack, same corners
-     - @HOLD@ ns
+     - 0.103 ns (fast corner)
    * - Cells and cell area (no taps, decaps or fill)
-     - @CELLS@
+     - 515 cells, 4616 um2
    * - Power at tt with an activity of 0.1 on the thermometer inputs
-     - @FLOWPOWER@ uW
+     - 841 uW
 
 The power bench's 0.31 mW comes from the kit cells driven by a real conversion record, and is the figure
 the power row uses. The flow's figure rests on an activity set by hand and is printed only.
@@ -424,8 +424,8 @@ where :math:`V_{ov}` is the pair's overdrive :math:`I_{SS}/g_m` at tail code :ma
 :math:`\theta_k` its own threshold in the converter and :math:`\Delta_k(o, c)` the offset DAC's change of
 that differential at offset code :math:`o`. The parabola matters because the offset DAC feeds one drain,
 so a code moves the outer comparators from under half to nearly twice as far as the middle one, and the
-linear term alone left errors of up to 5 mV twelve codes from the middle at tail code 16. After a trim changes, every threshold moves to its new
-value with the drain time constant. :math:`n_k` is a Gaussian draw of the comparator's noise.
+linear term alone left errors of up to 5 mV twelve codes from the middle at tail code 16. After a trim
+changes, every threshold moves to its new value with the drain time constant. :math:`n_k` is a Gaussian draw of the comparator's noise.
 
 .. list-table:: Model parameters and the runs that give them, with their values at tt
    :header-rows: 1
@@ -452,7 +452,7 @@ value with the drain time constant. :math:`n_k` is a Gaussian draw of the compar
    * - :math:`\sigma_{n,k}`
      - ``.noise`` of the hold node while tracking, and of each comparator's gates behind its closed switches
        on the core with all fifteen comparators as load, referred to the held input
-     - 0.20 to 0.48 mV
+     - 0.18 to 0.48 mV
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the bench integrates ``.noise`` at the
 nodes that are sampled, which gives what the switches freeze on the hold capacitors and on the comparator
@@ -465,7 +465,9 @@ on the clocked converter as transistors (track-and-hold, extracted core, fifteen
 generator at 125 MHz, flattened from ``comtaf_adc``) with its trims held at the model's own calibration
 codes: five rounds of sixteen samples, each sample at one transition's trial level after the level of the
 transition below it. The transistor side shares no data with the model beyond the model's transitions,
-which only centre its brackets of half an LSB either side.
+which only centre its brackets of half an LSB either side. The agreement figure is the farther end of each
+final bracket (0.78 mV wide) from the model's transition, so it bounds the difference and cannot read
+below 0.031 LSB.
 
 Model records
 -------------
@@ -480,16 +482,31 @@ ENOB against input frequency, at tt and 125 MS/s, 0.199 V amplitude, 4096 sample
 
    * - Input frequency
      - ENOB
-@FREQ_ROWS@
+   * - 0.70 MHz
+     - 4.015
+   * - 12.24 MHz
+     - 4.017
+   * - 24.44 MHz
+     - 4.022
+   * - 36.65 MHz
+     - 4.027
+   * - 48.86 MHz
+     - 4.026
+   * - 54.96 MHz
+     - 4.023
+   * - 61.07 MHz
+     - 4.022
+   * - 62.47 MHz
+     - 4.021
 
 .. image:: enob_frequency.png
 
 The flat curve shows that at 125 MS/s the converter's dynamic errors stay far below its quantization: the
 track pole at 455 MHz and the 0.65 % of the previous sample move no code.
 
-Drift after calibration at 27 C and 1.8 V, tt process (``make model-record-drift``; each setting's
-parameters come from its own block runs, and the model calibrates with the 27 C, 1.8 V parameters and then
-converts with the others):
+Drift after calibration at 27 C and 1.8 V, tt process (the runs of ``make model-record-drift``, made on the
+tree of commit 5b39383). Each setting's parameters come from its own block runs, and the model calibrates
+with the 27 C, 1.8 V parameters and then converts with the others. Transitions are bisected to 0.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -499,20 +516,52 @@ converts with the others):
      - Top transition drift
      - Offset drift
      - DNL, INL
-@DRIFT_ROWS@
+   * - -40 C
+     - 1.184 LSB
+     - -1.176 LSB
+     - +0.10 mV
+     - 0.076, 0.095 LSB
+   * - 0 C
+     - 0.473 LSB
+     - -0.465 LSB
+     - +0.00 mV
+     - 0.056, 0.096 LSB
+   * - 85 C
+     - 0.930 LSB
+     - +0.930 LSB
+     - -0.10 mV
+     - 0.056, 0.108 LSB
+   * - 125 C
+     - 1.578 LSB
+     - +1.555 LSB
+     - -0.10 mV
+     - 0.062, 0.115 LSB
+   * - 1.62 V
+     - 0.207 LSB
+     - +0.145 LSB
+     - +0.10 mV
+     - 0.109, 0.120 LSB
+   * - 1.98 V
+     - 0.191 LSB
+     - -0.156 LSB
+     - -0.10 mV
+     - 0.048, 0.089 LSB
 
 The top transition moves with the pair's overdrive, so the full scale follows temperature at about
-0.017 LSB a degree while the offset stays within 0.1 mV. A recalibration every 25 C of change keeps the
+0.017 LSB a degree while the offset stays within the record's 0.1 mV step. A recalibration every 25 C of change keeps the
 full-scale error within half an LSB.
 
 Mismatch (``make model-record-mismatch``, 16 samples at tt, each with its own block runs and its own
-calibration): @MISMATCH@
+calibration): DNL 0.064 to 0.278 LSB, INL 0.074 to 0.244 LSB and ENOB 3.89 to 4.02 bits, the worst in
+sample 6, which is also the linearity bench's worst tt sample. The calibration landed at offset codes 26 to 34 and tail codes 10
+to 15. These runs were made on the tree of commit 5b39383 with ``signoff sim benches/records.toml model
+--corner tt --samples 16``.
 
 Plots
 -----
 
-The plots are made by ``doc/plots.py`` (``make plots``) from the CI run's model bench and the frequency
-record.
+The plots are made by ``doc/plots.py`` (``make plots``) from the model bench of the clean-clone CI run of
+commit e2b5049 and the frequency record.
 
 .. image:: model_spectrum.png
 

@@ -144,8 +144,9 @@ most of a cycle. At that crossing the three-stage strobe still ends late, so the
 falling edge, when the hold starts. The settling bench steps the held input across the full scale and reads
 what is left of the step at each comparator's gates where its switch opens. It first read 0.1 ns before the
 clock edge, up to 1 ns before the switches open at the slow corners, which overstated the residue there.
-Read where the switches open it gives 0.33 LSB there and 0.087, 0.249 and 0.034 LSB at tt,
-ss_cold and ff_hot (CI run), against the 0.5 LSB of the new rows.
+Read where the switches open it gave 0.33 LSB there and 0.087, 0.249 and 0.034 LSB at tt,
+ss_cold and ff_hot (CI run of commit 820d44d), against the 0.5 LSB of the new rows. Run at the trims of the
+linearity bench's search since, the bench gives 0.34, 0.089, 0.245 and 0.034 LSB (CI run of commit e2b5049).
 
 A drain equalizer, a switch across the drains closed at the start of the hold, was tried while the strobe
 chain still used the dlygate4sd3 cells whose model is broken at ss. Its residues came from that chain and
@@ -307,5 +308,5 @@ Thermometer word constrained too early
 The flow's first SDC let the thermometer word arrive at most 1 ns after the rising edge, which a latch's
 buffer meets on its own but the converter does not: the strobe alone starts 1.32 ns after the edge at
 ss_cold (clock-phase run) and a comparator may take 2 ns to decide 1 mV. The SDC now allows 3.5 ns, and the
-routed logic still keeps 0.21 ns of setup slack at the kit's slow corner (flow bench on this tree), because
+routed logic still keeps 0.21 ns of setup slack at the kit's slow corner (CI run), because
 each thermometer bit goes straight into its register.

@@ -77,10 +77,12 @@ of the runs themselves are in ``doc/review_runs.rst``.
        held DC inputs (five rounds of sixteen samples); the model bisected the same way. The model's
        comparator thresholds come from the clocked converter at zero input, so a comparator's dynamic error
        that is the same at every input is in the model as well.
-     - ``model_agreement`` row (@AGREE@ at tt, CI run). The planted fault ``tail_bits_swapped``, a bus-order
-       slip in the top netlist that the model's core runs cannot see, fails it (@FAULT_AGREE@ in its own run).
+     - ``model_agreement`` row (at most 0.031 LSB at tt, CI run). The planted fault ``tail_bits_swapped``, a bus-order
+       slip in the top netlist that the model's core runs cannot see, fails it (0.50 LSB, nine transitions outside their brackets in its own run).
        A dynamic-only fault on one comparator (comparator 11's charge return on its switch's own phase) was
-       run once instead of planted: @DYNAMIC_TRIAL@
+       run once instead of planted: the model and the transistors still agreed within
+       0.031 LSB, because the model takes comparator 11's threshold from the clocked converter, which
+       carries the same fault (``doc/review_runs.rst``).
    * - R9
      - The logic runs in d_cosim and draws nothing from vdd, so the power row leaves it out.
      - moderate
@@ -145,7 +147,7 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - Short strobe that reconnects the comparator inputs early, hold from the falling clock edge; the
        residue is read where each comparator's switch opens.
      - ``step_residue`` rows (settling bench) at tt, ss_cold and ff_hot and at ``ss_hot_high`` in
-       ``signoff/crossings.toml``. Held: 0.33 LSB at that crossing.
+       ``signoff/crossings.toml``. Held: 0.34 LSB at that crossing.
    * - F3
      - At ff, -40 C, 1.98 V with passives high the calibration rails at tail code 31.
      - serious
@@ -158,7 +160,8 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - serious
      - Conversion benches without the co-simulated logic and with a windowed ramp, a shorter cal record, a
        power bench whose logic runs for nine samples.
-     - ``doc/timing.rst`` from a clean-clone CI run. Held: 119 CPU-minutes, no run above 12.5.
+     - ``doc/timing.rst`` from a clean-clone CI run. Held: 119 CPU-minutes before the model and the flow
+       (commit 820d44d), 143 with them (commit e2b5049) against 180, no run above 11.4.
    * - F5
      - Review decks with trim codes written in, a wave record without a header or cut short that still gives
        figures, logic benches that fail only through make's ordering.

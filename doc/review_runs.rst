@@ -968,3 +968,21 @@ The phases keep their order at every corner and crossing. Two margins are thin. 
 clk_sample's falling edge by only 12 and 15 ps at ff_cold and ff_cold_high, where the clock generator is built
 for 100 to 200 ps. At ss_cold the strobe ends 0.65 ns before the clock falls and the switches reconnect only
 0.72 ns before the track phase ends, which is the late reconnection behind R7's residue there.
+
+R8 model agreement with a dynamic-only comparator fault
+-------------------------------------------------------
+
+The review asked for a planted fault that moves one comparator's dynamic behaviour but not its DC offset,
+and expected model_agreement to catch it. We ran one such fault once on a copy of the tree of commit 5b39383:
+comparator 11's charge-return devices driven by clk_sample, the switch's own phase, in place of
+clk_sample_b (``signoff sim signoff/comtaf.toml model --corner tt`` on the patched copy). The model then
+calibrated to offset code 30 and tail code 13 (32 and 14 without the fault), and every transition of the clocked
+converter lay within its final 0.78 mV bracket of the model's, so within 0.031 LSB. The run printed the
+brackets' midpoints then, 0.016 LSB at worst. ENOB was 4.014.
+
+The fault is not caught, and for a reason the review did not foresee: the model takes every comparator's
+threshold from the clocked converter itself (the linearity bench's fixture, at zero input), so a dynamic error
+of one comparator that does not depend on the input is in the model as well. What the agreement does catch is
+a difference between the converter and the model's block runs, such as the planted bus-order slip
+``tests/faults/tail_bits_swapped.patch`` (0.50 LSB, CI run), or an input-dependent dynamic error, which the
+zero-input fixture cannot see.

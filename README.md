@@ -24,8 +24,10 @@ vinp - vinn > (k - 7) x 25 mV. The design is described in `doc/datasheet.rst`, t
 The core (`comtaf_core`: input pair, tapped load strings and both trim DACs) is drawn by `layout/comtaf_core.py`
 and passes Magic's and KLayout's rule decks and LVS; every bench of `signoff/comtaf.toml` simulates its
 extracted netlist (capacitance only), with the track-and-hold, the comparators and the clock generator as
-schematics with estimated wire loads. The Kind column says which. The rows that are not met yet, and every
-part not built yet, are listed in `signoff/pending`, which CI prints.
+schematics with estimated wire loads. Model figures come from the real-number model
+(`model/comtaf_adc_model.sv`) with parameters from the same corner's block runs. The Kind column says which.
+Every row of the specification is met and `signoff run` ends in SIGNOFF PASS on all three configurations;
+`signoff/pending`, which CI prints, holds only two open cases of the design review.
 
 | Row | Limit | Result | Corners | Kind | Bench |
 |---|---|---|---|---|---|
@@ -33,23 +35,23 @@ part not built yet, are listed in `signoff/pending`, which CI prints.
 | Ramp, clocked DNL and INL against the endpoint line | at most 0.5 LSB | 0.061 and 0.088 LSB, bracketed to 0.048 LSB | tt | extracted core | ramp |
 | 55.3 MHz sine at 125 MS/s, worst code error | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted core | sine |
 | Calibration cycles after reset release | at most 100 | 76 | tt, ss_cold, ff_hot | extracted core | cal |
-| Offset after calibration, input-referred | within +-6 mV | -0.93 to 0.13 mV | tt, ss_cold, ff_hot | extracted core | cal |
-| Full-scale error after calibration | within +-0.5 LSB | -0.056 to 0.007 LSB | tt, ss_cold, ff_hot | extracted core | cal |
+| Offset after calibration, input-referred | within +-6 mV | -1.01 to 0.05 mV | tt, ss_cold, ff_hot | extracted core | cal |
+| Full-scale error after calibration | within +-0.5 LSB | -0.070 to 0.050 LSB | tt, ss_cold, ff_hot | extracted core | cal |
 | DNL, worst, after the trim search | at most 0.5 LSB | 0.046 to 0.080 LSB; over 12 mismatch samples up to 0.27 (tt), 0.13 (ss_cold), 0.31 (ff_hot) | tt, ss_cold, ff_hot | extracted core | linearity |
 | INL, worst, endpoint line | at most 0.5 LSB | 0.066 to 0.102 LSB; over 12 mismatch samples up to 0.33 (tt), 0.16 (ss_cold), 0.24 (ff_hot) | tt, ss_cold, ff_hot | extracted core | linearity |
 | Offset after the trim search, mismatch | within +-6 mV | -0.84 to 0.87 mV | tt, ss_cold, ff_hot | extracted core | linearity |
 | Offset before trim, printed only | none | -6.6 to 3.7 mV over the mismatch samples | tt, ss_cold, ff_hot | extracted core | linearity |
-| Residue of a full-scale step where the comparators sample | at most 0.5 LSB | 0.034 to 0.249 LSB; 0.33 LSB at ss, 125 C, 1.62 V, passives high | tt, ss_cold, ff_hot and that crossing | extracted core; schematic at the crossing | settling |
+| Residue of a full-scale step where the comparators sample | at most 0.5 LSB | 0.034 to 0.245 LSB; 0.34 LSB at ss, 125 C, 1.62 V, passives high | tt, ss_cold, ff_hot and that crossing | extracted core; schematic at the crossing | settling |
 | Supply power at 125 MS/s, 55.3 MHz sine | at most 4.5 mW | 2.87 mW: converter 2.56 (ibias branch 0.05 of it), logic as 364 kit cells 0.31 | tt | extracted core | power |
 | Thermometer word at every code's centre, and its fixed trims still the calibration's | no wrong bit, no stale check | none | tt | extracted core | levels |
 | Drawn core: INL after the trim search, DRC, LVS | at most 0.5 LSB, clean | 0.066 to 0.102 LSB, no violation, match | tt, ss_cold, ff_hot | extracted core | `signoff/core.toml` |
 | Trim search at seven crossings: tail code 2 to 29, full scale, offset, DNL, INL | as the rows | tail codes 3 to 28, every row met | crossings | schematic | `signoff/crossings.toml` |
-| ENOB, 55.0 MHz at 125 MS/s | at least 3.6 bits | @ENOB_RANGE@ | tt, ss_cold, ff_hot | model | model |
-| Model against the clocked transistors, worst transition at the model's calibration codes | at most 0.15 LSB | @AGREE@ | tt | model; extracted core | model |
+| ENOB, 55.0 MHz at 125 MS/s | at least 3.6 bits | 4.020 to 4.025 bits | tt, ss_cold, ff_hot | model | model |
+| Model against the clocked transistors, worst transition at the model's calibration codes | at most 0.15 LSB | at most 0.031 LSB, every transition | tt | model; extracted core | model |
 | Logic bench failures (around the model, tt parameters), reset test unknown bits | 0 and 0 | 0 and 0 | none | RTL | logic |
-| Logic through the OpenROAD flow: router violations, worst setup and hold slack at the slow and fast corners with 5 % derate | 0, 0 ns, 0 ns | @FLOW@ | kit's ss and ff | routed logic | flow |
+| Logic through the OpenROAD flow: router violations, worst setup and hold slack at the slow and fast corners with 5 % derate | no violation, slack at least 0 | 0 violations, setup 0.210 ns (slow), hold 0.103 ns (fast) | kit's ss and ff | routed logic | flow |
 | Stretch: 55.3 MHz sine at 200 MS/s | at most 1 LSB (printed only) | 1 LSB | tt | extracted core | sine_fast |
-| Stretch: ENOB of 3.8 bits (the row judges the 125 MS/s figure) | at least 3.8 bits (printed only) | @ENOB_RANGE@; at 200 MS/s @ENOB_FAST@ | tt, ss_cold, ff_hot | model | model |
+| Stretch: ENOB of 3.8 bits (the row judges the 125 MS/s figure) | at least 3.8 bits (printed only) | 4.020 to 4.025 bits; at 200 MS/s 3.77 bits | tt, ss_cold, ff_hot | model | model |
 
 Every figure comes from the clean-clone CI run recorded in `doc/timing.rst` (`.ci/run`, which runs `signoff run`
 on the three configurations in `signoff/`), except the ramp at ss_cold and ff_hot
@@ -75,6 +77,15 @@ Known misses and weak points beside the rows:
   and ends with a full-scale error of +0.25 LSB (`doc/review_runs.rst`). The cause has not been
   separated. A slower recovery of the bias line after a tail bit switches, and the fixture's first strobe
   from an operating point (review finding A4), are the candidates.
+
+- At 200 MS/s the model gives 3.77 bits at tt, short of the stretch goal's 3.8. The locked stretch row
+  judges the 125 MS/s figure, which is met at every corner.
+- The logic bench lists two sweeps as known misses: one of ten runs with 1 mV of comparator noise lands two
+  tail codes off, and nine of ten runs with upsets on the deciding comparators end off their codes,
+  because each trial is decided on one sample. Its fixed gain scales suit the tt parameters it reads; with
+  parameters at -40 C two more cases would fail (`doc/design_notes.rst`).
+- After calibration the full scale follows temperature at about 0.017 LSB a degree (model drift record), so
+  the system must recalibrate after 25 C of change.
 
 ![Drawn core](doc/comtaf_core_layout.png)
 
