@@ -504,9 +504,9 @@ ENOB against input frequency, at tt and 125 MS/s, 0.199 V amplitude, 4096 sample
 The flat curve shows that at 125 MS/s the converter's dynamic errors stay far below its quantization: the
 track pole at 455 MHz and the 0.65 % of the previous sample move no code.
 
-Drift after calibration at 27 C and 1.8 V, tt process (the runs of ``make model-record-drift``, made on the
-tree of commit 5b39383). Each setting's parameters come from its own block runs, and the model calibrates
-with the 27 C, 1.8 V parameters and then converts with the others. Transitions are bisected to 0.1 mV.
+Drift after calibration at 27 C and 1.8 V, tt process (``make model-record-drift`` at commit 9e8384f). Each
+setting's parameters come from its own block runs, and the model calibrates with the 27 C, 1.8 V parameters
+and then converts with the others. Transitions are bisected to 0.1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -552,10 +552,9 @@ The top transition moves with the pair's overdrive, so the full scale follows te
 full-scale error within half an LSB.
 
 Mismatch (``make model-record-mismatch``, 16 samples at tt, each with its own block runs and its own
-calibration): DNL 0.064 to 0.278 LSB, INL 0.074 to 0.244 LSB and ENOB 3.89 to 4.02 bits, the worst in
-sample 6, which is also the linearity bench's worst tt sample. The calibration landed at offset codes 26 to 34 and tail codes 10
-to 15. These runs were made on the tree of commit 5b39383 with ``signoff sim benches/records.toml model
---corner tt --samples 16``.
+calibration): DNL 0.064 to 0.278 LSB, INL 0.074 to 0.244 LSB and ENOB 3.89 to 4.02 bits, the worst in sample
+6, which is also the linearity bench's worst tt sample. The calibration landed at offset codes 26 to 34 and
+tail codes 10 to 15. The runs are those of ``make model-record-mismatch`` at commit 9e8384f.
 
 Plots
 -----
