@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Calibration by the converter's own logic in ngspice, then its offset and top transition at those trims.
-
-The first deck is the whole converter with its logic co-simulated through d_cosim, from reset release until
-just after cal_done rises. A deck with an XSPICE instance takes about twice as long a cycle, so the slow ramps
-across the middle and the top transitions then run in a second deck, the converter without its logic at the
-trims that the logic chose, with the half steps on as after calibration. Its words are coded by the RTL
-(benches/convert.py).
-"""
+"""Calibration by the converter's own logic in ngspice, then its offset and top transition at those trims."""
 
 import argparse
 import os
@@ -104,6 +97,9 @@ def main():
         raise BenchError(f"{COSIM_LIBRARY} is missing, run make cosim")
     convert.run(folder, "calibration", calibration_deck(header, netlist, args.period))
     found = calibration(folder / "calibration.txt", vdd, args.period)
+
+    # A deck with an XSPICE instance costs about three times as many time points a cycle, so the ramps run
+    # without the logic, at the trims it chose and with the half steps on, their words coded by the RTL
 
     inputs = np.concatenate([OFFSET_INPUTS, TOP_INPUTS])
     title = "comtaf cal: the converter at the calibration's trims, slow ramps across the middle and the top"

@@ -276,6 +276,11 @@ def set_code(name, variable, count, vdd):
     return lines
 
 
+def code_lines(vdd):
+    """Control lines that put the control variables ocode and tcode on both DACs' bit sources."""
+    return [*set_code("o", "ocode", OFFSET_BITS, vdd), *set_code("t", "tcode", TAIL_BITS, vdd)]
+
+
 def search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short, sweeps=True):
     """The logic's searches on the core's DC operating points, the held inputs scaled as the T/H scales them."""
     lines = ["comtaf linearity: trim search and DC sweeps"]
@@ -288,11 +293,8 @@ def search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short, s
         return [f"let decision = v({inp}) - v({inn})", "set decided = 0",
                 f"if decision gt {thresholds[bit]:.7e}", "set decided = 1", "end", "destroy all"]
 
-    def codes():
-        return [*set_code("o", "ocode", OFFSET_BITS, vdd), *set_code("t", "tcode", TAIL_BITS, vdd)]
-
     def sweep(name, span=SWEEP):
-        return [*codes(), f"dc vin {span[0]} {span[1]} {span[2]}",
+        return [*code_lines(vdd), f"dc vin {span[0]} {span[1]} {span[2]}",
                 *[f"let d{k} = v({inp}) - v({inn})" for k, (inp, inn) in enumerate(INPUTS)],
                 f"wrdata {name}.txt " + " ".join(f"d{k}" for k in range(15)), "destroy all"]
 
@@ -302,13 +304,13 @@ def search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short, s
 
     # offset search, inputs shorted
     lines += [f"alter vin dc = {held_short:.7e}", "let ocode = 0", f"let trial = {2 ** (OFFSET_BITS - 1)}",
-              "while trial ge 1", "let ocode = ocode + trial", *codes(), "op",
+              "while trial ge 1", "let ocode = ocode + trial", *code_lines(vdd), "op",
               *decide(7, "dn", "dp"), "if $decided eq 1", "let ocode = ocode - trial", "end",
               "let trial = trial / 2", "end", "let first_offset = ocode"]
 
     # gain search, the reference at the input
     lines += [f"alter vin dc = {gain * REFERENCE_V + held_zero:.7e}", "let tcode = 0",
-              f"let trial = {2 ** (TAIL_BITS - 1)}", "while trial ge 1", "let tcode = tcode + trial", *codes(),
+              f"let trial = {2 ** (TAIL_BITS - 1)}", "while trial ge 1", "let tcode = tcode + trial", *code_lines(vdd),
               "op", *decide(14, "dn", "tp7"), "if $decided eq 0", "let tcode = tcode - trial", "end",
               "let trial = trial / 2", "end"]
 
@@ -316,7 +318,7 @@ def search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short, s
     top = 2 ** OFFSET_BITS - 8
     lines += [f"alter vin dc = {held_short:.7e}", "let base = ocode - 4", "if ocode lt 4", "let base = 0", "end",
               f"if ocode gt {top + 4}", f"let base = {top}", "end", "let fine = 0", "let trial = 4",
-              "while trial ge 1", "let fine = fine + trial", "let ocode = base + fine", *codes(), "op",
+              "while trial ge 1", "let fine = fine + trial", "let ocode = base + fine", *code_lines(vdd), "op",
               *decide(7, "dn", "dp"), "if $decided eq 1", "let fine = fine - trial", "end",
               "let trial = trial / 2", "end", "let ocode = base + fine"]
 
@@ -329,7 +331,7 @@ def search_deck(header, netlist, vdd, thresholds, gain, held_zero, held_short, s
     # the core's own DC differential at each comparator at zero input and its slope there, from which the
     # fixture's thresholds are referred to the held zero
     for name, value in (("centre", 0.0), ("above", SLOPE_STEP_V), ("below", -SLOPE_STEP_V)):
-        lines += [*codes(), f"alter vin dc = {value}", "op"]
+        lines += [*code_lines(vdd), f"alter vin dc = {value}", "op"]
         lines += [f"let {name}{k} = v({inp}) - v({inn})" for k, (inp, inn) in enumerate(INPUTS)]
         lines += [f"echo \"{name} {k} $&{name}{k}\"" for k in range(15)]
         lines += ["destroy all"]

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import settling  # noqa: E402
 from linearity import (INPUTS, MODEL_CHECK, OFFSET_BITS, PERIOD, TAIL_BITS, BenchError,  # noqa: E402
-                       core_fixture, fixture, run, set_code, strobe_edge, trim_search)
+                       code_lines, core_fixture, fixture, run, strobe_edge, trim_search)
 from measure.errors import MeasureError  # noqa: E402
 from measure.linearity import crossing, linearity  # noqa: E402
 from measure.quantizer import LSB_V, THRESHOLDS_V  # noqa: E402
@@ -46,10 +46,6 @@ MODEL_SEED = 1
 
 MODEL_TB = ROOT / "tb" / "comtaf_model_tb.sv"
 MODEL_SOURCES = [ROOT / "model" / "comtaf_adc_model.sv", ROOT / "rtl" / "comtaf_logic.sv"]
-
-
-def code_lines(vdd, offset="ocode", tail="tcode"):
-    return [*set_code("o", offset, OFFSET_BITS, vdd), *set_code("t", tail, TAIL_BITS, vdd)]
 
 
 # Core alone: DC transitions at every tail code, offset DAC shifts at every offset code
@@ -80,9 +76,16 @@ def core_deck(header, netlist, vdd):
 
 
 def core_tables(folder, text):
-    """Overdrive and tap function at every tail code and centre state, and the offset shifts."""
+    """Overdrive, tap function, and each comparator's slope and curvature at its transition, at every tail
+    code and centre state, and the offset shifts.
+
+    The slope and curvature come from a parabola through the eight sweep points nearest the transition, so
+    the model can follow a shift of tens of millivolts.
+    """
     overdrive = np.zeros((TAIL_CODES, 2))
     tap = np.zeros((15, TAIL_CODES, 2))
+    slope = np.zeros((15, TAIL_CODES, 2))
+    curvature = np.zeros((15, TAIL_CODES, 2))
     for centre in (0, 1):
         for tail in range(TAIL_CODES):
             sweep = read_wrdata(folder / f"sweep_{tail}_{centre}.txt", 15, single_scale=True)
@@ -96,8 +99,15 @@ def core_tables(folder, text):
                 raise BenchError(f"the drains do not rise with the input at tail code {tail}")
             overdrive[tail, centre] = full_steer / drain_slope
             for k in range(15):
-                name = f"comparator {k} at tail code {tail}, centre {centre}"
-                tap[k, tail, centre] = crossing(x, sweep.values[k], name=name) / overdrive[tail, centre]
+                found = crossing(x, sweep.values[k], name=f"comparator {k} at tail code {tail}, centre {centre}")
+                tap[k, tail, centre] = found / overdrive[tail, centre]
+                i = int(np.searchsorted(x, found))
+                near = slice(max(i - 4, 0), i + 4)
+                fit = np.polyfit(x[near] - found, sweep.values[k][near], 2)
+                curvature[k, tail, centre] = 2 * fit[0]
+                slope[k, tail, centre] = fit[1]
+    if np.any(slope <= 0):
+        raise BenchError("some comparator's differential falls with the input at its transition")
 
     shifts = np.full((15, OFFSET_CODES, 2), np.nan)
     for match in re.finditer(r"^offset (\d+) (\d) (.+)$", text, re.MULTILINE):
@@ -108,28 +118,7 @@ def core_tables(folder, text):
     if np.isnan(shifts).any():
         raise BenchError("the offset run printed no differentials for some offset code")
     shifts -= shifts[:, REFERENCE_OFFSET:REFERENCE_OFFSET + 1, :]
-    return overdrive, tap, shifts
-
-
-
-def curvatures(folder, overdrive, tap):
-    """Second derivative of each comparator's differential at its transition, from a parabola through the
-    nearest sweep points, so the model can follow a shift of tens of millivolts."""
-    curvature = np.zeros((15, TAIL_CODES, 2))
-    slope = np.zeros((15, TAIL_CODES, 2))
-    for centre in (0, 1):
-        for tail in range(TAIL_CODES):
-            sweep = read_wrdata(folder / f"sweep_{tail}_{centre}.txt", 15, single_scale=True)
-            for k in range(15):
-                found = overdrive[tail, centre] * tap[k, tail, centre]
-                i = int(np.searchsorted(sweep.scale, found))
-                near = slice(max(i - 4, 0), i + 4)
-                fit = np.polyfit(sweep.scale[near] - found, sweep.values[k][near], 2)
-                curvature[k, tail, centre] = 2 * fit[0]
-                slope[k, tail, centre] = fit[1]
-    if np.any(slope <= 0):
-        raise BenchError("some comparator's differential falls with the input at its transition")
-    return slope, curvature
+    return overdrive, tap, slope, curvature, shifts
 
 
 # Track-and-hold bandwidth: the clocked converter's operating point, clock high, so the track-and-hold
@@ -201,16 +190,8 @@ def memory_figures(folder, header, netlist, vdd, offset_code, tail_code, gain):
     slopes = settling.slopes_at_levels(
         run(folder, "settling_slopes", settling.slope_deck(header, netlist, vdd, offset_code, tail_code)))
     text = run(folder, "settling", settling.settling_deck(header, netlist, vdd, offset_code, tail_code))
-    found = {}
-    for match in re.finditer(r"^read (\d+) (\d+) (\S+) (\S+) (\S+)$", text, re.MULTILINE):
-        found[int(match.group(1)), int(match.group(2))] = float(match.group(4))
-    _, reads = settling.sequence()
-    fractions = []
-    for (comparator, settled, stepped), (_, level, far) in zip(reads, settling.CASES):
-        if (comparator, settled) not in found or (comparator, stepped) not in found:
-            raise BenchError(f"the settling run printed no value for comparator {comparator}")
-        residue = (found[comparator, stepped] - found[comparator, settled]) / slopes[comparator]
-        fractions.append(residue / (gain * (far - level)))
+    fractions = [gate / (gain * (far - level))
+                 for (_, _, gate), (_, level, far) in zip(settling.residues(text, slopes), settling.CASES)]
     memory = float(np.mean(fractions))
     if not 0 < memory < 0.5:
         raise BenchError(f"the previous sample's share {memory:.4f} at the strobe is implausible")
@@ -249,8 +230,7 @@ def parameter_values(blocks):
 def block_parameters(folder, header, netlist, vdd, period):
     """Every model parameter from this corner's block runs, and notes on where each came from."""
     text = run(folder, "core", core_deck(header, netlist, vdd))
-    overdrive, tap, shifts = core_tables(folder, text)
-    slope, curvature = curvatures(folder, overdrive, tap)
+    overdrive, tap, slope, curvature, shifts = core_tables(folder, text)
 
     # the clocked converter's comparator thresholds and track-and-hold samples at its trim search's codes
     search = trim_search(folder, header, netlist, vdd, period, sweeps=False)
@@ -274,7 +254,7 @@ def block_parameters(folder, header, netlist, vdd, period):
              + f" (comparators 14, 0, 7), mean {memory:.5f}, drain time constant {drain_tau * 1e9:.3f} ns",
              f"noise frozen on the hold capacitors {hold_noise * 1e6:.1f} uV, at the comparator gates "
              + " ".join(f"{value * 1e6:.0f}" for value in gate_noise) + " uV"]
-    return blocks, notes, search
+    return blocks, notes
 
 
 # Agreement: every transition bisected on held DC inputs, in the clocked converter and in the model alike.
@@ -458,7 +438,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     typical = os.environ.get("SIGNOFF_CORNER") == "tt"
 
-    blocks, notes, _ = block_parameters(folder, header, netlist, vdd, args.period)
+    blocks, notes = block_parameters(folder, header, netlist, vdd, args.period)
     parameters = folder / "parameters.txt"
     parameters.write_text(parameter_lines(parameter_values(blocks)))
     binary = build_model(folder)

@@ -10,8 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from linearity import (INPUTS, MODEL_CHECK, OFFSET_BITS, PERIOD, SLOPE_STEP_V, TAIL_BITS,  # noqa: E402
-                       BenchError, core_fixture, fixture, run, set_code, strobe_edge, trim_search)
+from linearity import (INPUTS, MODEL_CHECK, PERIOD, SLOPE_STEP_V, BenchError, code_lines,  # noqa: E402
+                       core_fixture, fixture, run, strobe_edge, trim_search)
 from measure.errors import MeasureError  # noqa: E402
 from measure.quantizer import LSB_V  # noqa: E402
 
@@ -74,7 +74,7 @@ def slope_deck(header, netlist, vdd, offset_code, tail_code):
     lines = ["comtaf settling: DC slopes at the case levels"]
     lines += core_fixture(header, netlist, vdd)
     lines += [".control", "set num_threads=1", f"let ocode = {offset_code}", f"let tcode = {tail_code}",
-              *set_code("o", "ocode", OFFSET_BITS, vdd), *set_code("t", "tcode", TAIL_BITS, vdd)]
+              *code_lines(vdd)]
     for comparator, level, _ in CASES:
         inp, inn = INPUTS[comparator]
         for side, value in (("above", level + SLOPE_STEP_V), ("below", level - SLOPE_STEP_V)):
@@ -96,6 +96,23 @@ def slopes_at_levels(text):
     return slopes
 
 
+def residues(text, slopes):
+    """Each case's residue after its step, held and at the preamplifier and comparator gates, the latter two
+    referred to the held input by the core's DC slope at that comparator, in case order."""
+    found = {}
+    for match in re.finditer(r"^read (\d+) (\d+) (\S+) (\S+) (\S+)$", text, re.MULTILINE):
+        found[int(match.group(1)), int(match.group(2))] = tuple(float(match.group(i)) for i in (3, 4, 5))
+    _, reads = sequence()
+    values = []
+    for comparator, settled, stepped in reads:
+        if (comparator, settled) not in found or (comparator, stepped) not in found:
+            raise BenchError(f"the settling run printed no value for comparator {comparator}")
+        node, gate, held = (after - before for after, before in zip(found[comparator, stepped],
+                                                                     found[comparator, settled]))
+        values.append((held, node / slopes[comparator], gate / slopes[comparator]))
+    return values
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -108,25 +125,13 @@ def main():
     slopes = slopes_at_levels(run(folder, "slopes", slope_deck(header, netlist, vdd, offset_code, tail_code)))
 
     text = run(folder, "settling", settling_deck(header, netlist, vdd, offset_code, tail_code))
-    found = {}
-    for match in re.finditer(r"^read (\d+) (\d+) (\S+) (\S+) (\S+)$", text, re.MULTILINE):
-        found[int(match.group(1)), int(match.group(2))] = tuple(float(match.group(i)) for i in (3, 4, 5))
-    _, reads = sequence()
-    worst = 0.0
+    found = residues(text, slopes)
     print(f"offset_trim = {offset_code}")
     print(f"tail_trim = {tail_code}")
-    for comparator, settled, stepped in reads:
-        if (comparator, settled) not in found or (comparator, stepped) not in found:
-            raise BenchError(f"the settling run printed no value for comparator {comparator}")
-
-        # residues referred to the input by the core's DC slope at that comparator
-        node = (found[comparator, stepped][0] - found[comparator, settled][0]) / slopes[comparator]
-        gate = (found[comparator, stepped][1] - found[comparator, settled][1]) / slopes[comparator]
-        held = found[comparator, stepped][2] - found[comparator, settled][2]
-        worst = max(worst, abs(gate))
+    for (comparator, _, _), (held, node, gate) in zip(CASES, found):
         print(f"# comparator {comparator}: residue after the step {held * 1e3:+.3f} mV held, {node * 1e3:+.3f} mV "
               f"at the preamplifier and {gate * 1e3:+.3f} mV at the comparator, both referred to the held input")
-    print(f"step_residue_lsb = {worst / LSB_V:.4f}")
+    print(f"step_residue_lsb = {max(abs(gate) for _, _, gate in found) / LSB_V:.4f}")
 
 
 if __name__ == "__main__":

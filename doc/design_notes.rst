@@ -271,7 +271,8 @@ Model thresholds off by millivolts away from the middle offset code
 
 The model's first threshold equation referred each comparator's threshold and the offset DAC's change at
 its inputs to the held input through the core's slope at the transition alone. Against crossings of the
-core's own DC sweeps at tt, that left errors of up to 5 mV twelve offset codes from the middle at tail code
+core's own DC sweeps at tt (the model bench's core run, ``signoff sim signoff/comtaf.toml model --corner tt``
+on the tree before commit 5b39383), that left errors of up to 5 mV twelve offset codes from the middle at tail code
 16, and 11 mV at tail code 8, because the offset DAC feeds one drain and moves an outer comparator's
 differential by tens of millivolts, where its transfer is curved. The model now solves the parabola through
 the slope and curvature at each transition (both fitted to eight sweep points), which brings the error at
@@ -281,7 +282,8 @@ only their sign, which is all they need.
 Logic bench cases set up for the example parameters
 ---------------------------------------------------
 
-With the model's parameters from the tt block runs, two logic-bench cases failed. In reference_12_late the
+With the model's parameters from the tt block runs (``tests/cases/model_parameters_tt.txt``), two
+logic-bench cases failed. In reference_12_late the
 track-and-hold's measured 349 ps time constant left the sample taken just after the reference arrived only
 two thirds of the way from -200 mV to +175 mV. Its raw decision was therefore already wrong, and the bench's
 inversion of samples taken within a cycle of a change made it right again. The input before the reference is
@@ -296,7 +298,7 @@ at tail 31, and the single noise_1mV case lands two codes high. The logic bench 
 Logic missed setup at the slow corner with the kit's full adders
 ----------------------------------------------------------------
 
-The first pass through the OpenROAD flow mapped the encoder's count of ones onto the kit's full adders, a
+The first pass through the OpenROAD flow (``flow/run.sh``, before commit 5b39383) mapped the encoder's count of ones onto the kit's full adders, a
 chain of eight slow cells that missed setup by 0.03 ns at ss, 100 C, 1.60 V. The flow now leaves adder
 mapping to ABC (``ADDER_MAP_FILE`` empty). An output budget of 2 ns after the falling edge also failed at
 the slow corner, because the clock tree and a register's clock-to-output alone take about 2.2 ns. The trims
@@ -310,3 +312,22 @@ buffer meets on its own but the converter does not: the strobe alone starts 1.32
 ss_cold (clock-phase run) and a comparator may take 2 ns to decide 1 mV. The SDC now allows 3.5 ns, and the
 routed logic still keeps 0.21 ns of setup slack at the kit's slow corner (CI run), because
 each thermometer bit goes straight into its register.
+
+Model agreement read half its last step
+---------------------------------------
+
+The first CI run of the model bench (commit 5b39383) printed model_agreement as the distance from the model's
+transition to the middle of the transistors' final bisection bracket, and every transition read exactly
+0.016 LSB. The brackets start centred on the model's transitions, so the model's value stays an end of the
+bracket as long as every decision falls toward it, and the midpoint is then always half the last step away.
+The figure said nothing below 0.031 LSB and looked like a measured difference. It is now the farther end of
+the final bracket from the model's transition, a bound, which reads 0.031 LSB (CI run of commit e2b5049).
+
+Model bench's first runs
+------------------------
+
+The model bench's first runs at tt stopped three times before they gave figures. The AC run echoed an
+element of a vector (``$&gain[0]``), which ngspice does not expand, so the value now goes through a scalar
+first. The gate noise run had no AC value on its input source and ngspice aborted the noise analysis, so the
+source gets one before the runs. The core's sweeps of +-0.24 V missed the outer transitions from tail code
+30 up, where the overdrive is largest, so they now run over +-0.5 V.

@@ -371,7 +371,6 @@ module comtaf_adc_model #(
         string later;
         if ($value$plusargs("parameters_after=%s", later)) begin
             @(posedge cal_done);
-            for (int n = 0; n < ENTRIES; n++) given[n] = 1'b0;
             load(later);
             retarget();
         end

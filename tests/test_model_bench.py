@@ -50,16 +50,15 @@ def core_runs(folder, offset_lines=True, drop_code=None):
     return text
 
 
-def test_core_tables_and_curvatures(tmp_path):
+def test_core_tables(tmp_path):
     text = core_runs(tmp_path)
-    overdrive, tap, shifts = model.core_tables(tmp_path, text)
+    overdrive, tap, slope, curvature, shifts = model.core_tables(tmp_path, text)
     assert overdrive == pytest.approx(FULL_STEER / DRAIN_SLOPE, rel=1e-9)
     transitions = overdrive[None, :, :] * tap
     assert transitions[:, 5, 1] == pytest.approx(CROSSINGS, abs=2e-4)
     assert shifts[3, 40, 0] == pytest.approx(3 * 8e-6)
     assert shifts[:, 32, :] == pytest.approx(0)
 
-    slope, curvature = model.curvatures(tmp_path, overdrive, tap)
     kept = [k for k in range(15) if k != 7]
     assert slope[kept, 9, 0] == pytest.approx(SLOPES[kept], rel=2e-3)
     assert curvature[kept, 9, 0] == pytest.approx(CURVATURES[kept], rel=1e-3, abs=1e-3)
