@@ -92,19 +92,56 @@ def merge(text):
     return headers[0], body + others, units, len(transistors), dropped
 
 
+def balance(text):
+    """Wiring capacitance (fF) of each side's nets from the extracted capacitors: total, to vss, to the other side and
+    to the drains, with the difference between the sides."""
+    coupling = {}
+    for line in joined_lines(text):
+        words = line.split()
+        if words[0][0].upper() == "C":
+            key = frozenset(words[1:3])
+            coupling[key] = coupling.get(key, 0.0) + number(words[3]) * 1e15
+
+    def between(first, second):
+        return coupling.get(frozenset((first, second)), 0.0)
+
+    def total(net):
+        return sum(value for key, value in coupling.items() if net in key and len(key) == 2)
+
+    pairs = [("hp", "hn"), ("dp", "dn"), *((f"tp{j}", f"tn{j}") for j in range(1, 8))]
+    if not all(total(net) for pair in pairs for net in pair):
+        raise MergeError("the netlist holds no capacitance on the pair's or the taps' nets")
+    rows = [f"{'nets':10} {'total':>16} {'to vss':>16} {'own drain':>16} {'other drain':>16} {'mutual':>7} "
+            f"{'difference':>10}"]
+    for p, n in pairs:
+        columns = [(total(p), total(n)), (between(p, "vss"), between(n, "vss"))]
+        if p != "dp":
+            columns += [(between(p, "dp"), between(n, "dn")), (between(p, "dn"), between(n, "dp"))]
+        cells = " ".join(f"{a:7.3f} / {b:6.3f}" for a, b in columns).ljust(67)
+        difference = 200 * (total(p) - total(n)) / (total(p) + total(n))
+        rows.append(f"{p + '/' + n:10} {cells} {between(p, n):7.3f} {difference:+9.2f}%")
+    return "\n".join(rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
+    parser.add_argument("--balance", type=Path, help="where to write the table of the two sides' capacitance")
     args = parser.parse_args()
     try:
-        header, body, units, merged, dropped = merge(args.extracted.read_text())
+        text = args.extracted.read_text()
+        header, body, units, merged, dropped = merge(text)
+        table = balance(text) if args.balance else None
     except (MergeError, KeyError, OSError) as error:
         sys.exit(f"merge_extracted: {error}")
     args.merged.write_text("\n".join([f"* comtaf_core as extracted by Magic, {units} transistor units merged into "
                                       f"{merged} devices and {dropped} shorted dummies dropped by "
                                       "layout/merge_extracted.py", header, *body, ".ends", ""]))
     print(f"merge_extracted: {units} units into {merged} devices, {dropped} dummies dropped")
+    if table:
+        args.balance.write_text(f"# Wiring capacitance (fF) of {args.extracted}, P side / N side\n{table}\n")
+        print(table)
 
 
 if __name__ == "__main__":

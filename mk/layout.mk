@@ -20,4 +20,9 @@ EXTRACTED := build/extracted/comtaf_core_merged.spice
 .PHONY: extracted
 extracted: layout
 	signoff extract layout/extract.toml
-	$(PYTHON) layout/merge_extracted.py build/extracted/comtaf_core.spice $(EXTRACTED)
+	$(PYTHON) layout/merge_extracted.py build/extracted/comtaf_core.spice $(EXTRACTED) --balance build/extracted/comtaf_core_balance.txt
+
+# Magic's antenna check on the flattened core, which the sign-off leaves out
+.PHONY: antenna
+antenna: layout
+	$(PYTHON) layout/antenna_check.py $(LAYOUT_GDS)
