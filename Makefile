@@ -28,7 +28,7 @@ signoff: cosim extracted
 	signoff run signoff/core.toml
 	signoff run signoff/crossings.toml
 
-test: unit logic-check model-example-verilator signoff
+test: unit logic-check model-example-verilator antenna signoff
 
 # A 55.3 MHz sine at tt, with its codes
 convert: extracted

@@ -58,9 +58,10 @@ TAIL_SWITCHES = [
     ("ts0", "tail_b0", "vss", 0.42, 1, 0.15),
 ]
 
-# Offset steering, a bit at a time: the series pair to dp, then the pair to dn
+# Offset steering, a bit at a time: the series pair to dp, then the pair to dn. The centre switch stands last,
+# nearest the channel, because at the row's far end its gate's metal2 track broke Magic's antenna rule (491
+# against 400).
 OFFSET_SWITCHES = [
-    ("dp", "centre", "osh", 0.42, 1, 0.15),
     ("dp", "off5", "ps4", 1.68, 1, 0.15),
     ("ps4", "off4", "os4", 1.68, 1, 0.15),
     ("ns4", "off_b4", "os4", 1.68, 1, 0.15),
@@ -81,6 +82,7 @@ OFFSET_SWITCHES = [
     ("ps0", "off0", "os0", 0.42, 1, 0.15),
     ("ns0", "off_b0", "os0", 0.42, 1, 0.15),
     ("dn", "off_b5", "ns0", 0.42, 1, 0.15),
+    ("dp", "centre", "osh", 0.42, 1, 0.15),
 ]
 
 PORTS = ["hp", "hn", "ibias", "dp", "dn", *[f"t{side}{j}" for side in "pn" for j in range(1, 8)],
@@ -96,10 +98,15 @@ LABEL = {M2: (69, 5), M3: (70, 5)}
 NSDM, LVTN, RPM = (93, 44), (125, 44), (86, 20)
 IMPLANTS = [NSDM, LVTN, PSDM, RPM]
 
-# The drains' columns lie either side of vss, beside columns that end below them
-CHANNEL_FIRST = ["ts4", "dp", "vss", "dn", "ts3"]
+# The drains' columns lie either side of vss, beside columns that end below them. The vdd column keeps the gate
+# columns, which come next, away from dn, since a gate column beside a drain column took 0.4 fF more from it.
+CHANNEL_FIRST = ["ts4", "dp", "vss", "dn", "ts3", "vdd"]
 
-# Wiring (um): nets that carry the pair's current get wide tracks and two vias a drop
+# Either side of the pair runs its tracks to the farther of the two columns and its column over the heights of
+# both, so that the two sides cross the same wiring in the channel
+SIDES = {"hp": "hn", "hn": "hp", "dp": "dn", "dn": "dp"}
+
+# Wiring (um): nets that carry the pair's current get wide tracks and two cuts on every via
 WIDE = {"vss", "vdd", "tail", "dp", "dn"}
 TRACK_SPACE = 0.25
 COLUMN_SPACE = 0.4
@@ -131,9 +138,12 @@ def via1(cell, x, y, count=1):
         box(cell, VIA1, x - 0.075, at - 0.075, x + 0.075, at + 0.075)
 
 
-def via2(cell, x, y):
-    box(cell, M2, x - 0.15, y - 0.185, x + 0.15, y + 0.185)
-    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+def via2(cell, x, y, count=1):
+    span = (count - 1) * 0.4
+    box(cell, M2, x - span / 2 - 0.15, y - 0.185, x + span / 2 + 0.15, y + 0.185)
+    for i in range(count):
+        at = x - span / 2 + i * 0.4
+        box(cell, VIA2, at - 0.1, y - 0.1, at + 0.1, y + 0.1)
 
 
 def squares(cell, layer, x0, y0, x1, y1, size=0.17, pitch=0.5):
@@ -364,13 +374,15 @@ def pair_array(device, pitch=1.9):
     terminals = {"A": "hp", "B": "hn"}
     drains = {"A": "dp", "B": "dn"}
     y, strips = 0.0, []
-    for pattern in PAIR_ROWS:
+    for index, pattern in enumerate(PAIR_ROWS):
         units = [(device, 0.0, ("vss", "vss", "vss"))]
         for i, side in enumerate(pattern):
             left = ("tail", terminals[side], drains[side])
             units.append((device, (i + 1) * pitch, left if i < len(pattern) / 2 else left[::-1]))
         units.append((device, (len(pattern) + 1) * pitch, ("vss", "vss", "vss")))
-        top = block.row(units, y, ["vss", "dp", "tail", "dn"], ["vss", "hp", "hn"], over=True)
+        # the second row's gate tracks swap places, so each gate takes the middle track once
+        gates = ["vss", "hn", "hp"] if index % 2 else ["vss", "hp", "hn"]
+        top = block.row(units, y, ["vss", "dp", "tail", "dn"], gates, over=True)
         strips.append(top + 0.8)
         y = top + 1.6
     block.ring(between=strips[:-1])
@@ -428,7 +440,8 @@ def load_array(segments, pitch=6.6, gap=0.6):
         for j in range(1, 8):
             lower, upper = pads[j - 1][1], pads[j][0]
             middle = snap((lower[1] + upper[3]) / 2)
-            y = middle - 0.4 if side == "p" else middle + 0.4
+            # P takes the lower track at odd taps, N at even ones
+            y = middle - 0.4 if (side == "p") == (j % 2 == 1) else middle + 0.4
             for sx in spots:
                 via1(block.cell, sx, y)
                 block.connect(f"t{side}{j}", f"t{side}{j}", y, sx)
@@ -492,16 +505,19 @@ def build():
     exit_x = 1.0
     for net, y, xs in tracks:
         ends = xs + ([columns[net]] if net in columns else [exit_x] if net in PORTS else [])
+        if net in SIDES and SIDES[net] in columns:
+            ends.append(columns[SIDES[net]])
         half = track_width(net) / 2
         box(top, M2, min(ends) - 0.25, y - half, max(ends) + 0.25, y + half)
         if net in columns:
-            via2(top, columns[net], y)
+            via2(top, columns[net], y, 2 if net in WIDE else 1)
             reach.setdefault(net, []).append(y)
         elif net in PORTS:
             top.add(gdstk.Label(net, (snap(exit_x), snap(y)), layer=LABEL[M2][0], texttype=LABEL[M2][1]))
     for net, ys in reach.items():
         half = column_width(net) / 2
-        box(top, M3, columns[net] - half, min(ys) - 0.3, columns[net] + half, max(ys) + 0.3)
+        span = ys + reach.get(SIDES.get(net), [])
+        box(top, M3, columns[net] - half, min(span) - 0.3, columns[net] + half, max(span) + 0.3)
         if net in PORTS:
             top.add(gdstk.Label(net, (snap(columns[net]), snap(max(ys))), layer=LABEL[M3][0], texttype=LABEL[M3][1]))
     missing = set(PORTS) - {label.text for label in top.labels}
