@@ -22,11 +22,15 @@ taps:
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, the locked one first
+# Every configuration in signoff/, the locked one first. Each is run even when one before it fails, so a red
+# run still shows every result, and the target fails at the end.
+SIGNOFF_CONFIGS := $(SIGNOFF_CONFIG) signoff/core.toml signoff/crossings.toml
+
 signoff: cosim extracted
-	signoff run $(SIGNOFF_CONFIG)
-	signoff run signoff/core.toml
-	signoff run signoff/crossings.toml
+	@failed=""; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 test: unit logic-check model-example-verilator antenna signoff
 

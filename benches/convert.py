@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""The converter's conversion of a ramp or a sine at the trims of its own search, coded by its logic.
+"""The converter's conversion of a ramp or a sine after its own logic has calibrated it, in one record.
 
-The bench runs the trim search of benches/linearity.py at the bench's own clock period, then the whole
-converter as transistors (track-and-hold, core, fifteen comparators and the clock generator, flattened from
-comtaf_adc) with its trims held at the search's codes, the calibration short off and cal_done high. The
-comparators' words, read at every falling clock edge where the logic registers them, are coded by the
-product's RTL in Icarus (tb/comtaf_logic_replay_tb.sv). The logic itself runs in ngspice in the cal bench;
-here it only registers and counts the words, which the replay does exactly.
-
-The figures are those of the cal bench's record: each code against an ideal quantizer of the held input,
-and for the ramp the clocked transitions against the bench input.
+The bench runs the whole converter as transistors (track-and-hold, core, fifteen comparators and the clock
+generator, comtaf_adc) with its logic through d_cosim, from reset through the calibration to conversion. The
+stimulus starts at the first sample held after cal_done, so the switch from calibration to conversion (short
+released, reference gone, half steps in) is in the record and its first samples are figures like the rest.
+The comparators' words, read at every falling clock edge where the logic registers them, are coded by the
+product's RTL in Icarus (tb/comtaf_logic_replay_tb.sv), which is the logic's own encoder.
 """
 
 import argparse
@@ -25,24 +22,31 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from linearity import CLOCK_FALL, MODEL_CHECK, BenchError, fixture, run, trim_search  # noqa: E402
+from linearity import MODEL_CHECK, BenchError, leaf_includes, run  # noqa: E402
 from measure.clocked import clocked_transitions  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.linearity import linearity  # noqa: E402
 from measure.power import average_power  # noqa: E402
 from measure.quantizer import THRESHOLDS_V, code_error, ideal_codes  # noqa: E402
-from measure.waveform import rising_edges, values_at  # noqa: E402
+from measure.waveform import rising_edges, values_at, word  # noqa: E402
 from measure.wrdata import read_record as read_named  # noqa: E402
 
 REPLAY_TB = ROOT / "tb" / "comtaf_logic_replay_tb.sv"
 LOGIC_RTL = ROOT / "rtl" / "comtaf_logic.sv"
-VECTORS = ["held", "v(clk)", "v(clk_latch)", "v(in_on)", "v(stim)", "supply", "ibias_branch",
+CONVERTER = ROOT / "benches" / "converter.inc"
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "comtaf_logic.so"
+VECTORS = ["held", "v(clk)", "v(xadc.clk_latch)", "v(xadc.in_on)", "v(diff)", "supply", "ibias_branch",
            *(f"v(therm{k})" for k in range(15))]
 SIGNALS = ["held", "clk", "clk_latch", "in_on", "diff", "supply", "ibias", *(f"therm{k}" for k in range(15))]
+OFFSET_BITS = [f"off{b}" for b in range(6)]
+TAIL_BITS = [f"tail{b}" for b in range(5)]
+CALIBRATION_SIGNALS = ["rst_n", "cal_done", "cal_error", *OFFSET_BITS, *TAIL_BITS]
 
-# The record starts at the fifth sample: the operating point has the trims settled, and four cycles give
-# the held input and the latches' previous decisions the history that every later sample has
-WARMUP_SAMPLES = 4
+# Reset is released at 2.25 periods (converter.inc), so the logic's falling edge m is the clock's fall m + 1
+# counted from 0, and sample n is held at fall n. The logic raises cal_done at its falling edge CAL_DONE_EDGE,
+# and the first sample held after that, at the next fall, is the first figure sample.
+CAL_DONE_EDGE = 76
+FIRST_SAMPLE = CAL_DONE_EDGE + 2
 # the track-and-hold opens its switches about 0.4 to 0.6 ns after the clock falls; the stimulus is set
 # for that instant, and the figures read the bench input where the track phase really ends
 HOLD_DELAY = 0.65e-9
@@ -53,41 +57,36 @@ SINE_SAMPLES = 64
 # at 90.8 degrees at the first sample, 64 samples at 125 MS/s cover the range evenly
 SINE_START_DEGREES = 90.8
 
-# The ramp runs from -200 to +200 mV in 1.2 mV steps (0.048 LSB) within 7.2 mV of each ideal transition
-# and steps of at most 6.25 mV between, so each clocked transition is bracketed to better than 0.05 LSB
-# where it lies within 0.28 LSB of its ideal place, and the record is 215 samples instead of 334
-RAMP_SPAN_V = 0.2
+# The ramp rises through a window of nine steps of 1.2 mV (0.048 LSB) around each ideal transition and jumps
+# from one window to the next, so each clocked transition is bracketed to better than 0.05 LSB where it lies
+# within 0.19 LSB of its ideal place, every code is reached, and the record is 135 samples
 RAMP_FINE_V = 1.2e-3
-RAMP_COARSE_V = 6.25e-3
-RAMP_WINDOW_STEPS = 6
+RAMP_WINDOW_STEPS = 4
 
 
 def ramp_inputs():
     """Bench inputs of the ramp's samples, rising."""
-    coarse = np.arange(-RAMP_SPAN_V, RAMP_SPAN_V + RAMP_COARSE_V / 2, RAMP_COARSE_V)
-    window = RAMP_WINDOW_STEPS * RAMP_FINE_V
-    coarse = coarse[np.min(np.abs(coarse[:, None] - THRESHOLDS_V[None, :]), axis=1) > window]
-    fine = (THRESHOLDS_V[:, None] + np.arange(-RAMP_WINDOW_STEPS, RAMP_WINDOW_STEPS + 1)[None, :] * RAMP_FINE_V)
-    return np.unique(np.round(np.concatenate([coarse, fine.ravel()]), 7))
+    steps = np.arange(-RAMP_WINDOW_STEPS, RAMP_WINDOW_STEPS + 1) * RAMP_FINE_V
+    return np.round((THRESHOLDS_V[:, None] + steps[None, :]).ravel(), 7)
 
 
 def sample_time(index, period):
-    """Hold instant of sample index: the fixture's clock falls at CLOCK_FALL, then every period."""
-    return CLOCK_FALL + index * period + HOLD_DELAY
+    """Hold instant of sample index: converter.inc's clock falls half a period in, then every period."""
+    return (index + 0.5) * period + HOLD_DELAY
 
 
-def held_inputs(inputs, period):
-    """Piecewise-linear bench input that reaches each input at its sample's hold instant after the warm-up,
-    which holds the first."""
+def held_inputs(inputs, period, first=FIRST_SAMPLE):
+    """Piecewise-linear bench input that reaches each input at its sample's hold instant from sample first
+    on, and holds the first input before."""
     points = [(0.0, inputs[0])]
-    points += [(sample_time(WARMUP_SAMPLES + k, period), value) for k, value in enumerate(inputs)]
+    points += [(sample_time(first + k, period), value) for k, value in enumerate(inputs)]
     return "pwl(" + " ".join(f"{time:.5e} {value:.6e}" for time, value in points) + ")"
 
 
 def stimulus(kind, period, count):
-    """Source value of the differential bench input, for count record samples after the warm-up."""
+    """Source value of the differential bench input, for count figure samples after calibration."""
     if kind == "sine":
-        first = sample_time(WARMUP_SAMPLES, period)
+        first = sample_time(FIRST_SAMPLE, period)
         phase = SINE_START_DEGREES - 360 * SINE_HZ * first
         return f"sin(0 {SINE_AMPLITUDE} {SINE_HZ:.6e} 0 0 {phase:.6f})"
     inputs = ramp_inputs()
@@ -96,23 +95,63 @@ def stimulus(kind, period, count):
     return held_inputs(inputs, period)
 
 
-def record_deck(header, netlist, vdd, search, kind, period, count):
-    title = f"comtaf {kind}: the converter at the search's trims, its comparators' words recorded"
-    return trims_record_deck(title, header, netlist, vdd, search.offset_code, search.tail_code,
-                             stimulus(kind, period, count), period, count)
+def converter_lines(header, netlist, period, source):
+    """The whole converter with its logic and the bench's sources (converter.inc), the stimulus as source."""
+    lines = [f".include {header}", f".include {netlist}", *leaf_includes(netlist), f".param per={period}"]
+    for line in CONVERTER.read_text().splitlines():
+        if line.lower().startswith(".include "):
+            line = f".include {ROOT / line.split()[1]}"
+        lines.append(line)
+    return lines + [f'.model comtaf_logic_lib d_cosim simulation="{COSIM_LIBRARY}" delay=10p',
+                    f"vstim stim 0 {source}"]
 
 
-def trims_record_deck(title, header, netlist, vdd, offset_code, tail_code, source, period, count):
-    """The converter without its logic at the given trims, count samples after the warm-up into record.txt."""
-    lines = [title, *fixture(header, netlist, vdd, offset_code, tail_code, source, "0", period)]
-    stop = CLOCK_FALL + (WARMUP_SAMPLES + count + 1) * period + 0.5e-9
+def calibrated_deck(title, header, netlist, period, source, count):
+    """Reset, the logic's calibration and count samples of conversion in one run, into record.txt (the
+    converter) and calibration.txt (the logic's reset, flags and trims)."""
+    stop = (FIRST_SAMPLE + count + 1.5) * period + 0.5e-9
+    calibration = " ".join(f"v({name})" for name in CALIBRATION_SIGNALS)
+    lines = [title, *converter_lines(header, netlist, period, source)]
     lines += [".control", "set num_threads=1", *MODEL_CHECK,
-              "save v(hp) v(hn) v(clk) v(clk_latch) v(in_on) v(stim) i(vdd) @ibias[current] @ribias[i] "
-              + " ".join(f"v(therm{k})" for k in range(15)),
-              f"tran 1n {stop:.5e}", "set wr_vecnames", "set wr_singlescale", "let held = v(hp) - v(hn)",
-              "let supply = -i(vdd)", "let ibias_branch = @ibias[current] + @ribias[i]",
-              "wrdata record.txt " + " ".join(VECTORS), ".endc", ".end"]
+              "save v(xadc.hp) v(xadc.hn) v(clk) v(xadc.clk_latch) v(xadc.in_on) v(diff) i(vdd) @ibias[current] "
+              "@ribias[i] " + " ".join(f"v(therm{k})" for k in range(15)) + " " + calibration,
+              f"tran 1n {stop:.5e}", "set wr_vecnames", "set wr_singlescale",
+              "let held = v(xadc.hp) - v(xadc.hn)", "let supply = -i(vdd)",
+              "let ibias_branch = @ibias[current] + @ribias[i]",
+              "wrdata record.txt " + " ".join(VECTORS), f"wrdata calibration.txt {calibration}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def calibration(path, vdd, period):
+    """Cycles from reset release to cal_done, when it rose, and the trims and cal_error at the end of the run."""
+    wave = read_named(path, [f"v({name})" for name in CALIBRATION_SIGNALS], CALIBRATION_SIGNALS,
+                      "the calibration deck writes")
+    level = vdd / 2
+    release = rising_edges(wave.scale, wave["rst_n"], level)
+    done = rising_edges(wave.scale, wave["cal_done"], level)
+    if release.size != 1 or done.size != 1:
+        raise MeasureError(f"reset released {release.size} times, cal_done rose {done.size} times")
+    end = wave.scale[-1]
+    return {"cal_cycles": int(np.ceil((done[0] - release[0]) / period)),
+            "offset_trim": int(word(wave, OFFSET_BITS, end, level)),
+            "tail_trim": int(word(wave, TAIL_BITS, end, level)),
+            "cal_error": int(values_at(wave, "cal_error", end) > level)}, done[0]
+
+
+def first_after(wave, vdd, moment):
+    """Index of the first clock fall after moment, which is the first sample held after it."""
+    falls = rising_edges(wave.scale, -wave["clk"], -vdd / 2)
+    return int(np.searchsorted(falls, moment))
+
+
+def calibrated_samples(folder, vdd, period, count):
+    """The calibration's figures and the held input, bench input, word and strobe of each figure sample."""
+    found, done = calibration(folder / "calibration.txt", vdd, period)
+    wave = read_record(folder / "record.txt")
+    first = first_after(wave, vdd, done)
+    if first != FIRST_SAMPLE:
+        raise MeasureError(f"cal_done rose before sample {first}, where the stimulus starts at {FIRST_SAMPLE}")
+    return found, wave, samples(wave, vdd, FIRST_SAMPLE, count)
 
 
 def read_record(path):
@@ -209,15 +248,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     count = ramp_inputs().size if args.kind == "ramp" else SINE_SAMPLES
 
-    search = trim_search(folder, header, netlist, vdd, args.period, sweeps=False)
-    run(folder, "record", record_deck(header, netlist, vdd, search, args.kind, args.period, count))
-    wave = read_record(folder / "record.txt")
-    held, inputs, words, strobes = samples(wave, vdd, WARMUP_SAMPLES, count)
+    # d_cosim only warns about a missing library and runs on with its outputs at 0
+    if not COSIM_LIBRARY.is_file():
+        raise BenchError(f"{COSIM_LIBRARY} is missing, run make cosim")
+    title = f"comtaf {args.kind}: the converter with its logic, calibration and then conversion"
+    run(folder, "record", calibrated_deck(title, header, netlist, args.period,
+                                          stimulus(args.kind, args.period, count), count))
+    calibrated, wave, (held, inputs, words, strobes) = calibrated_samples(folder, vdd, args.period, count)
     codes = replay(folder, words)
     found, notes = figures(args.kind, held, inputs, codes)
     supply_w = average_power(wave.scale, wave["supply"], vdd, strobes[0], strobes[-1])
-    found += [("analog_power_mw", f"{supply_w * 1e3:.4f}"), ("offset_trim", search.offset_code),
-              ("tail_trim", search.tail_code), ("hold_gain", f"{search.gain:.5f}")]
+    found += [("analog_power_mw", f"{supply_w * 1e3:.4f}"), *calibrated.items()]
 
     # nothing is printed until every figure is known, so a failed run leaves no figures behind
     for name, value in found:

@@ -5,6 +5,11 @@
 * Converter and logic
 .include circuits/comtaf_adc.spice
 .include benches/logic_xspice.inc
+
+* An XSPICE instance makes ngspice cut the truncation error tolerance from 7 to 1, which triples the time
+* points. We set it back to the value every deck without the logic runs at. At tt a calibration at trtol 1
+* ended on tail code 13, while trtol 7, trtol 3 and trtol 1 with reltol 2e-4 all ended on 11.
+.option xtrtol=7
 xadc vinp vinn vcm ibias clk
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + off5 off4 off3 off2 off1 off0 tail4 tail3 tail2 tail1 tail0 cal_short cal_done vdd 0 comtaf_adc

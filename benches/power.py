@@ -32,11 +32,11 @@ DONT_USE = ["sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*"]
 EDGE_S = 100e-12
 EDGE_GRID_S = 50e-12
 
-# the sine bench's record: 125 MS/s, 64 samples of 55.3 MHz after the warm-up
+# the sine bench's record: 125 MS/s, the logic's calibration, then 64 samples of 55.3 MHz
 PERIOD = 8e-9
 KIND = "sine"
 SAMPLES = convert.SINE_SAMPLES
-FIRST_SAMPLE = convert.WARMUP_SAMPLES
+FIRST_SAMPLE = convert.FIRST_SAMPLE
 
 THERM = [f"therm{k}" for k in range(15)]
 CODE = [f"code{b}" for b in range(4)]
@@ -569,8 +569,8 @@ def check_window(logic, edges, level, trims, codes, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record", type=Path,
-                        help="development only: take record.txt from this folder of an earlier run, "
-                             "not from a trim search and a simulation")
+                        help="development only: take record.txt and calibration.txt from this folder of an "
+                             "earlier run, not from a simulation")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -580,16 +580,18 @@ def main():
     level = vdd / 2
     start_seconds = cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF)
 
-    # converter without its logic at the search's trims, as in the sine bench
+    # the converter with its logic through d_cosim, calibrating and then converting, as in the sine bench
     if args.record:
         source, converter_seconds = args.record.resolve(), 0.0
     else:
+        if not convert.COSIM_LIBRARY.is_file():
+            raise BenchError(f"{convert.COSIM_LIBRARY} is missing, run make cosim")
         before = cpu_seconds()
-        search = convert.trim_search(folder, header, netlist, vdd, PERIOD, sweeps=False)
-        run(folder, "record", convert.record_deck(header, netlist, vdd, search, KIND, PERIOD, SAMPLES))
+        title = "comtaf power: the converter with its logic, calibration and then the sine bench's conversion"
+        run(folder, "record", convert.calibrated_deck(title, header, netlist, PERIOD,
+                                                      convert.stimulus(KIND, PERIOD, SAMPLES), SAMPLES))
         source, converter_seconds = folder, cpu_seconds() - before
-    record = convert.read_record(source / "record.txt")
-    _, _, words, _ = convert.samples(record, vdd, FIRST_SAMPLE, SAMPLES)
+    _, record, (_, _, words, _) = convert.calibrated_samples(source, vdd, PERIOD, SAMPLES)
     values = packed(words)
     before = cpu_seconds()
     codes = convert.replay(folder, words)
@@ -656,7 +658,7 @@ def main():
           f"to {logic_finish * 1e9:.3f} ns, {LOGIC_CYCLES} samples")
     print(f"# thermometer bits that change a cycle: {window_rate:.2f} in the logic window, {record_rate:.2f} over the "
           "record")
-    print(f"# CPU seconds: trim search and record {converter_seconds:.0f}, replay {replay_seconds:.0f}, "
+    print(f"# CPU seconds: calibration and record {converter_seconds:.0f}, replay {replay_seconds:.0f}, "
           f"synthesis {synthesis_seconds:.0f}, gate level {gate_seconds:.0f}, logic window {logic_seconds:.0f}, "
           f"total {total_seconds:.0f}")
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cal  # noqa: E402
+import convert  # noqa: E402
 from measure import THRESHOLDS_V  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
@@ -20,7 +21,7 @@ NAMES = [f"v({name})" for name in cal.CALIBRATION_SIGNALS]
 
 
 def calibration_record(path, release=2.25, done=77.5, offset=41, tail=13, error=0, twice=False,
-                       header=True, stop=cal.CALIBRATION_STOP_PERIODS):
+                       header=True, stop=80):
     """Calibration run with rst_n rising at release periods and cal_done at done, trims inverted before."""
     time = np.arange(0, stop * PERIOD + STEP / 2, STEP)
     rst_n = time >= release * PERIOD
@@ -45,7 +46,7 @@ def test_calibration_figures(tmp_path, done, offset, tail, error, cycles):
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(done=cal.CALIBRATION_STOP_PERIODS + 1), "cal_done rose 0 times"),
+    (dict(done=81), "cal_done rose 0 times"),
     (dict(twice=True), "cal_done rose 2 times"),
     (dict(release=-1), "reset released 0 times"),
     (dict(header=False), "no header"),
@@ -76,8 +77,9 @@ def test_calibration_deck(tmp_path):
     assert str(ROOT / "benches" / "logic_xspice.inc") in includes
     assert str(ROOT / "circuits" / "comtaf_core.spice") not in includes
     assert f'simulation="{cal.COSIM_LIBRARY}"' in text
-    assert f"tran 1n {cal.CALIBRATION_STOP_PERIODS * PERIOD:.5e}" in lines
-    assert "unset ng_nomodcheck" in lines
+    stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
+    assert (convert.FIRST_SAMPLE + 0.5) * PERIOD < stop < (convert.FIRST_SAMPLE + 2) * PERIOD
+    assert ".option xtrtol=7" in lines and "unset ng_nomodcheck" in lines
 
 
 def test_ramps_bracket_the_middle_and_top_transitions():

@@ -14,14 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import convert  # noqa: E402
-from linearity import CLOCK_FALL, BenchError  # noqa: E402
+from linearity import BenchError  # noqa: E402
 from measure import THRESHOLDS_V, MeasureError, ideal_codes, sine_samples  # noqa: E402
 
 PERIOD = 8e-9
 POINTS = 20
 STEP = PERIOD / POINTS
 VDD = 1.8
-FIRST = convert.WARMUP_SAMPLES
+FIRST = convert.FIRST_SAMPLE
+# the synthetic records' own clock, which falls a little after each cycle starts
+CLOCK_FALL = 0.3e-9
 GAIN = 1.04
 PEDESTAL = -1.5e-3
 HEADER = " ".join(["time", *convert.VECTORS])
@@ -106,13 +108,13 @@ def pwl_points(text):
 
 def test_ramp_brackets_every_transition_finely():
     inputs = convert.ramp_inputs()
-    assert inputs.size == 215
+    assert inputs.size == 135
     assert np.all(np.diff(inputs) > 0)
-    assert inputs[0] == pytest.approx(-0.2, abs=1e-9) and inputs[-1] == pytest.approx(0.2, abs=1e-9)
-    assert np.max(np.diff(inputs)) <= 6.25e-3 + 1e-9
+    assert inputs[0] == pytest.approx(-0.1798, abs=1e-9) and inputs[-1] == pytest.approx(0.1798, abs=1e-9)
+    assert np.max(np.diff(inputs)) == pytest.approx(15.4e-3, abs=1e-9)
     for threshold in THRESHOLDS_V:
-        near = inputs[np.abs(inputs - threshold) <= 7.2e-3 + 1e-9]
-        assert near == pytest.approx(threshold + np.arange(-6, 7) * 1.2e-3, abs=1e-9)
+        near = inputs[np.abs(inputs - threshold) <= 12.5e-3]
+        assert near == pytest.approx(threshold + np.arange(-4, 5) * 1.2e-3, abs=1e-9)
 
 
 @pytest.mark.parametrize("period", [8e-9, 5e-9])
@@ -121,17 +123,18 @@ def test_ramp_stimulus_reaches_each_input_at_its_sample(period):
     times, values = pwl_points(convert.stimulus("ramp", period, inputs.size))
     assert np.all(np.diff(times) > 0)
 
-    # the first input through the warm-up, each input at its own hold instant
+    # the first input through the calibration, each input at its own hold instant, the clock falling half a
+    # period into each cycle
     assert times[0] == 0 and values[0] == pytest.approx(inputs[0], abs=1e-12)
-    warmup = CLOCK_FALL + np.arange(FIRST) * period + convert.HOLD_DELAY
-    assert np.interp(warmup, times, values) == pytest.approx(np.full(FIRST, inputs[0]), abs=1e-12)
-    expected = CLOCK_FALL + (FIRST + np.arange(inputs.size)) * period + convert.HOLD_DELAY
+    calibration = (np.arange(FIRST) + 0.5) * period + convert.HOLD_DELAY
+    assert np.interp(calibration, times, values) == pytest.approx(np.full(FIRST, inputs[0]), abs=1e-12)
+    expected = (FIRST + np.arange(inputs.size) + 0.5) * period + convert.HOLD_DELAY
     assert times[1:] == pytest.approx(expected, abs=1e-13)
     assert values[1:] == pytest.approx(inputs, abs=1e-9)
 
 
 def test_ramp_stimulus_of_another_length_fails():
-    with pytest.raises(BenchError, match="the ramp holds 215 samples, not 64"):
+    with pytest.raises(BenchError, match="the ramp holds 135 samples, not 64"):
         convert.stimulus("ramp", PERIOD, 64)
 
 
@@ -144,7 +147,7 @@ def test_sine_stimulus_phase_at_the_first_sample(period):
     assert amplitude == pytest.approx(0.2) and frequency == pytest.approx(55.3e6)
 
     # ngspice: amplitude * sin(2 pi frequency t + phase in degrees)
-    first = CLOCK_FALL + FIRST * period + convert.HOLD_DELAY
+    first = (FIRST + 0.5) * period + convert.HOLD_DELAY
     assert (360 * frequency * first + phase) % 360 == pytest.approx(90.8, abs=1e-5)
     times = first + np.arange(64) * period
     values = amplitude * np.sin(2 * np.pi * frequency * times + np.radians(phase))
@@ -173,8 +176,8 @@ def test_record_without_header_fails(tmp_path):
 
 @pytest.mark.parametrize("names, drop, message", [
     ([name for name in convert.VECTORS if name != "supply"], "supply", "header has 22 names where 22 vectors give 23"),
-    ([name.replace("v(clk_latch)", "v(xadc.clk_latch)") for name in convert.VECTORS], None,
-     r"holds v\(xadc.clk_latch\) in column 4, where the bench writes v\(clk_latch\)"),
+    ([name.replace("v(xadc.clk_latch)", "v(clk_latch)") for name in convert.VECTORS], None,
+     r"holds v\(clk_latch\) in column 4, where the bench writes v\(xadc.clk_latch\)"),
     ([{"v(therm3)": "v(therm4)", "v(therm4)": "v(therm3)"}.get(name, name) for name in convert.VECTORS], None,
      r"holds v\(therm4\) in column 12, where the bench writes v\(therm3\)"),
 ])
@@ -214,10 +217,10 @@ def test_record_cut_at_the_last_clock_fall_gives_the_last_word(tmp_path):
 
 
 @pytest.mark.parametrize("column, points, level, message", [
-    ("v(clk_latch)", (0, POINTS), 0.0, "0 strobes and 0 track-phase ends"),
-    ("v(clk_latch)", (17, 19), VDD, "2 strobes and 0 track-phase ends"),
-    ("v(in_on)", (0, POINTS), VDD, "1 strobes and 0 track-phase ends"),
-    ("v(in_on)", (5, 7), VDD, "1 strobes and 2 track-phase ends"),
+    ("v(xadc.clk_latch)", (0, POINTS), 0.0, "0 strobes and 0 track-phase ends"),
+    ("v(xadc.clk_latch)", (17, 19), VDD, "2 strobes and 0 track-phase ends"),
+    ("v(xadc.in_on)", (0, POINTS), VDD, "1 strobes and 0 track-phase ends"),
+    ("v(xadc.in_on)", (5, 7), VDD, "1 strobes and 2 track-phase ends"),
 ])
 def test_strobe_or_track_end_missing_or_doubled_fails(tmp_path, column, points, level, message):
     time, table = random_record()[2:]
@@ -225,6 +228,61 @@ def test_strobe_or_track_end_missing_or_doubled_fails(tmp_path, column, points, 
     table[(cycle == FIRST + 5) & (point >= points[0]) & (point < points[1]), 1 + convert.VECTORS.index(column)] = level
     with pytest.raises(MeasureError, match=f"sample {FIRST + 5}: {message}"):
         read_samples(tmp_path, table)
+
+
+# calibration in the same run
+
+
+def calibration_file(folder, done, stop, offset=41, tail=13):
+    """calibration.txt of a run whose reset is released at 2.3 periods and cal_done rises at done."""
+    time = np.arange(0, stop, STEP)
+    columns = [time >= 2.3 * PERIOD, time >= done, np.zeros(time.size, dtype=bool)]
+    columns += [(time >= done) & bool((offset >> b) & 1) for b in range(6)]
+    columns += [(time >= done) & bool((tail >> b) & 1) for b in range(5)]
+    table = np.column_stack([time] + [np.asarray(column, dtype=float) * VDD for column in columns])
+    lines = [" ".join(["time", *(f"v({name})" for name in convert.CALIBRATION_SIGNALS)])]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in table]
+    (folder / "calibration.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_conversion_starts_at_the_first_sample_after_cal_done(tmp_path, late):
+    inputs, words, time, table = random_record()
+    write(tmp_path, table)
+
+    # cal_done rises after the clock fall that holds sample FIRST - 1 + late, the logic's falling edge
+    done = CLOCK_FALL + (FIRST - 1 + late) * PERIOD + PERIOD / 4
+    calibration_file(tmp_path, done, time[-1])
+    if late:
+        with pytest.raises(MeasureError, match=f"cal_done rose before sample {FIRST + 1}, where the stimulus "
+                                               f"starts at {FIRST}"):
+            convert.calibrated_samples(tmp_path, VDD, PERIOD, 24)
+        return
+    found, _, (held, sampled, bits, _) = convert.calibrated_samples(tmp_path, VDD, PERIOD, 24)
+    assert found == {"cal_cycles": FIRST - 3, "offset_trim": 41,
+                     "tail_trim": 13, "cal_error": 0}
+    assert sampled == pytest.approx(inputs, abs=1e-12)
+    assert np.array_equal(bits, words)
+
+
+def test_calibrated_deck(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    netlist.write_text(".subckt comtaf_core a\n.ends\n")
+    text = convert.calibrated_deck("title", header, netlist, PERIOD, "sin(0 0.2 55e6)", 64)
+    lines = text.splitlines()
+    assert lines[:3] == ["title", f".include {header}", f".include {netlist}"]
+    includes = [line.split()[1] for line in lines if line.startswith(".include ")]
+    assert all(Path(name).is_absolute() for name in includes)
+    assert str(ROOT / "benches" / "logic_xspice.inc") in includes
+    assert str(ROOT / "circuits" / "comtaf_core.spice") not in includes
+    assert f'simulation="{convert.COSIM_LIBRARY}"' in text
+    assert ".option xtrtol=7" in lines and "unset ng_nomodcheck" in lines
+    assert "vstim stim 0 sin(0 0.2 55e6)" in lines
+
+    # the run ends after the clock fall that registers the last sample's word
+    stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
+    assert (FIRST + 64 + 0.5) * PERIOD < stop < (FIRST + 66) * PERIOD
+    assert "wrdata record.txt " + " ".join(convert.VECTORS) in lines
 
 
 # replay
@@ -343,8 +401,8 @@ def test_sine_with_a_missing_code():
 def test_ramp_record_through_the_replay(tmp_path):
     inputs = convert.ramp_inputs()
 
-    # each transition planted midway between two fine steps, so its bracket is exact
-    planted = THRESHOLDS_V + (np.arange(15) % 12 - 5.5) * 1.2e-3
+    # each transition planted midway between two fine steps of its window, so its bracket is exact
+    planted = THRESHOLDS_V + (np.arange(15) % 8 - 3.5) * 1.2e-3
     codes = np.searchsorted(planted, inputs, side="left")
     words = thermometer(codes)
     for row in words[::3]:
@@ -358,7 +416,7 @@ def test_ramp_record_through_the_replay(tmp_path):
 
     found, notes = convert.figures("ramp", held, sampled, replayed)
     figures, transitions = as_numbers(found), transitions_in(notes)
-    assert figures["samples"] == 215
+    assert figures["samples"] == 135
     assert figures["transition_resolution_lsb"] == pytest.approx(0.048, abs=1e-4)
     assert figures["code_inversions"] == 0
     assert figures["missing_codes"] == 0

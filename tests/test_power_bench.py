@@ -245,8 +245,8 @@ def record_text(tmp_path):
     header.write_text("* models\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in LEAF_FILES))
-    search = TrimSearch(33, 31, 17, ((32, 16),), 1.04, 0.0, 0.0, [0.0] * 15)
-    return power.convert.record_deck(str(header), str(netlist), 1.8, search, power.KIND, power.PERIOD, power.SAMPLES)
+    return power.convert.calibrated_deck("title", str(header), str(netlist), power.PERIOD,
+                                         power.convert.stimulus(power.KIND, power.PERIOD, power.SAMPLES), power.SAMPLES)
 
 
 def test_record_deck_writes_the_ibias_branch(tmp_path):
