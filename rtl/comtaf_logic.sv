@@ -6,6 +6,17 @@
 // trim bit is a successive-approximation trial settled by one comparator
 // decision. In parallel the thermometer word is counted into a binary code.
 //
+// Both the gain search and the touch-up end with one more trial, which
+// checks their result. The last search trial has decided one side of the
+// result, and the check trial decides the other side one DAC step further
+// out. The two decisions must differ, which brackets the target within two
+// steps, so after one wrong decision anywhere in the searches the result is
+// still within a step of its target or cal_error rises. The extra step of
+// slack keeps a marginal decision, such as one taken while the tail line
+// still kicks or one that noise can flip, from failing a good calibration. A
+// touch-up that ends on its window's first or last code also raises
+// cal_error, because the first offset result was then wrong.
+//
 // Every register is clocked on the falling edge of clk. The track-and-hold
 // samples about 0.4 ns after falling edge n, the comparators strobe that
 // sample at rising edge n+1, therm_q takes it at falling edge n+1 and code
@@ -32,13 +43,18 @@
 //   edges 36 to 38   reference check reads bit 14 (samples taken 12 to 14
 //                    cycles after cal_ref rose)
 //   edge 38          first gain trial (tail code 16)
-//   edges 43 to 63   gain decisions, every fifth edge
-//   edge 63          short on, cal_ref down
-//   edge 67          first touch-up trial, so the shorted input has settled
+//   edges 43 to 63   gain decisions, every fifth edge, the last one writing
+//                    the tail check trial
+//   edge 68          tail check decision, final tail code back on, short
+//                    on, cal_ref down
+//   edge 72          first touch-up trial, so the shorted input has settled
 //                    for five cycles by the first decision sample
-//   edges 70 to 76   touch-up decisions, cal_done rises at edge 76
-// When the reference check fails, the gain search is skipped, the short goes
-// back on at edge 38 and cal_done rises at edge 51.
+//   edges 75 to 81   touch-up decisions, the last one writing the offset
+//                    check trial
+//   edge 84          offset check decision, final offset code back on,
+//                    cal_done up
+// When the reference check fails, the gain search and its check are skipped,
+// the short goes back on at edge 38 and cal_done rises at edge 54.
 
 module comtaf_logic (
     input  logic        clk,
@@ -53,13 +69,15 @@ module comtaf_logic (
     output logic        cal_error
 );
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         START,
         OFFSET,
-        CHECK,
+        REFERENCE,
         GAIN,
+        TAIL_CHECK,
         TOUCH_WAIT,
         TOUCH,
+        OFFSET_CHECK,
         DONE
     } phase_t;
 
@@ -107,6 +125,8 @@ module comtaf_logic (
     logic [1:0] history;
     logic [5:0] window_base;
     logic [2:0] fine;
+    logic [5:0] result;
+    logic       result_probe;
 
     logic       probe;
     logic       offset_keep;
@@ -115,8 +135,10 @@ module comtaf_logic (
     logic [2:0] fine_next;
     logic [2:0] fine_trial;
     logic [5:0] fine_code;
+    logic [5:0] offset_check_code;
+    logic [4:0] tail_check_code;
 
-    assign probe = (phase == CHECK || phase == GAIN) ? therm_q[14] : therm_q[7];
+    assign probe = (phase == REFERENCE || phase == GAIN || phase == TAIL_CHECK) ? therm_q[14] : therm_q[7];
 
     // A one on bit 7 means the offset code is too high, while a one on bit 14
     // means the tail code is still too low.
@@ -126,6 +148,25 @@ module comtaf_logic (
     assign fine_next   = offset_keep ? fine : fine & ~trial[2:0];
     assign fine_trial  = fine_next | (trial[2:0] >> 1);
     assign fine_code   = window_base + {3'b000, fine_next};
+
+    // Check codes: two steps above a kept last trial, which is the result, or
+    // two below a cleared one, one below the result. They stop at the DAC's
+    // ends.
+    assign offset_check_code = offset_two_steps(offset_trim, offset_keep);
+    assign tail_check_code   = probe ? (tail_trim > 5'd29 ? 5'd31 : tail_trim + 5'd2)
+                                     : (tail_trim < 5'd2 ? 5'd0 : tail_trim - 5'd2);
+
+    // The offset DAC is sign and magnitude, and codes 31 and 32 both give it
+    // zero current. Its steps are counted as levels 0 to 62, with the codes
+    // from 32 up moved down by one, or a check next to the middle would land
+    // on the same threshold as the result.
+    function automatic logic [5:0] offset_two_steps(input logic [5:0] value, input logic up);
+        logic [5:0] level;
+        level = value > 6'd31 ? value - 6'd1 : value;
+        if (up) level = level > 6'd60 ? 6'd62 : level + 6'd2;
+        else    level = level < 6'd2 ? 6'd0 : level - 6'd2;
+        return level > 6'd31 ? level + 6'd1 : level;
+    endfunction
 
     function automatic logic offset_railed(input logic [5:0] value);
         return value == 6'd0 || value == 6'd63;
@@ -146,18 +187,20 @@ module comtaf_logic (
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            phase       <= START;
-            timer       <= '0;
-            trial       <= '0;
-            history     <= '0;
-            window_base <= '0;
-            fine        <= '0;
-            offset_trim <= OFFSET_MID;
-            tail_trim   <= TAIL_MID;
-            cal_short   <= 1'b1;
-            cal_ref     <= 1'b0;
-            cal_done    <= 1'b0;
-            cal_error   <= 1'b0;
+            phase        <= START;
+            timer        <= '0;
+            trial        <= '0;
+            history      <= '0;
+            window_base  <= '0;
+            fine         <= '0;
+            result       <= '0;
+            result_probe <= 1'b0;
+            offset_trim  <= OFFSET_MID;
+            tail_trim    <= TAIL_MID;
+            cal_short    <= 1'b1;
+            cal_ref      <= 1'b0;
+            cal_done     <= 1'b0;
+            cal_error    <= 1'b0;
         end else begin
             if (phase != DONE) begin
                 history <= {history[0], probe};
@@ -178,7 +221,7 @@ module comtaf_logic (
                     if (timer == TRIAL_LAST) begin
                         timer <= '0;
                         if (trial[0]) begin
-                            phase       <= CHECK;
+                            phase       <= REFERENCE;
                             offset_trim <= offset_next;
                             tail_trim   <= 5'd0;
                             cal_short   <= 1'b0;
@@ -192,7 +235,7 @@ module comtaf_logic (
                 end
 
                 // Wait 13 cycles for the reference, then need three ones in a row
-                CHECK: begin
+                REFERENCE: begin
                     if (timer == 4'd15) begin
                         timer <= '0;
                         if (history == 2'b11 && probe) begin
@@ -214,16 +257,28 @@ module comtaf_logic (
                     if (timer == GAIN_LAST) begin
                         timer <= '0;
                         if (trial[0]) begin
-                            phase       <= TOUCH_WAIT;
-                            tail_trim   <= tail_next;
-                            cal_short   <= 1'b1;
-                            cal_ref     <= 1'b0;
-                            window_base <= window_start(offset_trim);
+                            phase        <= TAIL_CHECK;
+                            tail_trim    <= tail_check_code;
+                            result       <= {1'b0, tail_next};
+                            result_probe <= probe;
                             if (tail_railed(tail_next)) cal_error <= 1'b1;
                         end else begin
                             tail_trim <= tail_next | (trial[4:0] >> 1);
                             trial     <= trial >> 1;
                         end
+                    end
+                end
+
+                // Five cycles as well, because the check code can turn tail bits on
+                TAIL_CHECK: begin
+                    if (timer == GAIN_LAST) begin
+                        phase       <= TOUCH_WAIT;
+                        timer       <= '0;
+                        tail_trim   <= result[4:0];
+                        cal_short   <= 1'b1;
+                        cal_ref     <= 1'b0;
+                        window_base <= window_start(offset_trim);
+                        if (probe == result_probe) cal_error <= 1'b1;
                     end
                 end
 
@@ -241,16 +296,27 @@ module comtaf_logic (
                     if (timer == TRIAL_LAST) begin
                         timer <= '0;
                         if (trial[0]) begin
-                            phase       <= DONE;
-                            offset_trim <= fine_code;
-                            cal_short   <= 1'b0;
-                            cal_done    <= 1'b1;
-                            if (offset_railed(fine_code)) cal_error <= 1'b1;
+                            phase        <= OFFSET_CHECK;
+                            offset_trim  <= offset_check_code;
+                            result       <= fine_code;
+                            result_probe <= probe;
+                            if (offset_railed(fine_code) || fine_next == 3'b000 || fine_next == 3'b111)
+                                cal_error <= 1'b1;
                         end else begin
                             fine        <= fine_trial;
                             offset_trim <= window_base + {3'b000, fine_trial};
                             trial       <= trial >> 1;
                         end
+                    end
+                end
+
+                OFFSET_CHECK: begin
+                    if (timer == TRIAL_LAST) begin
+                        phase       <= DONE;
+                        offset_trim <= result;
+                        cal_short   <= 1'b0;
+                        cal_done    <= 1'b1;
+                        if (probe == result_probe) cal_error <= 1'b1;
                     end
                 end
 

@@ -10,6 +10,16 @@ module comtaf_logic_tb;
     localparam real REFERENCE    = 0.175;
     localparam int  NEVER        = -1;
 
+    // Calibration as specified, at the converter's input
+    localparam real OFFSET_LIMIT_MV = 6.0;
+    localparam real TOP_LIMIT_MV    = 12.5;
+
+    // Timeline of the logic, in falling edges after the release of rst_n
+    localparam int DONE_EDGE            = 84;
+    localparam int REFERENCE_OFF_EDGE   = 68;
+    localparam int DONE_EDGE_NO_GAIN    = 54;
+    localparam int REFERENCE_OFF_NO_GAIN = 38;
+
     // Tail bias kick, in tail codes 12 ns after a tail bit turns on, and its decay in ns
     localparam real TAIL_KICK_CODES = 3.0;
     localparam real TAIL_KICK_TAU   = 4.0;
@@ -48,6 +58,7 @@ module comtaf_logic_tb;
     bit  random_input    = 1'b0;
     bit  bubbles         = 1'b0;
     bit  upsets          = 1'b0;
+    int  upset_edge      = 0;
 
     int  errors = 0;
     int  case_number = 0;
@@ -167,7 +178,8 @@ module comtaf_logic_tb;
     // With upsets set, clean samples also get upsets on bits 7 and 14, never
     // two within three samples and never during the reference check. Each
     // trial is decided by one sample, so an upset on that sample costs the
-    // trial. Inversions, upsets and bubbles reach the logic through the
+    // trial. With upset_edge set, the one decision taken at that edge is
+    // inverted. Inversions, upsets and bubbles reach the logic through the
     // model's therm_flip mask.
     int          sample_index = 0;
     int          since_upset = 0;
@@ -219,6 +231,11 @@ module comtaf_logic_tb;
             flip[7] = 1'b1;
             flip[14] = 1'b1;
             since_upset = 0;
+        end
+        // The decision at edge n reads the sample taken after edge n-2
+        if (upset_edge != 0 && edge_count + 2 == upset_edge) begin
+            flip[7] = !flip[7];
+            flip[14] = !flip[14];
         end
         if (bubbles && random() % 4 == 0) begin
             bubble = random() % 15;
@@ -352,6 +369,26 @@ module comtaf_logic_tb;
         return held_reference() - threshold(14, offset, 0, scale, 0.0) - 0.008;
     endfunction
 
+    // Offset codes 31 and 32 both leave the offset DAC at zero
+    function automatic bit within_one_level(input int code, input int target);
+        int level, target_level;
+        level = code > 31 ? code - 1 : code;
+        target_level = target > 31 ? target - 1 : target;
+        return level <= target_level + 1 && level + 1 >= target_level;
+    endfunction
+
+    // Middle and top transitions at the converter's input, in the centre
+    // state, where the converter runs after calibration
+    function automatic real offset_mv();
+        return 1.0e3 * (model.threshold_at(7, offset_trim, tail_trim, 1, gain_scale, pair_offset)
+                        - model.hold_zero) / model.hold_gain;
+    endfunction
+
+    function automatic real top_error_mv();
+        return 1.0e3 * ((model.threshold_at(14, offset_trim, tail_trim, 1, gain_scale, pair_offset)
+                         - model.hold_zero) / model.hold_gain - REFERENCE);
+    endfunction
+
     // Every case runs in one process, so Verilator expands the case body once
     string case_name;
     real   case_offset_mv;
@@ -361,6 +398,14 @@ module comtaf_logic_tb;
     bit    case_reference;
     bit    case_error;
     bit    case_request = 1'b0;
+
+    // Cases judged only by their outcome, and what they end with
+    bit    outcome_only = 1'b0;
+    bit    quiet = 1'b0;
+    int    silent_runs = 0;
+    int    error_runs = 0;
+    int    end_first, end_offset, end_tail;
+    bit    end_error;
 
     task automatic run_case(
         input string name,
@@ -383,7 +428,10 @@ module comtaf_logic_tb;
     endtask
 
     always begin
-        int window_low, want_first, want_offset, want_tail, want_done, want_off;
+        int  window_low, want_first, want_offset, want_tail, want_done, want_off;
+        real offset_end, top_end;
+        bit  in_specification;
+        bit  reference_passed;
 
         wait (case_request);
 
@@ -401,65 +449,118 @@ module comtaf_logic_tb;
         run_reset();
         wait_done(120);
 
-        want_done = case_reference ? 76 : 51;
-        want_off = case_reference ? 63 : 38;
+        // A run judged by its outcome may also fail the reference check
+        reference_passed = case_reference;
+        if (outcome_only && cal_error && done_edge == DONE_EDGE_NO_GAIN) reference_passed = 1'b0;
+        want_done = reference_passed ? DONE_EDGE : DONE_EDGE_NO_GAIN;
+        want_off = reference_passed ? REFERENCE_OFF_EDGE : REFERENCE_OFF_NO_GAIN;
         if (!cal_done) fail({case_name, ": cal_done never rose"});
         else if (done_edge != want_done)
             fail($sformatf("%s: cal_done at edge %0d, expected %0d", case_name, done_edge, want_done));
         if (reference_on_edge != 22 || reference_off_edge != want_off)
             fail($sformatf("%s: cal_ref high from edge %0d to %0d, expected 22 to %0d", case_name,
                            reference_on_edge, reference_off_edge, want_off));
-        if (cal_error !== case_error)
+        if (!outcome_only && cal_error !== case_error)
             fail($sformatf("%s: cal_error %b, expected %b", case_name, cal_error, case_error));
         if (cal_short !== 1'b0 || cal_ref !== 1'b0)
             fail({case_name, ": cal_short or cal_ref still high after cal_done"});
 
         want_first = offset_target(16, 0, 6, gain_scale, pair_offset);
-        if (noise_mv == 0.0 && offset_first != want_first)
-            fail($sformatf("%s: first offset %0d, expected %0d", case_name, offset_first, want_first));
-        if (noise_mv > 0.0 && (offset_first > want_first + 1 || offset_first + 1 < want_first))
-            fail($sformatf("%s: first offset %0d, expected within one of %0d", case_name, offset_first,
-                           want_first));
-
-        want_tail = case_reference ? tail_target(offset_first, gain_scale, pair_offset) : 16;
+        want_tail = reference_passed ? tail_target(offset_first, gain_scale, pair_offset) : 16;
         window_low = offset_first < 4 ? 0 : offset_first > 60 ? 56 : offset_first - 4;
         want_offset = offset_target(want_tail, window_low, 3, gain_scale, pair_offset);
-        if (noise_mv == 0.0 && (tail_trim != want_tail || offset_trim != want_offset))
-            fail($sformatf("%s: trims %0d/%0d, expected %0d/%0d", case_name,
-                           offset_trim, tail_trim, want_offset, want_tail));
-        if (noise_mv > 0.0 && (tail_trim > want_tail + 1 || tail_trim + 1 < want_tail
-                               || offset_trim > want_offset + 1 || offset_trim + 1 < want_offset))
-            fail($sformatf("%s: trims %0d/%0d, expected within one of %0d/%0d", case_name,
-                           offset_trim, tail_trim, want_offset, want_tail));
+        if (!outcome_only && noise_mv == 0.0) begin
+            if (offset_first != want_first)
+                fail($sformatf("%s: first offset %0d, expected %0d", case_name, offset_first, want_first));
+            if (tail_trim != want_tail || offset_trim != want_offset)
+                fail($sformatf("%s: trims %0d/%0d, expected %0d/%0d", case_name,
+                               offset_trim, tail_trim, want_offset, want_tail));
+        end
+        if (!outcome_only && noise_mv > 0.0) begin
+            if (!within_one_level(offset_first, want_first))
+                fail($sformatf("%s: first offset %0d, expected within one of %0d", case_name, offset_first,
+                               want_first));
+            if (tail_trim > want_tail + 1 || tail_trim + 1 < want_tail
+                || !within_one_level(offset_trim, want_offset))
+                fail($sformatf("%s: trims %0d/%0d, expected within one of %0d/%0d", case_name,
+                               offset_trim, tail_trim, want_offset, want_tail));
+        end
 
         // Trims and flags hold
         begin
             logic [5:0] offset_held;
             logic [4:0] tail_held;
+            logic       error_held;
             offset_held = offset_trim;
             tail_held = tail_trim;
+            error_held = cal_error;
             repeat (20) @(negedge clk);
             #1;
-            if (offset_trim != offset_held || tail_trim != tail_held || !cal_done
-                || cal_error !== case_error)
+            if (offset_trim != offset_held || tail_trim != tail_held || !cal_done || cal_error !== error_held)
                 fail({case_name, ": outputs moved after cal_done"});
         end
 
-        // Residual and top threshold in the centre state, held-domain mV
-        $display("%-22s offset %2d -> %2d  tail %2d  residual %6.2f mV  T14 %6.1f mV  done %0d  error %b",
-                 case_name, offset_first, offset_trim, tail_trim,
-                 1.0e3 * (model.threshold_at(7, offset_trim, tail_trim, 1, gain_scale, pair_offset)
-                          - held_short()),
-                 1.0e3 * model.threshold_at(14, offset_trim, tail_trim, 1, gain_scale, pair_offset),
-                 done_edge, cal_error);
+        // Outcome: within specification, or cal_error
+        offset_end = offset_mv();
+        top_end = top_error_mv();
+        in_specification = offset_end <= OFFSET_LIMIT_MV && offset_end >= -OFFSET_LIMIT_MV
+                        && top_end <= TOP_LIMIT_MV && top_end >= -TOP_LIMIT_MV;
+        if (cal_error) error_runs++;
+        if (!in_specification && !cal_error) begin
+            silent_runs++;
+            fail($sformatf("%s: silently out of specification, offset %.2f mV, T14 %.2f mV", case_name,
+                           offset_end, top_end + REFERENCE * 1.0e3));
+        end
 
+        if (!quiet)
+            $display("%-27s offset %2d -> %2d  tail %2d  offset %6.2f mV  T14 %6.2f mV  done %0d  error %b",
+                     case_name, offset_first, offset_trim, tail_trim, offset_end, top_end + REFERENCE * 1.0e3,
+                     done_edge, cal_error);
+
+        end_first = offset_first;
+        end_offset = offset_trim;
+        end_tail = tail_trim;
+        end_error = cal_error;
         if (case_listed && case_errors != 0) misses++;
         case_listed = 1'b0;
         case_request = 1'b0;
     end
 
+    // One decision inverted. The inverted trial changes its search's result,
+    // so the case must end elsewhere than the clean run or with cal_error,
+    // which shows that the decision was hit.
+    int clean_first, clean_offset, clean_tail;
+
+    task automatic run_upset(input string name, input real offset_mv, input real scale, input int edge_number,
+                             input bit expect_reference);
+        outcome_only = 1'b1;
+        upset_edge = edge_number;
+        run_case(name, offset_mv, scale, 0, 0.0, expect_reference, 1'b0);
+        upset_edge = 0;
+        outcome_only = 1'b0;
+        if (!end_error && end_first == clean_first && end_offset == clean_offset && end_tail == clean_tail)
+            fail($sformatf("%s: the decision at edge %0d changed nothing", name, edge_number));
+    endtask
+
+    // Every trial of every search and check, at the decision edges of the logic's timeline
+    task automatic run_upsets(input string prefix, input real offset_mv, input real scale);
+        for (int k = 0; k < 6; k++)
+            run_upset($sformatf("%soffset_%0d", prefix, k + 1), offset_mv, scale, 7 + 3 * k, 1'b1);
+        for (int k = 0; k < 3; k++)
+            run_upset($sformatf("%sreference_%0d", prefix, k + 1), offset_mv, scale, 36 + k, 1'b0);
+        for (int k = 0; k < 5; k++)
+            run_upset($sformatf("%sgain_%0d", prefix, k + 1), offset_mv, scale, 43 + 5 * k, 1'b1);
+        run_upset({prefix, "tail_check"}, offset_mv, scale, REFERENCE_OFF_EDGE, 1'b1);
+        for (int k = 0; k < 3; k++)
+            run_upset($sformatf("%stouch_up_%0d", prefix, k + 1), offset_mv, scale, 75 + 3 * k, 1'b1);
+        run_upset({prefix, "offset_check"}, offset_mv, scale, DONE_EDGE, 1'b1);
+    endtask
+
     initial begin
         int  sweep_misses;
+        int  sweep_errors;
+        int  sweep_silent;
+        int  sweep_runs;
         real gain_low_rail;
         real gain_above_range;
         real gain_high_rail;
@@ -491,6 +592,9 @@ module comtaf_logic_tb;
 
         // Normal calibrations
         run_case("nominal", 0.0, 1.00, 0, 0.0, 1'b1, 1'b0);
+        clean_first = end_first;
+        clean_offset = end_offset;
+        clean_tail = end_tail;
         run_case("offset_gain_high", 10.0, 1.20, 0, 0.0, 1'b1, 1'b0);
         run_case("offset_gain_low", -15.0, 0.85, 0, 0.0, 1'b1, 1'b0);
         run_case("offset_moves", 20.0, 0.90, 0, 0.0, 1'b1, 1'b0);
@@ -523,22 +627,28 @@ module comtaf_logic_tb;
         noise_mv = 1.0;
         run_case("noise_1mV", 3.0, 1.05, 0, 0.0, 1'b1, 1'b0);
 
-        // Listed sweeps. With one decision a trial, 1 mV of noise sometimes
-        // leaves a trim two codes out, and an upset on a decision sample
-        // costs its trial.
+        // Listed sweeps, judged by their outcome. With one decision a trial,
+        // 1 mV of noise sometimes leaves a trim two codes out or fails a
+        // check, and an upset on a decision sample costs its trial.
         sweep_listed = 1'b1;
+        outcome_only = 1'b1;
         sweep_misses = misses;
+        sweep_errors = error_runs;
         for (int run = 1; run <= 10; run++)
             run_case($sformatf("noise_1mV_sweep_%0d", run), 3.0, 1.05, 0, 0.0, 1'b1, 1'b0);
-        $display("SWEEP noise_1mV_sweep: %0d of 10 runs missed", misses - sweep_misses);
+        $display("SWEEP noise_1mV_sweep: %0d of 10 runs missed, %0d ended with cal_error", misses - sweep_misses,
+                 error_runs - sweep_errors);
         noise_mv = 0.0;
 
         upsets = 1'b1;
         sweep_misses = misses;
+        sweep_errors = error_runs;
         for (int run = 1; run <= 10; run++)
             run_case($sformatf("comparator_upsets_%0d", run), 0.0, 1.00, 0, 0.0, 1'b1, 1'b0);
-        $display("SWEEP comparator_upsets: %0d of 10 runs missed", misses - sweep_misses);
+        $display("SWEEP comparator_upsets: %0d of 10 runs missed, %0d ended with cal_error", misses - sweep_misses,
+                 error_runs - sweep_errors);
         upsets = 1'b0;
+        outcome_only = 1'b0;
         sweep_listed = 1'b0;
 
         // Reset in the middle of a calibration
@@ -556,6 +666,55 @@ module comtaf_logic_tb;
             fail("asynchronous reset in the gain search");
         run_case("after_reset", 0.0, 1.00, 0, 0.0, 1'b1, 1'b0);
 
+        // Comparator noise as measured, where the checks must pass. Without a
+        // pair offset the touch-up ends next to the offset DAC's two zero codes.
+        noise_mv = 1.0e3 * model.noise(7);
+        for (int run = 1; run <= 10; run++)
+            run_case($sformatf("noise_measured_%0d", run), 0.0, 1.00, 0, 0.0, 1'b1, 1'b0);
+        for (int run = 11; run <= 20; run++)
+            run_case($sformatf("noise_measured_%0d", run), 3.0, 1.05, 0, 0.0, 1'b1, 1'b0);
+        noise_mv = 0.0;
+
+        // One wrong decision at each trial, at the model's tt parameters
+        sweep_silent = silent_runs;
+        sweep_errors = error_runs;
+        run_upsets("upset_", 0.0, 1.00);
+        $display("UPSETS single_decisions: %0d of 19 ended silently out of specification, %0d with cal_error",
+                 silent_runs - sweep_silent, error_runs - sweep_errors);
+
+        // Listed: the same upsets across the trim ranges. The checks bracket
+        // a result within two codes, so a wrong last trial can leave it one
+        // code off. Near the ends of the ranges a code is a coarse step, and
+        // one code off can lie just outside the specification.
+        sweep_listed = 1'b1;
+        quiet = 1'b1;
+        sweep_misses = misses;
+        sweep_errors = error_runs;
+        sweep_runs = case_number;
+        for (int i = 0; i < 6; i++) begin
+            for (int j = 0; j < 5; j++) begin
+                real   offset_mv;
+                real   scale;
+                string prefix;
+                offset_mv = -24.0 + 12.0 * i;
+                scale = 0.70 + 0.15 * j;
+                // 0 mV at x1.00 is the set above
+                if (i == 2 && j == 2) continue;
+                prefix = $sformatf("range_%0dmV_x%.2f_", int'(offset_mv), scale);
+                outcome_only = 1'b1;
+                run_case({prefix, "clean"}, offset_mv, scale, 0, 0.0, 1'b1, 1'b0);
+                outcome_only = 1'b0;
+                clean_first = end_first;
+                clean_offset = end_offset;
+                clean_tail = end_tail;
+                run_upsets(prefix, offset_mv, scale);
+            end
+        end
+        $display("SWEEP single_upsets_across_range: %0d of %0d runs missed, %0d ended with cal_error",
+                 misses - sweep_misses, case_number - sweep_runs, error_runs - sweep_errors);
+        quiet = 1'b0;
+        sweep_listed = 1'b0;
+
         // Encoder with random inputs and bubbles
         random_input = 1'b1;
         bubbles = 1'b1;
@@ -568,6 +727,7 @@ module comtaf_logic_tb;
         // run normally. A crash or a missing figure then means the bench did not run.
         $display("logic_bench_failures = %0d", errors);
         $display("logic_bench_listed_misses = %0d", misses);
+        $display("logic_bench_silent_runs = %0d", silent_runs);
         if (errors != 0) $display("FAIL comtaf_logic_tb: %0d failures", errors);
         else $display("PASS comtaf_logic_tb: %0d encoder checks", code_checks);
         $finish;

@@ -8,14 +8,15 @@ comtaf_logic co-simulation smoke test
 * The offset search runs at tail code 16 and so tries 32, 48, 40, 36, 38 and 39,
 * ending on 39 at edge 22. The reference check sees bit 14 high at tail code 0
 * and starts the gain search at edge 38. It tries 16, 24, 20, 22 and 21, five
-* cycles a trial, and ends on 21 at edge 63. That moves the offset threshold
-* to 41.5. The model has no tail settling, so the longer trials leave these
-* codes as they were. The touch-up starts four edges later, at 67, in the
+* cycles a trial, and ends on 21 at edge 63. Its check tries 23, two above the
+* kept last trial, where bit 14 is low as it must be. The model has no tail
+* settling, so the longer trials leave these codes as they were. Tail code 21
+* moves the offset threshold to 41.5. The touch-up starts at edge 72 in the
 * window 35 to 42. It tries 39, 41 and 42, three cycles a trial, and ends on
-* 41. So we expect cal_done at edge 76, offset_trim 39 after the first search
-* and 41 at the end, tail_trim 21, code 7 and no cal_error. The first rise of
-* off3 comes at edge 10 (clock fall 13), when trial 48 is cleared and 40 is
-* written.
+* 41, and its check tries 40, where bit 7 is low as it must be. So we expect
+* cal_done at edge 84, offset_trim 39 after the first search and 41 at the
+* end, tail_trim 21, code 7 and no cal_error. The first rise of off3 comes at
+* edge 10 (clock fall 13), when trial 48 is cleared and 40 is written.
 
 .param vdd=1.8
 .model comtaf_logic_lib d_cosim simulation="build/cosim/comtaf_logic.so" delay=10p
@@ -71,7 +72,7 @@ end
 fclose $library
 
 save clk rst_n cal_done cal_error cal_ref cal_short offcode tailcode outcode off3
-tran 20p 700n
+tran 20p 780n
 
 * Falling edge n after the release of rst_n is at 20.05 ns + n x 8 ns
 meas tran done_time when v(cal_done)=0.9 rise=1
@@ -80,10 +81,10 @@ meas tran ref_time when v(cal_ref)=0.9 rise=1
 meas tran trim_delay trig v(clk) val=0.9 fall=13 targ v(off3) val=0.9 rise=1
 let first_time = ref_time + 4e-9
 meas tran offset_first find v(offcode) at=$&first_time
-meas tran offset_trim find v(offcode) at=690n
-meas tran tail_trim find v(tailcode) at=690n
-meas tran code_end find v(outcode) at=690n
-meas tran cal_error_end find v(cal_error) at=690n
+meas tran offset_trim find v(offcode) at=770n
+meas tran tail_trim find v(tailcode) at=770n
+meas tran code_end find v(outcode) at=770n
+meas tran cal_error_end find v(cal_error) at=770n
 echo "done_cycle = $&done_cycle"
 let trim_delay_ps = trim_delay * 1e12
 echo "clk_to_trim_ps = $&trim_delay_ps"
