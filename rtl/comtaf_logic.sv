@@ -51,8 +51,8 @@
 //                    for five cycles by the first decision sample
 //   edges 75 to 81   touch-up decisions, the last one writing the offset
 //                    check trial
-//   edge 84          offset check decision, final offset code back on,
-//                    cal_done up
+//   edge 84          offset check decision, final offset code back on, and
+//                    cal_done rises at edge 84
 // When the reference check fails, the gain search and its check are skipped,
 // the short goes back on at edge 38 and cal_done rises at edge 54.
 
