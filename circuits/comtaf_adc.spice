@@ -4,11 +4,12 @@
 + therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
 + off5 off4 off3 off2 off1 off0 tail4 tail3 tail2 tail1 tail0 cal_short cal_done vdd vss
 
-xth vinp vinn vcm hp hn in_on in_on_b sh_on sh_on_b vdd vss comtaf_th
-
+* The core comes first, so a mismatch sample draws the same core here as in a deck of the core alone
 xcore hp hn ibias dp dn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
 + offi5 offi4 offi3 offi2 offi1 offi0 offb5 offb4 offb3 offb2 offb1 offb0
 + taili4 taili3 taili2 taili1 taili0 tailb4 tailb3 tailb2 tailb1 tailb0 centre vdd vss comtaf_core
+
+xth vinp vinn vcm hp hn in_on in_on_b sh_on sh_on_b vdd vss comtaf_th
 
 xclk clk cal_short_i clk_latch clk_sample clk_sample_b in_on in_on_b sh_on sh_on_b vdd vss comtaf_clock_gen
 

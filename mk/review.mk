@@ -34,7 +34,7 @@ review-r7:
 review-r5:
 	$(call review_run,review_r5,tt ss_cold ff_cold,--schematic)
 
-.PHONY: review-comparator review-crossings review-blocks
+.PHONY: review-comparator review-crossings review-cal-mismatch review-blocks
 
 review-comparator:
 	$(call review_run,comparator,tt ss_cold ff_hot)
@@ -42,6 +42,12 @@ review-comparator:
 
 review-crossings:
 	$(call review_run,cal,ff_cold ss_hot ff_cold_high ss_hot_high)
+
+# The calibration and the trim search with four mismatch samples at tt, each sample's core drawn alike in both
+review-cal-mismatch:
+	@mkdir -p $(REVIEW_OUT)
+	signoff sim $(REVIEW_CONFIG) cal --corner tt --samples 4 --out build/signoff/review_cal_mismatch \
+		> $(REVIEW_OUT)/cal_mismatch.txt 2>&1; status=$$?; cat $(REVIEW_OUT)/cal_mismatch.txt; exit $$status
 
 # Each block's shortest bench once at every crossing; make -k carries on past a failing bench
 review-blocks:
