@@ -11,6 +11,7 @@ product's RTL in Icarus (tb/comtaf_logic_replay_tb.sv), which is the logic's own
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -22,12 +23,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from linearity import MODEL_CHECK, BenchError, leaf_includes, run  # noqa: E402
-from measure.clocked import clocked_transitions  # noqa: E402
+from linearity import CLOCK_FALL, MODEL_CHECK, BenchError, fixture, leaf_includes, run, strobe_edge  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.linearity import linearity  # noqa: E402
 from measure.power import average_power  # noqa: E402
-from measure.quantizer import THRESHOLDS_V, code_error, ideal_codes  # noqa: E402
+from measure.quantizer import LSB_V, THRESHOLDS_V, code_error, ideal_codes  # noqa: E402
 from measure.waveform import rising_edges, values_at, word  # noqa: E402
 from measure.wrdata import read_record as read_named  # noqa: E402
 
@@ -57,17 +57,18 @@ SINE_SAMPLES = 64
 # at 90.8 degrees at the first sample, 64 samples at 125 MS/s cover the range evenly
 SINE_START_DEGREES = 90.8
 
-# The ramp rises through a window of nine steps of 1.2 mV (0.048 LSB) around each ideal transition and jumps
-# from one window to the next, so each clocked transition is bracketed to better than 0.05 LSB where it lies
-# within 0.19 LSB of its ideal place, every code is reached, and the record is 135 samples
-RAMP_FINE_V = 1.2e-3
-RAMP_WINDOW_STEPS = 4
-
-
-def ramp_inputs():
-    """Bench inputs of the ramp's samples, rising."""
-    steps = np.arange(-RAMP_WINDOW_STEPS, RAMP_WINDOW_STEPS + 1) * RAMP_FINE_V
-    return np.round((THRESHOLDS_V[:, None] + steps[None, :]).ravel(), 7)
+# The ramp's transitions are bisected on held inputs after the calibration: each round holds one level a
+# transition, from a bracket of 0.375 LSB either side of its ideal place, and four rounds leave each clocked
+# transition in a bracket of 0.047 LSB
+RAMP_BRACKET_LSB = 0.375
+RAMP_ROUNDS = 4
+# a round's samples: the last sample of the calibration (the short), the top level, then one level a transition
+ROUND_SAMPLES = 17
+ROUND_VECTORS = ["held", "v(clk)", "v(clk_latch)", "v(in_on)", "v(stim)", *(f"v(therm{k})" for k in range(15))]
+ROUND_SIGNALS = ["held", "clk", "clk_latch", "in_on", "diff", *(f"therm{k}" for k in range(15))]
+# the logic's outputs start to move 70 ps after the middle of the clock's falling edge (bridge and d_cosim
+# delays of 10 ps each after the 50 ps half edge), and take 50 ps
+SWITCH_DELAY = 70e-12
 
 
 def sample_time(index, period):
@@ -83,16 +84,11 @@ def held_inputs(inputs, period, first=FIRST_SAMPLE):
     return "pwl(" + " ".join(f"{time:.5e} {value:.6e}" for time, value in points) + ")"
 
 
-def stimulus(kind, period, count):
-    """Source value of the differential bench input, for count figure samples after calibration."""
-    if kind == "sine":
-        first = sample_time(FIRST_SAMPLE, period)
-        phase = SINE_START_DEGREES - 360 * SINE_HZ * first
-        return f"sin(0 {SINE_AMPLITUDE} {SINE_HZ:.6e} 0 0 {phase:.6f})"
-    inputs = ramp_inputs()
-    if inputs.size != count:
-        raise BenchError(f"the ramp holds {inputs.size} samples, not {count}")
-    return held_inputs(inputs, period)
+def stimulus(period):
+    """Source value of the sine's differential bench input, at 90.8 degrees at the first figure sample."""
+    first = sample_time(FIRST_SAMPLE, period)
+    phase = SINE_START_DEGREES - 360 * SINE_HZ * first
+    return f"sin(0 {SINE_AMPLITUDE} {SINE_HZ:.6e} 0 0 {phase:.6f})"
 
 
 def converter_lines(header, netlist, period, source):
@@ -154,6 +150,108 @@ def calibrated_samples(folder, vdd, period, count):
     return found, wave, samples(wave, vdd, FIRST_SAMPLE, count)
 
 
+def bisection_deck(header, netlist, vdd, offset_code, tail_code, period):
+    """Rounds of held levels at the calibration's codes, each starting in calibration and switching to
+    conversion at the fixture's first falling clock edge, as the logic does at cal_done; every transition is
+    bisected on the bench input, and each round is written to round{n}.txt."""
+    switch = CLOCK_FALL + SWITCH_DELAY
+    short = f"pwl(0 {vdd} {switch:.5e} {vdd} {switch + 50e-12:.5e} 0)"
+    lines = ["comtaf ramp: clocked transitions bisected on held inputs after the switch from calibration"]
+    lines += [line if not line.startswith("vdone ") else
+              f"vdone cal_done 0 pwl(0 0 {switch:.5e} 0 {switch + 50e-12:.5e} {vdd})"
+              for line in fixture(header, netlist, vdd, offset_code, tail_code, "pwl(0 0 1 0)", short, period)]
+    lines += [".control", "set num_threads=1", *MODEL_CHECK, "set wr_vecnames", "set wr_singlescale",
+              "save v(hp) v(hn) v(clk) v(clk_latch) v(in_on) v(stim) " + " ".join(f"v(therm{k})" for k in range(15))]
+    bracket = RAMP_BRACKET_LSB * LSB_V
+    for k in range(15):
+        lines += [f"let low{k} = {THRESHOLDS_V[k] - bracket:.7e}", f"let high{k} = {THRESHOLDS_V[k] + bracket:.7e}"]
+
+    # The round's levels: the top transition's middle, then each transition's middle in turn, each applied
+    # just after the strobe of the sample before it, with 50 ps edges. Transition k is decided on sample
+    # k + 2. The rounds are written out one by one, because wrdata takes no variable in its file name.
+    levels = ["middle14", *(f"middle{k}" for k in range(15))]
+    points = [("0", "middle14")]
+    for n, level in enumerate(levels[1:], start=2):
+        moment = strobe_edge(period) + (n - 1) * period + 0.1e-9
+        points += [(f"{moment - 0.05e-9:.5e}", levels[n - 2]), (f"{moment:.5e}", level)]
+    stop = strobe_edge(period) + ROUND_SAMPLES * period + 0.2e-9
+    for number in range(RAMP_ROUNDS):
+        lines += [f"let middle{k} = (low{k} + high{k}) / 2" for k in range(15)]
+        lines.append(f"let wave = vector({2 * len(points)})")
+        for index, (moment, level) in enumerate(points):
+            lines += [f"let wave[{2 * index}] = {moment}", f"let wave[{2 * index + 1}] = {level}"]
+        lines += ["alter @vstimulus[pwl] = wave", f"tran 1n {stop:.5e}", "let held = v(hp) - v(hn)",
+                  f"wrdata round{number}.txt " + " ".join(ROUND_VECTORS)]
+
+        # decisions go into shell variables, because destroy takes the transient's vectors with it
+        for k in range(15):
+            decide = strobe_edge(period) + (k + 2) * period + 3e-9
+            lines += [f"meas tran bit{k} find v(therm{k}) at={decide:.5e}", f"set above{k} = 0",
+                      f"if bit{k} gt {vdd / 2}", f"set above{k} = 1", "end"]
+        lines += ["destroy all"]
+        for k in range(15):
+            lines += [f"let middle{k} = (low{k} + high{k}) / 2", f"if $above{k} eq 1", f"let high{k} = middle{k}",
+                      "else", f"let low{k} = middle{k}", "end"]
+    lines += [f"echo \"transition {k} $&low{k} $&high{k}\"" for k in range(15)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def printed_brackets(text):
+    found = {}
+    for match in re.finditer(r"^transition (\d+) (\S+) (\S+)$", text, re.MULTILINE):
+        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if sorted(found) != list(range(15)):
+        raise BenchError("the bisection printed no bracket for some transition")
+    return np.array([found[k] for k in range(15)])
+
+
+def round_samples(folder, vdd, rounds):
+    """Held input, bench input and word of every sample of every round after the switch."""
+    found = []
+    for number in range(rounds):
+        wave = read_named(folder / f"round{number}.txt", ROUND_VECTORS, ROUND_SIGNALS, "the bisection writes")
+        held, inputs, words, _ = samples(wave, vdd, 1, ROUND_SAMPLES - 1)
+        found.append((held, inputs, words))
+    return found
+
+
+def bisected(rounds, bracket_v=RAMP_BRACKET_LSB * LSB_V):
+    """Final brackets of the bisection, from each round's words: transition k is decided on the round's
+    sample k + 1 after the switch. A transition whose bracket never left one end lies outside it."""
+    low, high = THRESHOLDS_V - bracket_v, THRESHOLDS_V + bracket_v
+    for _, inputs, words in rounds:
+        middles = (low + high) / 2
+        if not np.allclose(inputs[1:], middles, atol=0.2e-3):
+            raise MeasureError("a round's bench inputs are not the middles of its brackets")
+        above = np.array([words[k + 1, k] for k in range(15)]) == 1
+        high = np.where(above, middles, high)
+        low = np.where(above, low, middles)
+    outside = [k for k in range(15) if np.isclose(low[k], THRESHOLDS_V[k] - bracket_v)
+               or np.isclose(high[k], THRESHOLDS_V[k] + bracket_v)]
+    if outside:
+        raise MeasureError(f"transitions {outside} lie outside their brackets of {bracket_v * 1e3:g} mV")
+    return np.column_stack([low, high])
+
+
+def ramp_figures(rounds, codes, brackets):
+    """Figures and notes of the bisection: every sample's code against the held input, and the transitions."""
+    held = np.concatenate([held for held, _, _ in rounds])
+    result = code_error(codes, held)
+    wrong = codes != ideal_codes(held)
+    transitions = brackets.mean(axis=1)
+    errors = (transitions - THRESHOLDS_V) / LSB_V
+    static = linearity(transitions)
+    found = [("worst_error_lsb", result.worst_lsb), ("missing_codes", result.missing_codes),
+             ("samples", codes.size), ("wrong_samples", int(np.count_nonzero(wrong))),
+             ("clocked_dnl_lsb", f"{static.worst_dnl:.4f}"), ("clocked_inl_lsb", f"{static.worst_inl:.4f}"),
+             ("transition_resolution_lsb", f"{np.max(brackets[:, 1] - brackets[:, 0]) / LSB_V:.4f}"),
+             ("worst_transition_error_lsb", f"{np.max(np.abs(errors)):.4f}")]
+    notes = [f"transition {k:2d} (code {k - 1} to {k}) {value * 1e3:+9.3f} mV {error:+7.3f} LSB"
+             for k, (value, error) in enumerate(zip(transitions, errors), start=1)]
+    return found, notes
+
+
 def read_record(path):
     return read_named(path, VECTORS, SIGNALS, "the bench writes")
 
@@ -211,8 +309,8 @@ def replay(folder, words):
     return codes
 
 
-def figures(kind, held, inputs, codes):
-    """Figures and notes of a record."""
+def figures(held, inputs, codes):
+    """Figures and notes of a sine record: each code against an ideal quantizer of the held input."""
     result = code_error(codes, held)
     ideal = ideal_codes(held)
     wrong = codes != ideal
@@ -220,19 +318,33 @@ def figures(kind, held, inputs, codes):
              ("samples", codes.size), ("wrong_samples", int(np.count_nonzero(wrong)))]
     notes = [f"sample {index} held_mv {held[index] * 1e3:+8.3f} input_mv {inputs[index] * 1e3:+8.3f} code "
              f"{codes[index]:2d} ideal {ideal[index]:2d}{' *' if wrong[index] else ''}" for index in range(codes.size)]
-    if kind == "ramp":
-        clocked = clocked_transitions(inputs, codes)
-        static = linearity(clocked.transitions_v)
-        found += [("clocked_dnl_lsb", f"{static.worst_dnl:.4f}"), ("clocked_inl_lsb", f"{static.worst_inl:.4f}"),
-                  ("transition_resolution_lsb", f"{clocked.resolution_lsb:.4f}"),
-                  ("worst_transition_error_lsb", f"{np.max(np.abs(clocked.errors_lsb)):.4f}"),
-                  ("code_inversions", clocked.inversions)]
-        for k, (value, error) in enumerate(zip(clocked.transitions_v, clocked.errors_lsb), start=1):
-            notes.append(f"transition {k:2d} (code {k - 1} to {k}) {value * 1e3:+9.3f} mV {error:+7.3f} LSB")
-        if clocked.inversions:
-            notes.append(f"{clocked.inversions} samples are coded out of order with the bench input, "
-                         "so each transition is taken at its first crossing")
     return found, notes
+
+
+def convert_ramp(folder, header, netlist, vdd, period):
+    """The calibration with the logic, then the bisection at its codes from the switch to conversion."""
+    title = "comtaf ramp: the converter with its logic from reset to cal_done"
+    run(folder, "calibration", calibrated_deck(title, header, netlist, period, "0", 0))
+    calibrated, _ = calibration(folder / "calibration.txt", vdd, period)
+    text = run(folder, "bisection", bisection_deck(header, netlist, vdd, calibrated["offset_trim"],
+                                                   calibrated["tail_trim"], period))
+    rounds = round_samples(folder, vdd, RAMP_ROUNDS)
+    brackets = bisected(rounds)
+    if not np.allclose(brackets, printed_brackets(text), atol=1e-7):
+        raise MeasureError("the words of the rounds do not give the brackets that the bisection printed")
+    codes = replay(folder, np.concatenate([words for _, _, words in rounds]))
+    found, notes = ramp_figures(rounds, codes, brackets)
+    return found + list(calibrated.items()), notes
+
+
+def convert_sine(folder, header, netlist, vdd, period):
+    """The calibration with the logic and the sine in one run."""
+    title = "comtaf sine: the converter with its logic, calibration and then conversion"
+    run(folder, "record", calibrated_deck(title, header, netlist, period, stimulus(period), SINE_SAMPLES))
+    calibrated, wave, (held, inputs, words, strobes) = calibrated_samples(folder, vdd, period, SINE_SAMPLES)
+    found, notes = figures(held, inputs, replay(folder, words))
+    supply_w = average_power(wave.scale, wave["supply"], vdd, strobes[0], strobes[-1])
+    return found + [("analog_power_mw", f"{supply_w * 1e3:.4f}"), *calibrated.items()], notes
 
 
 def main():
@@ -246,19 +358,12 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    count = ramp_inputs().size if args.kind == "ramp" else SINE_SAMPLES
 
     # d_cosim only warns about a missing library and runs on with its outputs at 0
     if not COSIM_LIBRARY.is_file():
         raise BenchError(f"{COSIM_LIBRARY} is missing, run make cosim")
-    title = f"comtaf {args.kind}: the converter with its logic, calibration and then conversion"
-    run(folder, "record", calibrated_deck(title, header, netlist, args.period,
-                                          stimulus(args.kind, args.period, count), count))
-    calibrated, wave, (held, inputs, words, strobes) = calibrated_samples(folder, vdd, args.period, count)
-    codes = replay(folder, words)
-    found, notes = figures(args.kind, held, inputs, codes)
-    supply_w = average_power(wave.scale, wave["supply"], vdd, strobes[0], strobes[-1])
-    found += [("analog_power_mw", f"{supply_w * 1e3:.4f}"), *calibrated.items()]
+    convert = convert_ramp if args.kind == "ramp" else convert_sine
+    found, notes = convert(folder, header, netlist, vdd, args.period)
 
     # nothing is printed until every figure is known, so a failed run leaves no figures behind
     for name, value in found:

@@ -589,7 +589,7 @@ def main():
         before = cpu_seconds()
         title = "comtaf power: the converter with its logic, calibration and then the sine bench's conversion"
         run(folder, "record", convert.calibrated_deck(title, header, netlist, PERIOD,
-                                                      convert.stimulus(KIND, PERIOD, SAMPLES), SAMPLES))
+                                                      convert.stimulus(PERIOD), SAMPLES))
         source, converter_seconds = folder, cpu_seconds() - before
     _, record, (_, _, words, _) = convert.calibrated_samples(source, vdd, PERIOD, SAMPLES)
     values = packed(words)

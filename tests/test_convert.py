@@ -103,44 +103,12 @@ def pwl_points(text):
     return numbers[0::2], numbers[1::2]
 
 
-# ramp and stimulus
-
-
-def test_ramp_brackets_every_transition_finely():
-    inputs = convert.ramp_inputs()
-    assert inputs.size == 135
-    assert np.all(np.diff(inputs) > 0)
-    assert inputs[0] == pytest.approx(-0.1798, abs=1e-9) and inputs[-1] == pytest.approx(0.1798, abs=1e-9)
-    assert np.max(np.diff(inputs)) == pytest.approx(15.4e-3, abs=1e-9)
-    for threshold in THRESHOLDS_V:
-        near = inputs[np.abs(inputs - threshold) <= 12.5e-3]
-        assert near == pytest.approx(threshold + np.arange(-4, 5) * 1.2e-3, abs=1e-9)
-
-
-@pytest.mark.parametrize("period", [8e-9, 5e-9])
-def test_ramp_stimulus_reaches_each_input_at_its_sample(period):
-    inputs = convert.ramp_inputs()
-    times, values = pwl_points(convert.stimulus("ramp", period, inputs.size))
-    assert np.all(np.diff(times) > 0)
-
-    # the first input through the calibration, each input at its own hold instant, the clock falling half a
-    # period into each cycle
-    assert times[0] == 0 and values[0] == pytest.approx(inputs[0], abs=1e-12)
-    calibration = (np.arange(FIRST) + 0.5) * period + convert.HOLD_DELAY
-    assert np.interp(calibration, times, values) == pytest.approx(np.full(FIRST, inputs[0]), abs=1e-12)
-    expected = (FIRST + np.arange(inputs.size) + 0.5) * period + convert.HOLD_DELAY
-    assert times[1:] == pytest.approx(expected, abs=1e-13)
-    assert values[1:] == pytest.approx(inputs, abs=1e-9)
-
-
-def test_ramp_stimulus_of_another_length_fails():
-    with pytest.raises(BenchError, match="the ramp holds 135 samples, not 64"):
-        convert.stimulus("ramp", PERIOD, 64)
+# stimulus
 
 
 @pytest.mark.parametrize("period", [8e-9, 5e-9])
 def test_sine_stimulus_phase_at_the_first_sample(period):
-    match = re.fullmatch(r"sin\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", convert.stimulus("sine", period, 64))
+    match = re.fullmatch(r"sin\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", convert.stimulus(period))
     assert match
     offset, amplitude, frequency, delay, damping, phase = (float(value) for value in match.groups())
     assert (offset, delay, damping) == (0, 0, 0)
@@ -315,74 +283,18 @@ def test_replay_without_icarus_fails(tmp_path, monkeypatch, missing, kept):
 # figures
 
 
-@pytest.mark.parametrize("bow_mv, narrow, wide, gain", [(1, 2, 11, 1.0), (-1, 11, 2, 1.04)])
-def test_ramp_gives_the_planted_transitions(bow_mv, narrow, wide, gain):
-    planted_mv = np.zeros(15)
-    planted_mv[3:8] = bow_mv * np.array([2, 4, 6, 4, 2])
-    thresholds = THRESHOLDS_V + planted_mv * 1e-3
-
-    # brackets 3 and 5 mV wide around two transitions
-    inputs = RAMP
-    for k, gap in ((narrow, 1), (wide, 2)):
-        inputs = inputs[np.abs(inputs - thresholds[k]) > gap * 1e-3]
-    codes = np.searchsorted(thresholds, inputs, side="left")
-
-    # the transitions are referred to the bench input, whatever the track-and-hold's gain
-    found, notes = convert.figures("ramp", gain * inputs, inputs, codes)
-    figures, transitions = as_numbers(found), transitions_in(notes)
-    assert figures["clocked_inl_lsb"] == pytest.approx(0.24, abs=1e-4)
-    assert figures["clocked_dnl_lsb"] == pytest.approx(0.08, abs=1e-4)
-    assert figures["transition_resolution_lsb"] == pytest.approx(0.2, abs=1e-4)
-    assert figures["worst_transition_error_lsb"] == pytest.approx(0.24, abs=1e-4)
-    assert figures["code_inversions"] == 0
-    assert sorted(transitions) == list(range(1, 16))
-    for k in range(1, 16):
-        assert transitions[k][0] == pytest.approx((k - 8) * 25 + planted_mv[k - 1], abs=1e-3)
-        assert transitions[k][1] == pytest.approx(planted_mv[k - 1] / 25, abs=1e-3)
-
-    # code errors are taken against the held input, where each planted millivolt puts one sample a code off
-    wrong = 18 if gain == 1.0 else np.count_nonzero(ideal_codes(gain * inputs) != codes)
-    assert gain == 1.0 or wrong > 18
-    assert figures["samples"] == inputs.size
-    assert figures["worst_error_lsb"] == 1
-    assert figures["wrong_samples"] == wrong
-    assert figures["missing_codes"] == 0
-    assert sum(note.endswith(" *") for note in notes) == wrong
-
-
-@pytest.mark.parametrize("error", [1, 2])
-def test_ramp_with_a_wrong_code(error):
-    codes = ideal_codes(RAMP)
-    spike = np.flatnonzero(np.isclose(RAMP, 0.0105))[0]
-    codes[spike] += error
-    found, notes = convert.figures("ramp", RAMP, RAMP, codes)
-    figures, transitions = as_numbers(found), transitions_in(notes)
-    assert figures["worst_error_lsb"] == error
-    assert figures["wrong_samples"] == 1
-    assert figures["code_inversions"] == 1
-    assert any("out of order" in note for note in notes)
-    for k in range(9, 9 + error):
-        assert transitions[k][0] == pytest.approx(10.0, abs=1e-3)
-
-
-def test_ramp_that_never_reaches_the_top_code_fails():
-    with pytest.raises(MeasureError, match="code 15 is never reached"):
-        convert.figures("ramp", RAMP, RAMP, np.minimum(ideal_codes(RAMP), 14))
-
-
 @pytest.mark.parametrize("planted, worst", [({}, 0), ({4: 1}, 1), ({4: 2, 40: -1}, 2), ({4: -1, 40: 2}, 2)])
 def test_sine_code_errors_against_the_held_input(planted, worst):
     held = sine_samples()
     codes = ideal_codes(held)
     for index, error in planted.items():
         codes[index] += error
-    found, notes = convert.figures("sine", held, held / GAIN, codes)
+    found, notes = convert.figures(held, held / GAIN, codes)
     figures = as_numbers(found)
     assert figures["worst_error_lsb"] == worst
     assert figures["wrong_samples"] == len(planted)
     assert figures["samples"] == 64
     assert figures["missing_codes"] == 0
-    assert "clocked_inl_lsb" not in figures and transitions_in(notes) == {}
     assert [index for index, note in enumerate(notes) if note.endswith(" *")] == sorted(planted)
 
 
@@ -390,39 +302,104 @@ def test_sine_with_a_missing_code():
     held = sine_samples()
     codes = ideal_codes(held)
     codes[codes == 6] = 7
-    figures = as_numbers(convert.figures("sine", held, held, codes)[0])
+    figures = as_numbers(convert.figures(held, held, codes)[0])
     assert figures["missing_codes"] == 1
     assert figures["worst_error_lsb"] == 1
 
 
-# end to end without ngspice
+# bisection of the clocked transitions
 
 
-def test_ramp_record_through_the_replay(tmp_path):
-    inputs = convert.ramp_inputs()
+def bisection_rounds(planted, gain=GAIN, rounds=convert.RAMP_ROUNDS, noise=None):
+    """Rounds of a converter whose transitions lie at planted, each round's levels the middles of its brackets."""
+    bracket = convert.RAMP_BRACKET_LSB * 0.025
+    low, high = THRESHOLDS_V - bracket, THRESHOLDS_V + bracket
+    found = []
+    for _ in range(rounds):
+        middles = (low + high) / 2
+        inputs = np.concatenate([[middles[14]], middles])
+        codes = np.searchsorted(planted, inputs, side="left")
+        words = thermometer(codes)
+        found.append((gain * inputs + PEDESTAL, inputs, words))
+        above = np.array([words[k + 1, k] for k in range(15)]) == 1
+        high, low = np.where(above, middles, high), np.where(above, low, middles)
+    return found
 
-    # each transition planted midway between two fine steps of its window, so its bracket is exact
-    planted = THRESHOLDS_V + (np.arange(15) % 8 - 3.5) * 1.2e-3
-    codes = np.searchsorted(planted, inputs, side="left")
-    words = thermometer(codes)
-    for row in words[::3]:
-        top = np.count_nonzero(row)
-        if 1 < top < 15:
-            row[[top - 2, top]] = 0, 1
 
-    held, sampled, bits, _ = read_samples(tmp_path, record(inputs, words)[1], count=inputs.size)
-    replayed = convert.replay(tmp_path, bits)
-    assert np.array_equal(replayed, codes)
+@pytest.mark.parametrize("shift_mv", [np.zeros(15), np.linspace(-8, 8, 15), -np.linspace(-8, 8, 15)])
+def test_bisection_brackets_each_transition(shift_mv):
+    planted = THRESHOLDS_V + shift_mv * 1e-3
+    brackets = convert.bisected(bisection_rounds(planted))
+    # bit k is 1 above its transition, so a level exactly on it counts as below
+    assert np.all(brackets[:, 0] <= planted) and np.all(planted < brackets[:, 1])
+    assert brackets[:, 1] - brackets[:, 0] == pytest.approx(np.full(15, 0.75 * 0.025 / 16), abs=1e-12)
 
-    found, notes = convert.figures("ramp", held, sampled, replayed)
+
+@pytest.mark.parametrize("transition, shift_mv", [(3, 9.5), (11, -9.5)])
+def test_transition_outside_its_bracket_fails(transition, shift_mv):
+    planted = THRESHOLDS_V.copy()
+    planted[transition] += shift_mv * 1e-3
+    with pytest.raises(MeasureError, match=rf"transitions \[{transition}\] lie outside their brackets"):
+        convert.bisected(bisection_rounds(planted))
+
+
+def test_round_whose_levels_are_not_the_middles_fails():
+    rounds = bisection_rounds(THRESHOLDS_V)
+    held, inputs, words = rounds[2]
+    rounds[2] = (held, inputs + np.where(np.arange(16) == 5, 1e-3, 0), words)
+    with pytest.raises(MeasureError, match="not the middles"):
+        convert.bisected(rounds)
+
+
+@pytest.mark.parametrize("bow_mv, gain", [(1, 1.0), (-1, GAIN)])
+def test_ramp_figures_of_planted_transitions(bow_mv, gain):
+    planted_mv = np.full(15, 0.1)
+    planted_mv[3:8] += bow_mv * np.array([1.5, 3, 4.5, 3, 1.5])
+    planted = THRESHOLDS_V + planted_mv * 1e-3
+    rounds = bisection_rounds(planted, gain)
+    brackets = convert.bisected(rounds)
+    codes = np.concatenate([np.searchsorted(planted, inputs, side="left") for _, inputs, _ in rounds])
+    found, notes = convert.ramp_figures(rounds, codes, brackets)
     figures, transitions = as_numbers(found), transitions_in(notes)
-    assert figures["samples"] == 135
-    assert figures["transition_resolution_lsb"] == pytest.approx(0.048, abs=1e-4)
-    assert figures["code_inversions"] == 0
-    assert figures["missing_codes"] == 0
-    assert figures["worst_error_lsb"] == 1
-    assert figures["wrong_samples"] == np.count_nonzero(ideal_codes(GAIN * inputs + PEDESTAL) != codes)
-    assert [transitions[k][0] for k in range(1, 16)] == pytest.approx(planted * 1e3, abs=1e-3)
+
+    # each bracket's middle is within half its width, 0.0234 LSB, of the planted transition
+    assert figures["transition_resolution_lsb"] == pytest.approx(0.0469, abs=1e-4)
+    assert [transitions[k][0] for k in range(1, 16)] == pytest.approx(planted * 1e3, abs=0.586)
+    assert figures["worst_transition_error_lsb"] == pytest.approx(abs(4.5 * bow_mv + 0.1) / 25, abs=0.0235)
+    assert figures["clocked_inl_lsb"] == pytest.approx(0.18, abs=0.047)
+    assert figures["samples"] == 64 and figures["missing_codes"] == 0
+    assert figures["worst_error_lsb"] <= 1
+
+
+def test_ramp_figures_count_a_wrong_code():
+    rounds = bisection_rounds(THRESHOLDS_V, gain=1.0)
+    codes = np.concatenate([np.searchsorted(THRESHOLDS_V, inputs, side="left") for _, inputs, _ in rounds])
+    codes[20] += 2
+    found, _ = convert.ramp_figures(rounds, codes, convert.bisected(rounds))
+    figures = as_numbers(found)
+    assert figures["worst_error_lsb"] == 2 and figures["wrong_samples"] >= 1
+
+
+def test_printed_brackets():
+    text = "".join(f"transition {k} {k * 1e-3:.6e} {(k + 0.5) * 1e-3:.6e}\n" for k in range(15))
+    assert convert.printed_brackets(text)[4] == pytest.approx([4e-3, 4.5e-3])
+    with pytest.raises(BenchError, match="no bracket for some transition"):
+        convert.printed_brackets(text.replace("transition 9 ", "transition 90 "))
+
+
+def test_bisection_deck_switches_from_calibration_at_the_first_fall():
+    text = convert.bisection_deck("/header.spice", str(ROOT / "circuits" / "comtaf_core.spice"), VDD, 31, 13, PERIOD)
+    lines = text.splitlines()
+    switch = 0.3e-9 + convert.SWITCH_DELAY
+    assert f"vshortmode shortmode 0 pwl(0 {VDD} {switch:.5e} {VDD} {switch + 50e-12:.5e} 0)" in lines
+    assert f"vdone cal_done 0 pwl(0 0 {switch:.5e} 0 {switch + 50e-12:.5e} {VDD})" in lines
+    assert "voff0 off0 0 1.8" in lines and "voff5 off5 0 0.0" in lines and "vtail2 tail2 0 1.8" in lines
+    assert sum(line.startswith("tran ") for line in lines) == convert.RAMP_ROUNDS
+    assert [line.split()[1] for line in lines if line.startswith("wrdata ")] == [f"round{n}.txt" for n in range(4)]
+
+    # transition 0 decided 3 ns after the strobe of sample 2, transition 14 after that of sample 16
+    assert f"meas tran bit0 find v(therm0) at={0.3e-9 + PERIOD / 2 + 2 * PERIOD + 3e-9:.5e}" in lines
+    assert f"meas tran bit14 find v(therm14) at={0.3e-9 + PERIOD / 2 + 16 * PERIOD + 3e-9:.5e}" in lines
 
 
 # command line

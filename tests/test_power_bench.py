@@ -246,7 +246,7 @@ def record_text(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in LEAF_FILES))
     return power.convert.calibrated_deck("title", str(header), str(netlist), power.PERIOD,
-                                         power.convert.stimulus(power.KIND, power.PERIOD, power.SAMPLES), power.SAMPLES)
+                                         power.convert.stimulus(power.PERIOD), power.SAMPLES)
 
 
 def test_record_deck_writes_the_ibias_branch(tmp_path):
