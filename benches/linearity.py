@@ -33,8 +33,13 @@ SWEEP_TOP = (0.12, 0.24, 0.001)
 BISECTION_ROUNDS = 6
 BRACKET_V = 0.02
 CLOCK_FALL = 0.3e-9
-# each bisection round runs to this long after the strobe, when the latches have decided
+# each bisection round runs to this long after its last strobe, when the latches have decided
 DECISION_WAIT = 3e-9
+# A round holds its input for two strobes before the one it decides on, so the latches, the drains and the
+# comparator gates are in the state the converter reaches after a few samples of one level. Deciding on the
+# first strobe from the operating point read thresholds up to 2.5 mV away at ss, 125 C, 1.62 V with passives
+# high, and put the search two tail codes below the calibration there.
+SETTLING_STROBES = 2
 TAIL_CODES_APART = 3
 SLOPE_STEP_V = 0.001
 TYPICAL_HOLD_GAIN = 1.04
@@ -222,7 +227,7 @@ def comparator_deck(header, netlist, vdd, offset_code, tail_code, centres, perio
                   f"alter vshiftp{k} dc = $&half{k}", f"alter vshiftn{k} dc = $&half{k}"]
 
     # results go into shell variables, because destroy takes the transient's vectors with it
-    lines += [f"tran 1n {strobe_edge(period) + DECISION_WAIT:.4e}"]
+    lines += [f"tran 1n {strobe_edge(period) + SETTLING_STROBES * period + DECISION_WAIT:.4e}"]
     for k in range(15):
         lines += [f"let qend{k} = v(therm{k})[length(v(therm{k})) - 1]", f"set decided{k} = 0",
                   f"if qend{k} gt {vdd / 2}", f"set decided{k} = 1", "end"]
