@@ -17,7 +17,7 @@ from linearity import BenchError  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.linearity import linearity  # noqa: E402
 from measure.quantizer import LSB_V  # noqa: E402
-from measure.spectrum import COHERENT_SAMPLES, enob_fft  # noqa: E402
+from measure.spectrum import COHERENT_SAMPLES, enob_fft, enob_full_scale, level_dbfs  # noqa: E402
 
 # drift can move the top transition by several LSB: eleven rounds take a bracket of four LSB either side
 # down to 0.05 mV
@@ -35,11 +35,14 @@ def enob_against_frequency(folder, binary, parameters, period):
                                           [f"+sine_cycles={cycles}", f"+samples={COHERENT_SAMPLES}",
                                            f"+amplitude={model.SINE_AMPLITUDE}"])
         dynamic = enob_fft(codes, cycles)
-        rows.append((cycles / COHERENT_SAMPLES / period, dynamic.enob, dynamic.sinad_db, found["tail_trim"]))
-    lines = [f"ENOB against input frequency, {1e-6 / period:.0f} MS/s, {model.SINE_AMPLITUDE} V amplitude, "
-             f"{COHERENT_SAMPLES} samples, parameters {parameters}"]
-    lines += [f"{frequency / 1e6:8.2f} MHz  ENOB {enob:.3f}  SINAD {sinad:.2f} dB  tail {tail}"
-              for frequency, enob, sinad, tail in rows]
+        full_scale = enob_full_scale(codes, cycles / COHERENT_SAMPLES)
+        rows.append((cycles / COHERENT_SAMPLES / period, dynamic.enob, dynamic.sinad_db, full_scale.enob,
+                     found["tail_trim"]))
+    lines = [f"ENOB against input frequency, {1e-6 / period:.0f} MS/s, {model.SINE_AMPLITUDE} V amplitude "
+             f"({level_dbfs(model.SINE_AMPLITUDE):+.3f} dBFS), {COHERENT_SAMPLES} samples, parameters {parameters}; "
+             "ENOB from the FFT, then from a sine fit referred to the full scale"]
+    lines += [f"{frequency / 1e6:8.2f} MHz  ENOB {enob:.3f}  SINAD {sinad:.2f} dB  full-scale ENOB {full:.3f}  tail {tail}"
+              for frequency, enob, sinad, full, tail in rows]
     return lines
 
 

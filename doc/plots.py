@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.spectrum import COHERENT_CYCLES, enob_fft  # noqa: E402
+from measure.spectrum import COHERENT_CYCLES, COHERENT_SAMPLES, enob_fft, enob_full_scale  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SIZE = (6.0, 3.2)
@@ -39,6 +39,10 @@ def spectrum(run, out):
         raise PlotError(f"{path}: no such file")
     codes = np.loadtxt(path, dtype=str, ndmin=2)[:, 1].astype(int)
     dynamic = enob_fft(codes, COHERENT_CYCLES)
+    full_scale = enob_full_scale(codes, COHERENT_CYCLES / COHERENT_SAMPLES)
+    level = re.search(r"^input_level_dbfs = (\S+)$", command_log(run, "tt"), re.MULTILINE)
+    if not level:
+        raise PlotError("the model bench at tt printed no input level")
     x = (codes - 7.5) / 8
     power = np.abs(np.fft.rfft(x)) ** 2
     power_db = 10 * np.log10(power / power.max() + 1e-20)
@@ -49,7 +53,8 @@ def spectrum(run, out):
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power (dBc)")
     axes.set_ylim(-90, 5)
-    axes.set_title(f"Model at tt, {codes.size} samples, 55 MHz: ENOB {dynamic.enob:.2f}", fontsize=10)
+    axes.set_title(f"Model at tt, {codes.size} samples, 55 MHz at {float(level.group(1)):.2f} dBFS: "
+                   f"ENOB {dynamic.enob:.2f} (FFT), {full_scale.enob:.2f} (sine fit, full scale)", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "model_spectrum.png")

@@ -6,10 +6,11 @@ from math import gcd
 import numpy as np
 
 from .errors import MeasureError, code_array
-from .quantizer import LSB_V
+from .quantizer import BITS, CODES, LSB_V
 
 COHERENT_SAMPLES = 4096
 COHERENT_CYCLES = 1801
+FULL_SCALE_VPP = CODES * LSB_V
 
 
 @dataclass(frozen=True)
@@ -51,11 +52,8 @@ def enob_fft(codes, cycles=COHERENT_CYCLES):
     return _result(signal, power.sum() - signal, np.sqrt(2 * signal))
 
 
-def enob_sine_fit(codes, frequency_ratio, iterations=50):
-    """ENOB from a four-parameter sine fit, for short records that need not be coherent.
-
-    frequency_ratio is the expected f_in / fs and seeds the fit.
-    """
+def _fit_sine(codes, frequency_ratio, iterations):
+    """Four-parameter least-squares sine fit (IEEE 1241): the record in volts, its fit and its amplitude."""
     x = _volts(codes)
     n = x.size
     if n < 16:
@@ -86,4 +84,43 @@ def enob_sine_fit(codes, frequency_ratio, iterations=50):
     amplitude = np.hypot(a, b)
     if amplitude < LSB_V:
         raise MeasureError(f"fitted amplitude {amplitude * 1e3:.2f} mV is under one LSB, so the record holds no sine")
+    return x, fit, amplitude
+
+
+def enob_sine_fit(codes, frequency_ratio, iterations=50):
+    """ENOB from a four-parameter sine fit, for short records that need not be coherent.
+
+    frequency_ratio is the expected f_in / fs and seeds the fit. The SINAD is against the fitted sine's
+    own power, as an FFT gives it.
+    """
+    x, fit, amplitude = _fit_sine(codes, frequency_ratio, iterations)
     return _result(amplitude ** 2 / 2, np.mean((x - fit) ** 2), amplitude)
+
+
+@dataclass(frozen=True)
+class FullScale:
+    enob: float
+    noise_v: float
+    amplitude_v: float
+    level_dbfs: float
+
+
+def enob_full_scale(codes, frequency_ratio, iterations=50):
+    """ENOB of IEEE 1241: the sine fit's rms residual against an ideal quantizer's over the full scale.
+
+    Unlike the FFT's ENOB, this one does not rise when the record's amplitude falls, because the noise is
+    referred to the full scale and not to the signal. level_dbfs is the fitted amplitude's.
+    """
+    x, fit, amplitude = _fit_sine(codes, frequency_ratio, iterations)
+    noise = float(np.sqrt(np.mean((x - fit) ** 2)))
+    if noise <= 0:
+        raise MeasureError("record matches its fit exactly, so the ENOB is unbounded")
+    ideal = FULL_SCALE_VPP / CODES / np.sqrt(12)
+    return FullScale(float(BITS - np.log2(noise / ideal)), noise, float(amplitude), level_dbfs(amplitude))
+
+
+def level_dbfs(amplitude_v):
+    """A sine's level against the full-scale sine of FULL_SCALE_VPP."""
+    if not amplitude_v > 0:
+        raise MeasureError(f"amplitude {amplitude_v} V has no level")
+    return float(20 * np.log10(2 * amplitude_v / FULL_SCALE_VPP))

@@ -100,12 +100,13 @@ module comtaf_adc_model #(
         return entry[AT_NOISE + k];
     endfunction
 
-    // Threshold of comparator k in the held domain, with the bench-only
-    // overdrive scale and pair offset given explicitly
     // Held input that moves comparator k's differential by change from its
     // transition, on the parabola d = slope * u + curvature * u^2 / 2. Far
-    // trials of the searches reach past the parabola's top; there the root is
-    // clamped, which keeps its sign, all that such a trial needs.
+    // trials of the searches head for the parabola's top, where the root's
+    // sensitivity grows without bound, and past it there is no root. We clamp
+    // where the parabola's slope has fallen to half its value at the
+    // transition, before the top, which keeps the root finite and keeps its
+    // sign, all that such a trial needs.
     function automatic real input_change(input int k, input int tail, input int centre, input real change);
         real s, reach;
         s = slope(k, tail, centre);
@@ -114,6 +115,8 @@ module comtaf_adc_model #(
         return 2.0 * change / (s + $sqrt(reach));
     endfunction
 
+    // Threshold of comparator k in the held domain, with the bench-only
+    // overdrive scale and pair offset given explicitly
     function automatic real threshold_at(input int k, input int offset, input int tail,
                                          input int centre, input real scale, input real shift);
         return scale * overdrive(tail, centre) * tap(k, tail, centre)
@@ -404,6 +407,27 @@ module comtaf_adc_model #(
         held = cal_short === 1'b1 ? hold_short : hold_gain * tracked + hold_zero;
     end
 
+    // Trims forced once calibration ends (+offset_after=N, +tail_after=N), as
+    // if the DACs were driven from outside, to compare the model at another
+    // calibration's codes
+    int offset_forced = -1;
+    int tail_forced   = -1;
+
+    initial begin
+        void'($value$plusargs("offset_after=%d", offset_forced));
+        void'($value$plusargs("tail_after=%d", tail_forced));
+        if (offset_forced >= OFFSETS || tail_forced >= TAILS)
+            $fatal(1, "comtaf_adc_model: forced trims %0d and %0d are out of range", offset_forced, tail_forced);
+    end
+
+    function automatic int offset_code();
+        return cal_done === 1'b1 && offset_forced >= 0 ? offset_forced : int'(offset_trim);
+    endfunction
+
+    function automatic int tail_code();
+        return cal_done === 1'b1 && tail_forced >= 0 ? tail_forced : int'(tail_trim);
+    endfunction
+
     // Drain settling: each change of the trims or of the centre state leaves
     // a residue on every threshold that decays with drain_tau
     real     residue [COMPARATORS];
@@ -422,13 +446,13 @@ module comtaf_adc_model #(
         for (int k = 0; k < COMPARATORS; k++) begin
             if (trims_known)
                 residue[k] = target(k, offset_before, tail_before, centre_before) + residue[k] * decay
-                           - target(k, offset_trim, tail_trim, cal_done);
+                           - target(k, offset_code(), tail_code(), cal_done);
             else
                 residue[k] = 0.0;
         end
         change_time   = $realtime;
-        offset_before = offset_trim;
-        tail_before   = tail_trim;
+        offset_before = offset_code();
+        tail_before   = tail_code();
         centre_before = cal_done;
         trims_known   = 1'b1;
     endfunction
@@ -470,7 +494,7 @@ module comtaf_adc_model #(
             decay = $exp(-($realtime - change_time) / drain_tau_ns);
             for (int k = 0; k < COMPARATORS; k++) begin
                 noise_draw = noise_scale == 0.0 ? 0.0 : noise_scale * noise(k) * gaussian();
-                decision[k] = x + noise_draw > target(k, offset_trim, tail_trim, cal_done) + residue[k] * decay;
+                decision[k] = x + noise_draw > target(k, offset_code(), tail_code(), cal_done) + residue[k] * decay;
             end
         end
         therm <= #(LATCH_DELAY) decision ^ therm_flip;

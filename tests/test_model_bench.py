@@ -1,5 +1,6 @@
 """The model bench's readings of its block runs, its bisection brackets and its parameter file."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -139,3 +140,86 @@ def test_bracket_bounds_take_the_far_end():
     bounds = model.bracket_bounds(low, high, values)
     assert bounds[0] == pytest.approx(0.0006 / 0.025)
     assert bounds[3] == pytest.approx(0.0009 / 0.025)
+
+
+def network_text(drop=None, level=1.5):
+    lines = []
+    for n, node in enumerate(model.NODES):
+        if node == drop:
+            continue
+        lines.append(f"level {node} {level + n * 0.01:.5e}")
+        lines.append(f"admittance {node} {1 / (200 + 40 * n):.6e} {2 * np.pi * model.NETWORK_HZ * (100 + n) * 1e-15:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_network_values_give_each_node_its_source():
+    network = model.network_values(network_text())
+    assert sorted(network) == sorted(model.NODES)
+    level, resistance, capacitance = network["tp3"]
+    n = model.NODES.index("tp3")
+    assert level == pytest.approx(1.5 + n * 0.01)
+    assert resistance == pytest.approx(200 + 40 * n)
+    assert capacitance == pytest.approx((100 + n) * 1e-15)
+
+
+def test_network_values_need_every_node_and_a_plausible_source():
+    with pytest.raises(BenchError, match="no level or admittance"):
+        model.network_values(network_text(drop="tn6"))
+    with pytest.raises(BenchError, match="implausible"):
+        model.network_values(network_text(level=-0.2))
+    with pytest.raises(BenchError, match="implausible"):
+        model.network_values(re.sub(r"^admittance dn (\S+)", r"admittance dn -\1", network_text(), flags=re.M))
+
+
+def test_comparator_block_wires_every_comparator_as_designed(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    network = model.network_values(network_text())
+    deck = model.comparator_block_deck("header.spice", netlist, 1.8, network, model.wire_loads(), 8e-9)
+    for k, (inp, inn) in enumerate(model.INPUTS):
+        assert (f"xcmp{k} shifted{k}_p shifted{k}_n clk_sample clk_sample_b clk_latch q{k} vdd vss "
+                "comtaf_comparator") in deck
+        assert f"vshiftp{k} shifted{k}_p {inp} dc 0" in deck and f"vshiftn{k} {inn} shifted{k}_n dc 0" in deck
+
+        # each shift starts from the levels of its comparator's two nodes
+        centre = network[inp][0] - network[inn][0]
+        assert f"let half{k} = ({-centre:.7e} + (low{k} + high{k}) / 2) / 2" in deck
+    assert "rcore_dp level_dp dp" in deck and "cwire_dp dp vss 40f" in deck
+    assert "xth" not in deck and "xcore" not in deck
+
+
+def test_hold_fixture_keeps_the_core_and_drops_the_comparators(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    lines = model.hold_fixture("header.spice", netlist, 1.8, 32, 16, "dc 0", "0")
+    names = [line.split()[0].lower() for line in lines]
+    assert "xth" in names and "xcore" in names and "xclk" in names
+    assert not [name for name in names if name.startswith(("xcmp", "vshift", "xbq"))]
+
+
+def test_wire_loads_cover_the_drains_and_taps():
+    loads = model.wire_loads()
+    assert loads["dp"] == "40f" and loads["tn7"] == "10f"
+    assert set(loads) <= set(model.NODES)
+
+
+def test_each_transition_follows_the_one_below_it_or_its_own():
+    middles = (np.arange(15) - 7) * 0.025
+    levels = model.round_levels(middles)
+    samples = model.round_samples()
+    assert len(levels) == 15 + len(model.SEGMENTS)
+    for k in range(15):
+        assert levels[samples[k]] == middles[k]
+        first = any(k == first for first, _ in model.SEGMENTS)
+        assert levels[samples[k] - 1] == middles[k if first else k - 1]
+
+
+def test_agreement_segments_cover_every_transition_once(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    covered = []
+    for first, last in model.SEGMENTS:
+        deck = model.agreement_deck("header.spice", netlist, 1.8, 32, 13, model.THRESHOLDS_V, 8e-9, first, last)
+        covered += [int(k) for k in re.findall(r'^echo "transition (\d+) ', deck, re.MULTILINE)]
+        assert f"let wave[1] = middle{first}" in deck
+    assert covered == list(range(15))

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import LSB_V, MeasureError, enob_fft, enob_sine_fit, ideal_codes, sine_samples
+from measure.spectrum import enob_full_scale, level_dbfs
 
 PHASES = [0.0, 0.4, 1.3, 2.2, 3.7, 5.1]
 INDEX = np.arange(4096)
@@ -77,3 +78,57 @@ def test_bad_fft_record_fails(codes, cycles, message):
 def test_bad_fit_record_fails(codes, ratio, message):
     with pytest.raises(MeasureError, match=message):
         enob_sine_fit(codes, ratio)
+
+
+# Full-scale ENOB of a sine fit (IEEE 1241)
+
+def spread_codes(quantize, amplitude):
+    """1801 cycles in 4096 samples visit 4096 evenly spread phases, so the quantization error is close to
+    uniform and its rms is a step over the square root of 12."""
+    return quantize(amplitude * np.sin(2 * np.pi * 1801 / 4096 * INDEX + 0.4))
+
+
+def test_full_scale_enob_of_an_ideal_quantizer_is_four_bits():
+    result = enob_full_scale(spread_codes(ideal_codes, 0.19), 1801 / 4096)
+    assert result.enob == pytest.approx(4.0, abs=0.12)
+    assert result.noise_v == pytest.approx(LSB_V / np.sqrt(12), rel=0.08)
+
+
+def test_full_scale_enob_of_a_three_bit_quantizer_is_three_bits():
+    # a factor of 2 in the noise or a sign swapped in the formula moves this by a bit or two
+    assert enob_full_scale(spread_codes(three_bit_codes, 0.19), 1801 / 4096).enob == pytest.approx(3.0, abs=0.12)
+
+
+def test_half_amplitude_keeps_the_full_scale_enob_where_the_fft_loses_a_bit():
+    codes = spread_codes(ideal_codes, 0.095)
+    assert enob_full_scale(codes, 1801 / 4096).enob == pytest.approx(4.0, abs=0.15)
+    assert enob_fft(codes).enob == pytest.approx(3.0, abs=0.2)
+
+
+@pytest.mark.parametrize("amplitude, level", [(0.2, 0.0), (0.1, -6.0206), (0.4, 6.0206), (0.199, -0.0435)])
+def test_level_against_full_scale(amplitude, level):
+    assert level_dbfs(amplitude) == pytest.approx(level, abs=1e-3)
+
+
+def test_full_scale_level_is_the_fitted_amplitude():
+    result = enob_full_scale(ideal_codes(coherent_sine(0.4, amplitude=0.1)), 1801 / 4096)
+    assert result.amplitude_v == pytest.approx(0.1, rel=0.05)
+    assert result.level_dbfs == pytest.approx(-6.0, abs=0.5)
+
+
+@pytest.mark.parametrize("codes, ratio, message", [
+    (np.random.default_rng(3).integers(0, 16, 4096), 1801 / 4096, "under one LSB|drifted|converge"),
+    (np.full(4096, 7), 1801 / 4096, "under one LSB"),
+    (np.append(ideal_codes(coherent_sine(0.4))[:4095], 16), 1801 / 4096, "integers 0 to 15"),
+    (ideal_codes(coherent_sine(0.4))[:12], 1801 / 4096, "too short"),
+    (ideal_codes(coherent_sine(0.4)), 0.55, "between 0 and 0.5"),
+])
+def test_garbled_full_scale_record_fails(codes, ratio, message):
+    with pytest.raises(MeasureError, match=message):
+        enob_full_scale(codes, ratio)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -0.1, float("nan")])
+def test_level_of_no_sine_fails(amplitude):
+    with pytest.raises(MeasureError, match="no level"):
+        level_dbfs(amplitude)
