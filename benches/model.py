@@ -610,7 +610,8 @@ def agreement(folder, header, netlist, vdd, period, model_values, model_codes, c
     _, outside = bracketed(low, high, model_values, AGREEMENT_BRACKET_V)
     bounds = bracket_bounds(low, high, model_values)
     forced_bounds = bracket_bounds(low, high, forced_values)
-    notes = [f"calibration codes: model offset {model_codes[0]}, tail {model_codes[1]}; transistors offset "
+    notes = [f"calibration codes: model offset {model_codes[0]}, tail {model_codes[1]} (without noise, as in its "
+             f"bisection); transistors offset "
              f"{codes[0]}, tail {codes[1]}, cal_done {calibration['cal_cycles']} cycles after reset, "
              f"cal_error {calibration['cal_error']}"]
     for k in range(15):
@@ -677,7 +678,8 @@ def main():
     # the model's own transitions, as the agreement bisects them, give its static figures at every corner
     model_values, model_codes = model_transitions(folder, binary, parameters, args.period)
     static = linearity(model_values)
-    found += [("dnl_lsb", f"{static.worst_dnl:.4f}"), ("inl_lsb", f"{static.worst_inl:.4f}")]
+    found += [("dnl_lsb", f"{static.worst_dnl:.4f}"), ("inl_lsb", f"{static.worst_inl:.4f}"),
+              ("bisection_offset_trim", model_codes[0]), ("bisection_tail_trim", model_codes[1])]
     notes += [f"model transition {k + 1:2d}: {value * 1e3:+9.3f} mV, INL {inl:+.3f} LSB"
               for k, (value, inl) in enumerate(zip(model_values, static.inl))]
     notes.append("model DNL of codes 1 to 14: " + " ".join(f"{value:+.3f}" for value in static.dnl))
