@@ -201,7 +201,7 @@ def network_deck(header, netlist, vdd, offset_code, tail_code):
     return "\n".join(lines) + "\n"
 
 
-def network_values(text):
+def network_values(text, vdd):
     """Level, resistance and capacitance at each node."""
     levels = {m.group(1): float(m.group(2)) for m in re.finditer(r"^level (\w+) (\S+)$", text, re.MULTILINE)}
     admittances = {m.group(1): (float(m.group(2)), float(m.group(3)))
@@ -211,7 +211,7 @@ def network_values(text):
     network = {}
     for node in NODES:
         conductance, susceptance = admittances[node]
-        if not 0.3 < levels[node] < 1.8 or conductance <= 0 or susceptance <= 0:
+        if not 0.3 < levels[node] < vdd or conductance <= 0 or susceptance <= 0:
             raise BenchError(f"the core's network at {node} is implausible: {levels[node]:.4f} V, "
                              f"{conductance:.4e} S, {susceptance:.4e} S")
         network[node] = (levels[node], 1 / conductance, susceptance / (2 * math.pi * NETWORK_HZ))
@@ -388,7 +388,8 @@ def block_parameters(folder, header, netlist, vdd, period):
     tried = []
     for attempt in range(2):
         tried.append(codes)
-        network = network_values(run(folder, f"network{attempt}", network_deck(header, netlist, vdd, *codes)))
+        network = network_values(run(folder, f"network{attempt}", network_deck(header, netlist, vdd, *codes)),
+                                 vdd)
         sampling = sampling_blocks(folder, header, netlist, vdd, period, codes, network, loads, suffix=str(attempt))
         searched = searched_codes(folder, f"search{attempt}", header, netlist, vdd, sampling)
         if abs(searched[0] - codes[0]) <= OFFSET_CODES_APART and abs(searched[1] - codes[1]) <= TAIL_CODES_APART:

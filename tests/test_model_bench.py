@@ -153,7 +153,7 @@ def network_text(drop=None, level=1.5):
 
 
 def test_network_values_give_each_node_its_source():
-    network = model.network_values(network_text())
+    network = model.network_values(network_text(), 1.8)
     assert sorted(network) == sorted(model.NODES)
     level, resistance, capacitance = network["tp3"]
     n = model.NODES.index("tp3")
@@ -164,17 +164,18 @@ def test_network_values_give_each_node_its_source():
 
 def test_network_values_need_every_node_and_a_plausible_source():
     with pytest.raises(BenchError, match="no level or admittance"):
-        model.network_values(network_text(drop="tn6"))
+        model.network_values(network_text(drop="tn6"), 1.8)
     with pytest.raises(BenchError, match="implausible"):
-        model.network_values(network_text(level=-0.2))
+        model.network_values(network_text(level=-0.2), 1.8)
     with pytest.raises(BenchError, match="implausible"):
-        model.network_values(re.sub(r"^admittance dn (\S+)", r"admittance dn -\1", network_text(), flags=re.M))
+        model.network_values(re.sub(r"^admittance dn (\S+)", r"admittance dn -\1", network_text(), flags=re.M),
+                             1.8)
 
 
 def test_comparator_block_wires_every_comparator_as_designed(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    network = model.network_values(network_text())
+    network = model.network_values(network_text(), 1.8)
     deck = model.comparator_block_deck("header.spice", netlist, 1.8, network, model.wire_loads(), 8e-9)
     for k, (inp, inn) in enumerate(model.INPUTS):
         assert (f"xcmp{k} shifted{k}_p shifted{k}_n clk_sample clk_sample_b clk_latch q{k} vdd vss "
