@@ -9,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -423,11 +422,10 @@ def block_parameters(folder, header, netlist, vdd, period):
 
 
 # Agreement: every transition bisected on held DC inputs, in the clocked converter and in the model alike.
-# The transitions are bisected in two segments, the converter's in two decks that run side by side. A round
-# holds one level a transition for one sample each, in order, after the segment's first level once, so each
-# sample follows the level of the transition below it as on a slow ramp, or its own for a segment's first.
+# A round holds one level a transition for one sample each, in order, after the first level once, so each
+# sample follows the level of the transition below it as on a slow ramp, or its own for the first.
 
-SEGMENTS = [(0, 7), (8, 14)]
+SEGMENTS = [(0, 14)]
 
 
 def segment_levels(middles, first, last):
@@ -606,8 +604,7 @@ def agreement(folder, header, netlist, vdd, period, model_values, model_codes, c
     decks = [(f"agreement_{first + 1}_{last + 1}",
               agreement_deck(header, netlist, vdd, *codes, model_values, period, first, last))
              for first, last in SEGMENTS]
-    with ThreadPoolExecutor(max_workers=len(SEGMENTS)) as pool:
-        texts = list(pool.map(lambda deck: run(folder, *deck), decks))
+    texts = [run(folder, *deck) for deck in decks]
     low, high = printed_brackets("".join(texts))
     _, outside = bracketed(low, high, model_values, AGREEMENT_BRACKET_V)
     bounds = bracket_bounds(low, high, model_values)
@@ -655,12 +652,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     transistors = os.environ.get("SIGNOFF_CORNER") == "tt" and not args.model_only
 
-    # The transistors calibrate in a second ngspice run while the block runs go on, since neither needs the
-    # other until the agreement
-    pool = ThreadPoolExecutor(max_workers=1)
-    calibrating = pool.submit(transistor_calibration, folder, header, netlist, vdd, args.period) \
-        if transistors else None
-
     blocks, setup, notes = block_parameters(folder, header, netlist, vdd, args.period)
     parameters = folder / "parameters.txt"
     parameters.write_text(parameter_lines(parameter_values(blocks)))
@@ -687,7 +678,7 @@ def main():
     notes.append("model DNL of codes 1 to 14: " + " ".join(f"{value:+.3f}" for value in static.dnl))
 
     if transistors:
-        # 200 MS/s while the transistors still calibrate
+        # 200 MS/s
         fast_folder = folder / "fast"
         fast_folder.mkdir(exist_ok=True)
         fast_blocks = fast_parameters(fast_folder, header, netlist, vdd, args.fast_period, blocks, setup)
@@ -700,7 +691,7 @@ def main():
                      f"hold gain {fast_blocks['hold_gain']:.5f}, calibration offset "
                      f"{fast_calibration['offset_trim']}, tail {fast_calibration['tail_trim']}")
 
-        transistor = calibrating.result()
+        transistor = transistor_calibration(folder, header, netlist, vdd, args.period)
         transistor_codes = (transistor["offset_trim"], transistor["tail_trim"])
         forced_values, _ = model_transitions(folder, binary, parameters, args.period, forced=transistor_codes,
                                              name="forced")
@@ -713,7 +704,6 @@ def main():
                   ("transistor_cal_cycles", transistor["cal_cycles"]),
                   ("transistor_cal_error", transistor["cal_error"])]
         notes += agreement_notes
-    pool.shutdown()
 
     # nothing is printed until every figure is known, so a failed run leaves no figures behind
     for name, value in found:
