@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 import settling  # noqa: E402
 from linearity import (BISECTION_ROUNDS, BRACKET_V, CLOCK_FALL, DECISION_WAIT, INPUTS, MODEL_CHECK,  # noqa: E402
+                       SETTLING_STROBES,
                        OFFSET_BITS, OFFSET_CODES_APART, PERIOD, TAIL_BITS, TAIL_CODES_APART, TYPICAL_HOLD_GAIN,
                        BenchError, adc_body, code_lines, comparator_thresholds, core_fixture, fixture, hold_control,
                        hold_figures, hold_lines, leaf_includes, run, search_deck, search_results, strobe_edge)
@@ -264,8 +265,9 @@ def comparator_block_deck(header, netlist, vdd, network, loads, period):
         lines += [f"let half{k} = ({-centre:.7e} + (low{k} + high{k}) / 2) / 2",
                   f"alter vshiftp{k} dc = $&half{k}", f"alter vshiftn{k} dc = $&half{k}"]
 
-    # results go into shell variables, because destroy takes the transient's vectors with it
-    lines += [f"tran 1n {strobe_edge(period) + DECISION_WAIT:.4e}"]
+    # results go into shell variables, because destroy takes the transient's vectors with it; the decision is
+    # the third strobe's, as in the linearity bench's fixture
+    lines += [f"tran 1n {strobe_edge(period) + SETTLING_STROBES * period + DECISION_WAIT:.4e}"]
     for k in range(15):
         lines += [f"let qend{k} = v(therm{k})[length(v(therm{k})) - 1]", f"set decided{k} = 0",
                   f"if qend{k} gt {vdd / 2}", f"set decided{k} = 1", "end"]

@@ -6,7 +6,7 @@ RECORDS_PARAMETERS := tests/cases/model_parameters_tt.txt
 DRIFT_TEMPERATURES := -40,0,27,85,125
 DRIFT_SUPPLIES := 1.62,1.8,1.98
 
-.PHONY: model-records model-record-frequency model-record-mismatch model-record-drift
+.PHONY: model-records model-record-frequency model-record-mismatch model-record-drift model-record-enob
 
 model-records: model-record-frequency model-record-mismatch model-record-drift
 
@@ -38,3 +38,10 @@ model-record-drift: extracted
 .PHONY: plots
 plots:
 	$(PYTHON) doc/plots.py build/signoff/comtaf $(RECORDS_OUT)/frequency.txt
+
+# A coherent sine of 256 samples through the transistors after their own calibration, and the model's ENOB on
+# the same sine, at tt, ss_cold and ff_hot
+model-record-enob: extracted cosim
+	@mkdir -p $(RECORDS_OUT)
+	signoff sim $(RECORDS_CONFIG) enob_check --out build/signoff/records_enob > $(RECORDS_OUT)/enob.txt 2>&1; \
+		status=$$?; cat $(RECORDS_OUT)/enob.txt; exit $$status
