@@ -45,7 +45,7 @@ CALIBRATION_SIGNALS = ["rst_n", "cal_done", "cal_error", *OFFSET_BITS, *TAIL_BIT
 # Reset is released at 2.25 periods (converter.inc), so the logic's falling edge m is the clock's fall m + 1
 # counted from 0, and sample n is held at fall n. The logic raises cal_done at its falling edge CAL_DONE_EDGE,
 # and the first sample held after that, at the next fall, is the first figure sample.
-CAL_DONE_EDGE = 84
+CAL_DONE_EDGE = 94
 FIRST_SAMPLE = CAL_DONE_EDGE + 2
 # the track-and-hold opens its switches about 0.4 to 0.6 ns after the clock falls; the stimulus is set
 # for that instant, and the figures read the bench input where the track phase really ends

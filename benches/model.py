@@ -641,18 +641,35 @@ def fast_parameters(folder, header, netlist, vdd, period, blocks, setup):
     return {**blocks, **sampling, "memory": math.exp(-period / 2 / blocks["drain_tau"])}
 
 
+def fast_figures(folder, header, netlist, vdd, period, blocks, setup, binary):
+    """The model's ENOB at a faster clock, its track-and-hold and comparators from their block runs there."""
+    fast_folder = folder / "fast"
+    fast_folder.mkdir(exist_ok=True)
+    fast_blocks = fast_parameters(fast_folder, header, netlist, vdd, period, blocks, setup)
+    fast_file = fast_folder / "parameters.txt"
+    fast_file.write_text(parameter_lines(parameter_values(fast_blocks)))
+    calibration, dynamic, full_scale = model_sine(fast_folder, binary, fast_file, period)
+    found = [("enob_fast", f"{dynamic.enob:.4f}"), ("enob_full_scale_fast", f"{full_scale.enob:.4f}"),
+             ("fast_tail_trim", calibration["tail_trim"])]
+    note = (f"at {1e-6 / period:.0f} MS/s: previous sample's share {fast_blocks['memory']:.5f}, hold gain "
+            f"{fast_blocks['hold_gain']:.5f}, calibration offset {calibration['offset_trim']}, tail "
+            f"{calibration['tail_trim']}")
+    return found, [note]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, default=PERIOD)
-    parser.add_argument("--fast-period", type=float, default=5e-9)
+    parser.add_argument("--fast-period", type=float, default=None,
+                        help="the model's ENOB at this clock as well, from block runs at it")
     parser.add_argument("--model-only", action="store_true",
-                        help="no transistor calibration or bisection and no fast clock, for records of many runs")
+                        help="no transistor calibration or bisection, for records of many runs")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    transistors = os.environ.get("SIGNOFF_CORNER") == "tt" and not args.model_only
+    transistors = os.environ.get("SIGNOFF_CORNER") == "tt" and not args.model_only and args.fast_period is None
 
     blocks, setup, notes = block_parameters(folder, header, netlist, vdd, args.period)
     parameters = folder / "parameters.txt"
@@ -670,29 +687,21 @@ def main():
                  f"{full_scale.amplitude_v * 1e3:.1f} mV ({full_scale.level_dbfs:+.3f} dBFS), "
                  f"residue {full_scale.noise_v * 1e3:.3f} mV rms")
 
-    # the model's own transitions, as the agreement bisects them, give its static figures at every corner
-    model_values, model_codes = model_transitions(folder, binary, parameters, args.period)
-    static = linearity(model_values)
-    found += [("dnl_lsb", f"{static.worst_dnl:.4f}"), ("inl_lsb", f"{static.worst_inl:.4f}"),
-              ("bisection_offset_trim", model_codes[0]), ("bisection_tail_trim", model_codes[1])]
-    notes += [f"model transition {k + 1:2d}: {value * 1e3:+9.3f} mV, INL {inl:+.3f} LSB"
-              for k, (value, inl) in enumerate(zip(model_values, static.inl))]
-    notes.append("model DNL of codes 1 to 14: " + " ".join(f"{value:+.3f}" for value in static.dnl))
+    if args.fast_period is not None:
+        fast_found, fast_notes = fast_figures(folder, header, netlist, vdd, args.fast_period, blocks, setup, binary)
+        found += fast_found
+        notes += fast_notes
+    else:
+        # the model's own transitions, as the agreement bisects them, give its static figures at every corner
+        model_values, model_codes = model_transitions(folder, binary, parameters, args.period)
+        static = linearity(model_values)
+        found += [("dnl_lsb", f"{static.worst_dnl:.4f}"), ("inl_lsb", f"{static.worst_inl:.4f}"),
+                  ("bisection_offset_trim", model_codes[0]), ("bisection_tail_trim", model_codes[1])]
+        notes += [f"model transition {k + 1:2d}: {value * 1e3:+9.3f} mV, INL {inl:+.3f} LSB"
+                  for k, (value, inl) in enumerate(zip(model_values, static.inl))]
+        notes.append("model DNL of codes 1 to 14: " + " ".join(f"{value:+.3f}" for value in static.dnl))
 
     if transistors:
-        # 200 MS/s
-        fast_folder = folder / "fast"
-        fast_folder.mkdir(exist_ok=True)
-        fast_blocks = fast_parameters(fast_folder, header, netlist, vdd, args.fast_period, blocks, setup)
-        fast_file = fast_folder / "parameters.txt"
-        fast_file.write_text(parameter_lines(parameter_values(fast_blocks)))
-        fast_calibration, fast_dynamic, fast_full_scale = model_sine(fast_folder, binary, fast_file, args.fast_period)
-        found += [("enob_fast", f"{fast_dynamic.enob:.4f}"), ("enob_full_scale_fast", f"{fast_full_scale.enob:.4f}"),
-                  ("fast_tail_trim", fast_calibration["tail_trim"])]
-        notes.append(f"at {1e-6 / args.fast_period:.0f} MS/s: previous sample's share {fast_blocks['memory']:.5f}, "
-                     f"hold gain {fast_blocks['hold_gain']:.5f}, calibration offset "
-                     f"{fast_calibration['offset_trim']}, tail {fast_calibration['tail_trim']}")
-
         transistor = transistor_calibration(folder, header, netlist, vdd, args.period)
         transistor_codes = (transistor["offset_trim"], transistor["tail_trim"])
         forced_values, _ = model_transitions(folder, binary, parameters, args.period, forced=transistor_codes,

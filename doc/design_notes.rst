@@ -117,18 +117,20 @@ at ss_cold, 1.3 mV at tt and 1.9 mV at ff_hot (offsets before and after trim of 
 samples), so the range at ss_cold is about +-31 mV against the plan's +-19 mV, 9.6 times the 3.2 mV sigma of
 the offset before trim.
 
-Conversion benches slowed by the co-simulated logic
----------------------------------------------------
+Decks with the logic took three times the time points
+-----------------------------------------------------
 
-A deck with any XSPICE instance takes about three times as many time points, because every digital event adds
-a breakpoint, and the simulator options we tried (trtol, reltol) cut time points only by moving figures. The
-whole converter with its logic in d_cosim took about 6 CPU-seconds a cycle, so the ramp and sine decks alone
-would have used the whole CI budget. The calibration still runs in ngspice with its logic at every corner (cal
-bench), from reset to just after cal_done; the slow ramps that give its offset and full-scale error then run
-without the logic at the trims the logic chose, because in the co-simulated deck their 36 cycles took about
-180 time points each against about 65. The ramp, sine and 200 MS/s benches now run the trim search of the
-linearity bench at their own clock, convert at those trims without the logic, and code the comparators' words
-with the RTL in Icarus, which is exact, because after calibration the logic only registers and counts them.
+A deck with any XSPICE instance took about three times as many time points as the same converter without
+it, and the first cut blamed the bridges' events. Runs of the first 30 calibration cycles at tt showed
+otherwise: removing the code outputs' bridges, the thermometer bridges or the bridge delays changed nothing
+(5293 to 5382 accepted points), and a lone d_pulldown with no bridge at all gave the same 5294 points against
+1900 without it. ngspice cuts the truncation error tolerance trtol from 7 to 1 as soon as the circuit holds
+an event-driven instance, and a deck without the logic at trtol 1 gave exactly the points of the deck with it.
+The decks with the logic now set xtrtol back to 7 (``benches/converter.inc``), as every deck without the logic
+runs, and take 636 points for ten cycles against 1702. The calibration's result moved with it: at tt it ended
+on tail code 13 at trtol 1 and on 11 at trtol 7, at trtol 3 and at trtol 1 with reltol 2e-4, so it was the
+loose trtol 1 run that stood apart. The conversion benches now calibrate with their logic in the same run
+(next entry), which only this made affordable.
 
 Settling after a full-scale step
 --------------------------------
@@ -331,3 +333,92 @@ element of a vector (``$&gain[0]``), which ngspice does not expand, so the value
 first. The gate noise run had no AC value on its input source and ngspice aborted the noise analysis, so the
 source gets one before the runs. The core's sweeps of +-0.24 V missed the outer transitions from tail code
 30 up, where the overdrive is largest, so they now run over +-0.5 V.
+
+Conversion rows at the trim search's codes
+------------------------------------------
+
+The ramp, sine, 200 MS/s and power benches converted at the linearity bench's DC trim search with cal_done
+high from the operating point, while the logic calibrated one tail code away at tt and ss_cold, and the switch
+from calibration to conversion was in no record. Each of them now runs the converter with its logic through
+d_cosim from reset, and its stimulus starts at the first sample held after cal_done, so the released short,
+the reference leaving the input and the half steps switching in are in the record. The cal and levels benches
+run the same way, so no bench holds trim codes written into its deck. The ramp bench cannot afford its 215
+ramp samples after an 84-cycle calibration (about 14 minutes under a full CI load), so it calibrates first and
+then bisects every clocked transition on held inputs in a second deck. That deck starts from an operating
+point in calibration at the calibration's codes (short on, half steps off) and switches to conversion at the
+fixture's first falling edge, as the logic does at cal_done. Four rounds from 0.375 LSB either side of each
+ideal transition leave brackets of 0.047 LSB.
+
+The search stood two tail codes below the calibration when slow and hot
+-----------------------------------------------------------------------
+
+At ss, 125 C, 1.62 V with the passives high the logic's calibration ended on tail code 5 and offset 32 (cal
+bench, full-scale error -0.008 LSB) where the linearity bench's search chose 3 and 30. The linearity fixture
+decided each bisection round on the first strobe after an operating point, which at the slow, hot corners
+differs from the state the converter reaches after a few samples of one level: deciding on the third strobe
+instead moved the search to 5 and 32 there, with the worst comparator threshold at 4.69 mV against 2.19 mV,
+and at tt from 14 to 13, the calibration's code (linearity bench runs at both). The fixture now holds each
+round's input for two strobes before the one it decides on (``SETTLING_STROBES``), at about 36 s more a run,
+and the model's comparator block does the same.
+
+Mismatch drew another core in the converter than in the core's own decks
+------------------------------------------------------------------------
+
+The kit draws mismatch device by device in the order the netlist expands, and comtaf_adc placed the
+track-and-hold before the core, so with mismatch a deck of the whole converter held a different core than the
+core-only decks of the trim search. The core now comes first in comtaf_adc, so the calibration deck, the
+linearity fixture and the search's deck of one sample hold the same core and the same comparators.
+
+One wrong decision ended calibration out of specification
+---------------------------------------------------------
+
+cal_error watched only railed codes, so a single wrong comparator decision could end calibration up to 32 mV
+off with cal_error low. After the gain search and after the touch-up the logic now runs one check trial two
+DAC steps beyond the result, on the side its last trial did not decide, and the two decisions must differ. A
+touch-up that ends on its window's edge also raises cal_error. The exact bracket (the code next to the result)
+gave false errors in 10 of 100 runs at the measured comparator noise, and in the noiseless case whose first
+gain trial decides while the tail line still kicks; the two-step check gives none in 100. A result may then
+stay one step off without an error, which near the top of the tail range can exceed 0.5 LSB (the logic bench's
+listed sweep across the trim ranges, one run of 580). Calibration now ends at falling edge 84 after reset
+release.
+
+Offset codes 31 and 32 give the same current
+--------------------------------------------
+
+The offset DAC is sign and magnitude, so codes 31 and 32 both steer no current. The first check counted offset
+steps on the raw code and raised false errors at ss_cold and ff_hot in the model, so it counts the codes above
+31 one lower.
+
+Antenna ratio of the centre switch
+----------------------------------
+
+Magic's antenna check found the centre switch's gate (xsoh) at ratio 491 on metal2 against 400. The switch
+stood at the far end of the offset row, so its centre track crossed the whole row on metal2. It now stands at
+the row's channel end, and the check (``make antenna``, part of ``make test``) finds no violation. Magic checks
+nothing, and says nothing, on a hierarchical layout read from GDS, so the check flattens the core first.
+
+Pair wiring not balanced
+------------------------
+
+The extraction gave hp 12.56 fF and hn 11.24 fF (11 %) and dp and dn 5 % apart, because the gate tracks ran in
+one order in both pair rows and the two sides' tracks and columns crossed different wiring in the channel. The
+second row's gate tracks are now mirrored, both sides' tracks and columns span the same channel wiring, the
+vdd column stands between dn and the gate columns, and wide nets get two cuts on every via2. hp and hn now agree
+within 1.3 % and dp and dn within 0.5 % (``make extracted`` prints the table). The tap pairs stay 2.5 to 4.1 %
+apart, P heavier, because the outer string columns face the dummies and the ring; alternating the tap tracks
+moved only 0.2 to 0.6 fF.
+
+The model agreed with its own source
+------------------------------------
+
+The model's comparator thresholds and track-and-hold samples came from the clocked converter at the trim
+search's codes, and the transistors were bisected at the model's calibration codes, so model_agreement
+measured interpolation. The comparators now take their thresholds from a block run in which each input sits
+on the core's Thevenin source for its node (level from the core's operating point, resistance and capacitance
+from its admittance at 1 GHz, plus the top level's wire load), eight comparators share each drain, and the
+clock generator is the drawn schematic. The track-and-hold runs with the core as its load. Each side is then
+compared at its own calibration's codes. The review's planted fault, comparator 11's return devices on its own
+switch phase, is common mode on both inputs and moves its transition by only about 0.3 mV, so model_agreement
+reads 0.0625 LSB with it and does not catch it; it stays in as a listed miss. Swapping comparator 11's two
+phases moves its transition by 8 mV and is caught.
+

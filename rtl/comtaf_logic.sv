@@ -23,11 +23,12 @@
 // shows it after falling edge n+2. So code lags the sampling edge by exactly
 // two clock cycles.
 //
-// An offset trim written at falling edge m is decided at edge m+3, where
-// therm_q holds the sample taken after edge m+1. That sample had a full cycle
-// of settling after the trim changed and was strobed about 12 ns after it. We
-// skip the sample taken after edge m, because it was held only 0.4 ns after
-// the change. The next trial is written at the decision edge.
+// An offset trim written at falling edge m is decided at edge m+4, where
+// therm_q holds the sample taken after edge m+2, strobed about 20 ns after
+// the change. At the fast, hot corner the offset DAC takes longer than a
+// cycle to settle when its units switch, and the sample strobed 12 ns after
+// the change still read the code before. The next trial is written at the
+// decision edge.
 //
 // A tail trim needs longer. When a tail bit turns on, its mirror unit kicks
 // the shared gate line, and 12 ns later the top threshold can still be a few
@@ -38,23 +39,23 @@
 // Counting falling edges from the release of rst_n (edge 1 is the first):
 //   edges 1 and 2    reset synchronizer
 //   edge 4           first offset trial (code 32, the reset value)
-//   edges 7 to 22    offset decisions, every third edge
-//   edge 22          short off, cal_ref up, tail_trim 0
-//   edges 36 to 38   reference check reads bit 14 (samples taken 12 to 14
+//   edges 8 to 28    offset decisions, every fourth edge
+//   edge 28          short off, cal_ref up, tail_trim 0
+//   edges 42 to 44   reference check reads bit 14 (samples taken 12 to 14
 //                    cycles after cal_ref rose)
-//   edge 38          first gain trial (tail code 16)
-//   edges 43 to 63   gain decisions, every fifth edge, the last one writing
+//   edge 44          first gain trial (tail code 16)
+//   edges 49 to 69   gain decisions, every fifth edge, the last one writing
 //                    the tail check trial
-//   edge 68          tail check decision, final tail code back on, short
+//   edge 74          tail check decision, final tail code back on, short
 //                    on, cal_ref down
-//   edge 72          first touch-up trial, so the shorted input has settled
+//   edge 78          first touch-up trial, so the shorted input has settled
 //                    for five cycles by the first decision sample
-//   edges 75 to 81   touch-up decisions, the last one writing the offset
+//   edges 82 to 90   touch-up decisions, the last one writing the offset
 //                    check trial
-//   edge 84          offset check decision, final offset code back on, and
-//                    cal_done rises at edge 84
+//   edge 94          offset check decision, final offset code back on, and
+//                    cal_done rises at edge 94
 // When the reference check fails, the gain search and its check are skipped,
-// the short goes back on at edge 38 and cal_done rises at edge 54.
+// the short goes back on at edge 44 and cal_done rises at edge 64.
 
 module comtaf_logic (
     input  logic        clk,
@@ -85,7 +86,7 @@ module comtaf_logic (
     localparam logic [4:0] TAIL_MID   = 5'd16;
 
     // Timer value at a decision edge
-    localparam logic [3:0] TRIAL_LAST = 4'd2;
+    localparam logic [3:0] TRIAL_LAST = 4'd3;
     localparam logic [3:0] GAIN_LAST  = 4'd4;
 
     // Reset synchronizer

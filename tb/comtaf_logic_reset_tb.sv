@@ -60,8 +60,8 @@ module comtaf_logic_reset_tb;
         if (!cal_done) begin
             $display("FAIL cal_done never rose");
             errors++;
-        end else if (done_edge != 84) begin
-            $display("FAIL cal_done at edge %0d, expected 84", done_edge);
+        end else if (done_edge != 94) begin
+            $display("FAIL cal_done at edge %0d, expected 94", done_edge);
             errors++;
         end
 

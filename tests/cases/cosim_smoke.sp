@@ -6,17 +6,17 @@ comtaf_logic co-simulation smoke test
 * and the tail code is below 21.5. Bits 0 to 6 are tied high and 8 to 13 low.
 *
 * The offset search runs at tail code 16 and so tries 32, 48, 40, 36, 38 and 39,
-* ending on 39 at edge 22. The reference check sees bit 14 high at tail code 0
-* and starts the gain search at edge 38. It tries 16, 24, 20, 22 and 21, five
-* cycles a trial, and ends on 21 at edge 63. Its check tries 23, two above the
+* ending on 39 at edge 28. The reference check sees bit 14 high at tail code 0
+* and starts the gain search at edge 44. It tries 16, 24, 20, 22 and 21, five
+* cycles a trial, and ends on 21 at edge 69. Its check tries 23, two above the
 * kept last trial, where bit 14 is low as it must be. The model has no tail
 * settling, so the longer trials leave these codes as they were. Tail code 21
-* moves the offset threshold to 41.5. The touch-up starts at edge 72 in the
-* window 35 to 42. It tries 39, 41 and 42, three cycles a trial, and ends on
+* moves the offset threshold to 41.5. The touch-up starts at edge 78 in the
+* window 35 to 42. It tries 39, 41 and 42, four cycles a trial, and ends on
 * 41, and its check tries 40, where bit 7 is low as it must be. So we expect
-* cal_done at edge 84, offset_trim 39 after the first search and 41 at the
+* cal_done at edge 94, offset_trim 39 after the first search and 41 at the
 * end, tail_trim 21, code 7 and no cal_error. The first rise of off3 comes at
-* edge 10 (clock fall 13), when trial 48 is cleared and 40 is written.
+* edge 12 (clock fall 15), when trial 48 is cleared and 40 is written.
 
 .param vdd=1.8
 .model comtaf_logic_lib d_cosim simulation="build/cosim/comtaf_logic.so" delay=10p
@@ -72,19 +72,19 @@ end
 fclose $library
 
 save clk rst_n cal_done cal_error cal_ref cal_short offcode tailcode outcode off3
-tran 20p 780n
+tran 20p 860n
 
 * Falling edge n after the release of rst_n is at 20.05 ns + n x 8 ns
 meas tran done_time when v(cal_done)=0.9 rise=1
 let done_cycle = floor((done_time - 20.05e-9) / 8e-9)
 meas tran ref_time when v(cal_ref)=0.9 rise=1
-meas tran trim_delay trig v(clk) val=0.9 fall=13 targ v(off3) val=0.9 rise=1
+meas tran trim_delay trig v(clk) val=0.9 fall=15 targ v(off3) val=0.9 rise=1
 let first_time = ref_time + 4e-9
 meas tran offset_first find v(offcode) at=$&first_time
-meas tran offset_trim find v(offcode) at=770n
-meas tran tail_trim find v(tailcode) at=770n
-meas tran code_end find v(outcode) at=770n
-meas tran cal_error_end find v(cal_error) at=770n
+meas tran offset_trim find v(offcode) at=850n
+meas tran tail_trim find v(tailcode) at=850n
+meas tran code_end find v(outcode) at=850n
+meas tran cal_error_end find v(cal_error) at=850n
 echo "done_cycle = $&done_cycle"
 let trim_delay_ps = trim_delay * 1e12
 echo "clk_to_trim_ps = $&trim_delay_ps"
