@@ -40,11 +40,12 @@ TABLE_SWEEP = (-0.5, 0.5, 0.005)
 # past the pair's full steer (about 1.4 overdrives) at every corner and tail code
 STEER_V = 0.9
 SINE_AMPLITUDE = 0.199
-# held DC inputs of the agreement: four rounds halve a bracket of a quarter LSB either side of the model's
-# transition to 0.8 mV, so the figure can resolve 0.031 LSB. A transition outside the bracket reads 0.25 LSB
-# and counts as outside, which fails the specification's 0.15 LSB as surely as its true distance would.
-AGREEMENT_ROUNDS = 4
-AGREEMENT_BRACKET_V = 0.25 * LSB_V
+# held DC inputs of the agreement: three rounds halve a bracket of 0.1875 LSB either side of the model's
+# transition to 1.2 mV, so the figure can resolve 0.047 LSB. A transition outside the bracket reads at least
+# 0.1875 LSB and counts as outside, which fails the specification's 0.15 LSB as surely as its true distance
+# would.
+AGREEMENT_ROUNDS = 3
+AGREEMENT_BRACKET_V = 0.1875 * LSB_V
 # the model's own bisection starts an LSB either side of the ideal transitions and ends at 0.1 mV
 MODEL_ROUNDS = 9
 MODEL_SEED = 1

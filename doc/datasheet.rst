@@ -2,7 +2,7 @@ Comtaf datasheet
 ================
 
 Comtaf converts a 400 mVpp differential input around 1.15 V into a 4-bit code at 125 MS/s. It calibrates
-itself after every reset, in 76 clock cycles, against a +175 mV reference that the system applies when the
+itself after every reset, in 94 clock cycles, against a +175 mV reference that the system applies when the
 converter asks for it.
 
 How it works
@@ -62,8 +62,11 @@ Calibration
 -----------
 
 Edges are falling clock edges counted from the release of rst_n. Every trial writes a trim and is decided
-on a single comparator decision, taken from a sample that was held a full cycle after the write. The gain
-trials last longer because a tail bit that turns on kicks the shared bias line.
+on a single comparator decision. An offset trial is decided on the sample held two cycles after its write,
+because the offset DAC takes more than a cycle to settle at the fast, hot corner. The gain trials last five
+cycles because a tail bit that turns on kicks the shared bias line. Each search ends with a check trial two
+DAC steps beyond its result, on the side its last trial did not decide, whose decision must differ from the
+last trial's.
 
 .. list-table::
    :header-rows: 1
@@ -76,33 +79,36 @@ trials last longer because a tail bit that turns on kicks the shared bias line.
      - reset synchronizer
      - shorted to vcm
      -
-   * - 4 to 22
-     - offset search, six trials of three cycles
+   * - 4 to 28
+     - offset search, six trials of four cycles
      - shorted to vcm
      - comparator 7
-   * - 22 to 38
+   * - 28 to 44
      - reference check, tail code 0
      - +175 mV (cal_ref high)
      - three successive ones from comparator 14, read 12 to 14 cycles after cal_ref rose
-   * - 38 to 63
-     - gain search, five trials of five cycles
+   * - 44 to 74
+     - gain search, five trials of five cycles, and its check trial
      - +175 mV
      - comparator 14
-   * - 63 to 76
-     - offset touch-up, three trials of three cycles after four cycles of settling
+   * - 74 to 94
+     - offset touch-up, three trials of four cycles after four cycles of settling, and its check trial
      - shorted to vcm
      - comparator 7, in a window of eight codes from four below the first result
-   * - 76
+   * - 94
      - cal_done rises
      - the signal
      -
 
-When the reference check fails, the gain search is skipped and cal_done rises at edge 51 with cal_error.
-cal_error also rises when a search ends on its first or last code. The reference must be settled within
-12 cycles of cal_ref rising.
+When the reference check fails, the gain search is skipped and cal_done rises at edge 64 with cal_error.
+cal_error also rises when a search ends on its first or last code, when a check trial decides as the last
+trial did, or when the touch-up ends on its window's first or last code. A single wrong decision therefore
+leaves the result within one DAC step of its target or raises cal_error. The reference must be settled
+within 12 cycles of cal_ref rising.
 
 The offset DAC is sign and magnitude. From code 32 up, code - 32 double units of about 1.25 uA flow into
-dp, and from code 31 down, 31 - code double units flow into dn, so only the correction flows in the loads.
+dp, and from code 31 down, 31 - code double units flow into dn, so only the correction flows in the loads
+(codes 31 and 32 both steer none).
 A step is about 1 mV at the input at tt. The tail DAC adds five binary bits of 2 to 32 units of about
 16.5 uA to a fixed 24 units (about 400 uA). A higher tail code raises every threshold. When calibration is
 done, one unit of each DAC is switched in, half a step, which centres both searches' residuals.

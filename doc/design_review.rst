@@ -5,8 +5,10 @@ The architecture was reviewed before any circuit was drawn, by readers who worke
 at its worst corners. A second reading of the plan added cases C1 and C2. The first cut was then read as a
 design review and run against cases that its own configurations leave out (F1 to F6), and the changes that
 followed (a complementary switch phase, new comparator ports, a sign-and-magnitude offset DAC with a sixth
-bit, a new strobe chain) were reviewed by a reader who had no part in them (A1 to A4). The table keeps each
-finding with its fix and the test or run that covers it. Figures quoted here name the run that produced them; the results
+bit, a new strobe chain) were reviewed by a reader who had no part in them (A1 to A4). The built converter was
+read again in full, run on a clean clone on another machine of the same kind and at corners its
+configurations leave out (G1 to G9). The table keeps each finding with its fix and the test or run that
+covers it. Figures quoted here name the run that produced them; the results
 of the runs themselves are in ``doc/review_runs.rst``.
 
 .. list-table::
@@ -200,6 +202,75 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - The linearity fixture strobes its first sample after the operating point, which differs from the
        converter's steady state by about 2 mV at the slow, hot corners.
      - minor
-     - None yet. The search lands within two tail codes of the calibration at the slow, hot crossing.
-     - Calibration at ``ss_hot_high`` (tail code 5 against the search's 3, full-scale error
-       +0.25 LSB), run once. Open.
+     - The fixture holds each round's input for two strobes and decides on the third, and so does the model's
+       comparator block. At ss, 125 C, 1.62 V with passives high the search moved from tail code 3 and offset
+       30 to 5 and 32, the calibration's codes there.
+     - ``cal_tail_code_difference`` rows at every corner and at the seven crossings of
+       ``signoff/crossings.toml``. Held.
+   * - G1
+     - A clean clone on a slower host ran 58 minutes and failed, because the ramp bench passed its 25-minute
+       time-out and ``make signoff`` stopped before the core and the crossings.
+     - serious
+     - A deck with any XSPICE instance ran at trtol 1, which ngspice sets on its own and which tripled its
+       time points; the decks with the logic set xtrtol back to 7. The ramp's transitions are bisected on held
+       inputs instead of a 215-sample ramp. No time-out is above 30 minutes, and ``make signoff`` runs every
+       configuration before it fails.
+     - ``doc/timing.rst`` from the clean-clone CI run.
+   * - G2
+     - The conversion rows were taken at the trim search's codes with cal_done high from the operating point,
+       one tail code from the logic's calibration, and the switch to conversion was in no record.
+     - serious
+     - The ramp, sine, 200 MS/s, power, cal and levels benches calibrate with the logic through d_cosim and
+       convert after cal_done in the same run; the ramp's bisection runs in a second deck that starts in
+       calibration at its codes and switches as the logic does. The cal bench runs the trim search beside the
+       calibration and prints both codes.
+     - The conversion rows; ``cal_tail_code_difference`` at the three corners and seven crossings;
+       ``make review-cal-mismatch`` (four mismatch samples at tt, ``doc/review_runs.rst``).
+   * - G3
+     - The transistors were bisected at the model's calibration codes, not at their own.
+     - serious
+     - Each side at its own calibration's codes, both printed; the model at the transistors' codes printed
+       beside it.
+     - ``model_agreement`` row.
+   * - G4
+     - The model's comparator thresholds came from the clocked converter it is compared with, so a dynamic
+       fault in one comparator was followed by the model.
+     - serious
+     - Thresholds from a block run of the fifteen comparators on the core's Thevenin source for each node, with
+       the clock generator as drawn; the track-and-hold from its own run.
+     - Planted faults ``comparator_return_phase`` (the review's case, common mode, not caught: a listed miss in
+       ``signoff/pending``) and ``comparator_phases_swapped`` (caught).
+   * - G5
+     - One wrong decision ended calibration out of specification with cal_error low.
+     - serious
+     - A check trial two DAC steps beyond each search's result, whose decision must differ from the last
+       trial's; cal_error on a failed check or a touch-up on its window's edge. Offset trials are decided on
+       the third sample after the write, because the offset DAC settles slower than a cycle at ff_hot.
+     - Logic bench: one wrong decision at each trial, none silent; ``cal_error`` rows at every corner and
+       crossing.
+   * - G6
+     - The centre switch's gate broke Magic's antenna rule (ratio 491 on metal2), and the checks the sign-off
+       leaves out were not stated.
+     - serious
+     - The switch moved to the channel end of its row; Magic's antenna check on the flattened core runs in
+       ``make test`` and fails on any violation; README lists the layout checks.
+     - ``make antenna``: no violation.
+   * - G7
+     - The model's FFT ENOB rises as the converter loses gain.
+     - moderate
+     - The input level in dBFS and an IEEE 1241 sine-fit ENOB referred to the full scale printed beside it.
+     - Model bench; ``tests/test_spectrum.py``.
+   * - G8
+     - The logic bench's model parameters could go stale unnoticed.
+     - moderate
+     - The parameter file records a digest of every file it is made from, and the logic bench fails naming the
+       files that changed.
+     - ``make logic-parameters-check``, before the logic bench.
+   * - G9
+     - hp and hn differed by 11 % and dp and dn by 5 % in wiring capacitance; one via2 cut carried a row's
+       current.
+     - minor
+     - Mirrored gate tracks, both sides' tracks and columns over the same channel wiring, alternating tap
+       tracks, two cuts on every via2 of a wide net.
+     - Balance table of ``make extracted``: hp/hn within 1.3 %, dp/dn within 0.5 %. Missed: the tap pairs
+       stay 2.5 to 4.1 % apart.
