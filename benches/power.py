@@ -26,11 +26,20 @@ from measure.wrdata import WrData, read_record  # noqa: E402
 LOGIC_RTL = ROOT / "rtl" / "comtaf_logic.sv"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_BLACKBOX = "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox_pp.v"
 KIT_VERILOG = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
                "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
 DONT_USE = ["sky130_fd_sc_hd__lpflow_*", "sky130_fd_sc_hd__probe*"]
 EDGE_S = 100e-12
 EDGE_GRID_S = 50e-12
+
+# the flow's routed block and what it was built from
+FLOW_DIR = ROOT / "build" / "flow"
+ROUTED_ODB = FLOW_DIR / "orfs" / "results" / "sky130hd" / "comtaf_logic" / "base" / "6_final.odb"
+ROUTED_SPEF = FLOW_DIR / "sta" / "typical.spef"
+FLOW_SOURCES = [LOGIC_RTL, ROOT / "flow" / "config.mk", ROOT / "flow" / "comtaf_logic.sdc"]
+FLOW_SDC = ROOT / "flow" / "comtaf_logic.sdc"
+POWER_TCL = ROOT / "flow" / "power.tcl"
 
 # the sine bench's record: 125 MS/s, the logic's calibration, then 64 samples of 55.3 MHz
 PERIOD = 8e-9
@@ -38,16 +47,18 @@ KIND = "sine"
 SAMPLES = convert.SINE_SAMPLES
 FIRST_SAMPLE = convert.FIRST_SAMPLE
 
-THERM = [f"therm{k}" for k in range(15)]
-CODE = [f"code{b}" for b in range(4)]
+# logic ports as Yosys names them
+THERM = [f"therm[{k}]" for k in range(15)]
+CODE = [f"code[{b}]" for b in range(4)]
 OFFSET_BITS = 6
 TAIL_BITS = 5
-TRIMS = [f"off{b}" for b in range(OFFSET_BITS)] + [f"tail{b}" for b in range(TAIL_BITS)]
-LOGIC_SIGNALS = ["supply", *CODE, *TRIMS, "cal_done"]
+TRIMS = [f"offset_trim[{b}]" for b in range(OFFSET_BITS)] + [f"tail_trim[{b}]" for b in range(TAIL_BITS)]
 LOGIC_INPUTS = ["clk", "rst_n", *THERM]
 LOGIC_OUTPUTS = [*CODE, *TRIMS, "cal_short", "cal_ref", "cal_done", "cal_error"]
-PORT_NODES = {"therm": "therm", "code": "code", "offset_trim": "off", "tail_trim": "tail"}
-SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
+
+# write_spice puts the cells' supply pins on these nodes
+LOGIC_SUPPLY = "vdd_logic"
+RAILS = {"VGND": "0", "VNB": "0", "VPWR": LOGIC_SUPPLY, "VPB": LOGIC_SUPPLY}
 FLOP_PINS = {"CLK", "CLK_N", "D", "RESET_B", "SET_B", "Q", "Q_N"}
 
 # The gate-level logic calibrates on the replay bench's fixed mid-scale word. Its trims drive nothing here,
@@ -63,7 +74,7 @@ CALIBRATION_WORD = 0x007F
 LOGIC_CYCLES = 9
 WINDOW_WORD = 1
 
-VVP_FAILURE = r"^\s*(warning|error)\b"
+VVP_FAILURE = r"^(\S+:\d+:\s*)?(warning|error)\b"
 
 
 def cpu_seconds(who=resource.RUSAGE_CHILDREN):
@@ -71,10 +82,11 @@ def cpu_seconds(who=resource.RUSAGE_CHILDREN):
     return usage.ru_utime + usage.ru_stime
 
 
-def run_tool(folder, name, command, failure=None):
+def run_tool(folder, name, command, failure=None, env=None):
     """One tool run in folder, logged to name.log; returns its output and the CPU seconds it took."""
     before = cpu_seconds()
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, check=False)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, check=False,
+                            env=None if env is None else {**os.environ, **env}, timeout=600)
     seconds = cpu_seconds() - before
     log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
@@ -92,9 +104,21 @@ def run(folder, name, text):
     return output, cpu_seconds() - before
 
 
+def kit_path(name):
+    path = Path(os.environ["PDK_ROOT"]) / name
+    if not path.is_file():
+        raise BenchError(f"no kit file at {path}")
+    return path
+
+
 def includes_kit(header_text):
     return any(Path(name).name == Path(KIT_SPICE).name
                for name in re.findall(r"^\s*\.include\s+\"?([^\"\s]+)", header_text, re.IGNORECASE | re.MULTILINE))
+
+
+def spice_name(name):
+    """Node name that write_spice gives a Verilog net."""
+    return re.sub(r"[$\\\[\]()<>=]", "_", name.lstrip("\\"))
 
 
 # converter record
@@ -115,12 +139,55 @@ def packed(words):
     return rows.astype(int) @ (1 << np.arange(len(THERM)))
 
 
+# kit cells
+
+class Pin(NamedTuple):
+    name: str
+    output: bool
+
+
+def kit_cells(spice_path, blackbox_path):
+    """Pins of every kit cell in the order of its .subckt line, each marked as an output or not."""
+    outputs = {}
+    for cell, body in re.findall(r"^module\s+(sky130_fd_sc_hd__\w+)\s*\(.*?\);(.*?)^endmodule",
+                                 Path(blackbox_path).read_text(), re.DOTALL | re.MULTILINE):
+        outputs[cell] = set(re.findall(r"^\s*output\s+(\w+)", body, re.MULTILINE))
+    cells = {}
+    for line in Path(spice_path).read_text().splitlines():
+        match = re.match(r"\s*\.subckt\s+(sky130_fd_sc_hd__\S+)\s+(.*)", line, re.IGNORECASE)
+        if match and match.group(1) in outputs:
+            cells[match.group(1)] = [Pin(pin, pin in outputs[match.group(1)]) for pin in match.group(2).split()]
+    if not cells:
+        raise BenchError(f"no kit cells in {spice_path} with a module in {blackbox_path}")
+    return cells
+
+
+def cell_stubs(cells):
+    """Blackbox modules of the kit cells with their pins in .subckt order, so that write_spice connects
+    them as the kit's netlist expects. Supply pins default to their rails."""
+    rails = {"VGND": "1'b0", "VNB": "1'b0", "VPWR": "1'b1", "VPB": "1'b1"}
+    lines = []
+    for cell, pins in cells.items():
+        ports = [f"input {pin.name} = {rails[pin.name]}" if pin.name in rails
+                 else f"{'output' if pin.output else 'input'} {pin.name}" for pin in pins]
+        lines += ["(* blackbox *)", f"module {cell}({', '.join(ports)});", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 # logic synthesis and netlist
 
-def synthesise(folder):
-    liberty = Path(os.environ["PDK_ROOT"]) / LIBERTY
-    if not liberty.is_file():
-        raise BenchError(f"no Liberty file at {liberty}")
+# From the mapped design to logic.spice at the deck's top level: ports split into bits, which write_spice
+# names as it names the Verilog bits, and the Liberty cells swapped for kit_cells.v, so that every cell's
+# pins follow its .subckt line and its supply pins are on the rails.
+SPICE_STEPS = ["splitnets -ports", "delete A:blackbox", "read_verilog -sv kit_cells.v",
+               "hierarchy -check -top comtaf_logic", f"write_spice -neg 0 -pos {LOGIC_SUPPLY} logic.spice"]
+
+
+def synthesise(folder, cells):
+    """comtaf_logic mapped to kit cells by Yosys, as Verilog with bus ports (logic.v) and as SPICE
+    (logic.spice); returns both texts and the CPU seconds taken. Internal nets get public names, one bit
+    each, so that both netlists name them alike."""
+    liberty = kit_path(LIBERTY)
     dont_use = " ".join(f"-dont_use {name}" for name in DONT_USE)
     script = [f"read_liberty -lib {liberty}",
               f"read_slang {LOGIC_RTL}",
@@ -129,112 +196,86 @@ def synthesise(folder):
               f"abc -liberty {liberty} {dont_use}",
               "opt_clean -purge",
               "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
-              "splitnets -ports",
               "opt_clean -purge",
               "check -assert",
               f"stat -liberty {liberty}",
-              "write_verilog -noattr -noexpr logic.v"]
+              "rename -enumerate",
+              "splitnets",
+              "opt_clean -purge",
+              "write_verilog -noattr -noexpr logic.v",
+              *SPICE_STEPS]
+    folder.joinpath("kit_cells.v").write_text(cell_stubs(cells))
     folder.joinpath("synth.ys").write_text("\n".join(script) + "\n")
-    folder.joinpath("logic.v").unlink(missing_ok=True)
+    for name in ("logic.v", "logic.spice"):
+        folder.joinpath(name).unlink(missing_ok=True)
     _, seconds = run_tool(folder, "yosys", ["yosys", "-q", "-l", "synth.log", "-s", "synth.ys"])
-    if not folder.joinpath("logic.v").is_file():
+    if not (folder.joinpath("logic.v").is_file() and folder.joinpath("logic.spice").is_file()):
         raise BenchError(f"Yosys wrote no netlist, see {folder / 'synth.log'}")
-    return folder.joinpath("logic.v").read_text(), seconds
+    return folder.joinpath("logic.v").read_text(), folder.joinpath("logic.spice").read_text(), seconds
 
 
-def kit_pins(path):
-    pins = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.subckt\s+(sky130_fd_sc_hd__\S+)\s+(.*)", line, re.IGNORECASE)
-        if match:
-            pins[match.group(1)] = match.group(2).split()
-    return pins
+class Cell(NamedTuple):
+    name: str
+    cell: str
+    nodes: dict
 
 
-def node_name(net):
-    return re.sub(r"[\[\].]", "_", net.lstrip("\\")).rstrip("_") or "_"
+def spice_cells(text, cells):
+    """Every cell line of the written netlist, checked against the kit: each pin connected, supplies on
+    their rails and no signal on a rail (constants are tie cells), only outputs left open."""
+    found = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        if not re.fullmatch(r"X\d+", words[0]) or len(words) < 3:
+            raise BenchError(f"the SPICE netlist holds a line that is not a cell: {line!r}")
+        name, nodes, cell = words[0], words[1:-1], words[-1]
+        if cell not in cells or "lpflow" in cell:
+            raise BenchError(f"{name} is {cell}, not a plain sky130_fd_sc_hd cell of the kit")
+        pins = cells[cell]
+        if len(nodes) != len(pins):
+            raise BenchError(f"{name} connects {len(nodes)} nodes to the {len(pins)} pins of {cell}")
+        for pin, node in zip(pins, nodes):
+            if pin.name in RAILS:
+                if node != RAILS[pin.name]:
+                    raise BenchError(f"{name}.{pin.name} is on {node}, not {RAILS[pin.name]}")
+            elif node in RAILS.values():
+                raise BenchError(f"{name}.{pin.name} is tied to the rail {node}")
+            elif node.startswith("_NC") and not pin.output:
+                raise BenchError(f"input {name}.{pin.name} of {cell} is not connected")
+        found.append(Cell(name, cell, {pin.name: node for pin, node in zip(pins, nodes)}))
+    if not found:
+        raise BenchError("the SPICE netlist holds no cells")
+    return found
 
 
-def port_node(port):
-    match = re.fullmatch(r"(\w+)\[(\d+)\]", port)
-    if not match:
-        return port
-    if match.group(1) not in PORT_NODES:
-        raise BenchError(f"unexpected logic port {port}")
-    return f"{PORT_NODES[match.group(1)]}{match.group(2)}"
-
-
-def module_ports(verilog):
-    header = re.search(r"^module\s+comtaf_logic\s*\((.*?)\);", verilog, re.DOTALL | re.MULTILINE)
-    if not header:
-        raise BenchError("the mapped netlist has no module comtaf_logic")
-    return [name.strip().lstrip("\\").strip() for name in header.group(1).split(",")]
-
-
-def cell_instances(verilog):
-    """Cell, instance and pin connections of every cell in the mapped netlist, nets as written."""
-    return [(cell, instance, dict(re.findall(r"\.(\w+)\(\s*([^\s()]+)\s*\)", body)))
-            for cell, instance, body in re.findall(r"^\s*(\S+)\s+(\S+)\s*\((\s*\..*?)\);", verilog,
-                                                   re.DOTALL | re.MULTILINE)]
-
-
-def net_node(net, ports):
-    name = net.lstrip("\\")
-    return port_node(name) if name in ports else node_name(net)
-
-
-def gate_netlist(verilog, pins):
-    """SPICE subcircuit comtaf_logic_gates from Yosys's mapped Verilog; returns it, its ports and its cell count."""
-    ports = module_ports(verilog)
-    if re.search(r"^\s*assign\b", verilog, re.MULTILINE):
-        raise BenchError("the mapped netlist holds assign statements, which the converter does not take")
-    nodes = [port_node(port) for port in ports]
-    if sorted(nodes) != sorted(LOGIC_INPUTS + LOGIC_OUTPUTS):
-        raise BenchError(f"the mapped logic has ports {' '.join(nodes)}")
-
-    names = {}
-    lines = [f".subckt comtaf_logic_gates {' '.join(nodes)} vdd vss"]
-    instances = cell_instances(verilog)
-    for cell, instance, connections in instances:
-        if cell not in pins:
-            raise BenchError(f"cell {cell} of {instance} is not in the kit's SPICE netlists")
-        if not cell.startswith("sky130_fd_sc_hd__") or "lpflow" in cell:
-            raise BenchError(f"cell {cell} is not a plain sky130_fd_sc_hd cell")
-        terminals = []
-        for pin in pins[cell]:
-            if pin in SUPPLY_PINS:
-                terminals.append(SUPPLY_PINS[pin])
-            elif pin in connections:
-                net = connections[pin]
-                if re.match(r"\d+'", net):
-                    raise BenchError(f"{instance}.{pin} is tied to the constant {net}")
-                node = net_node(net, ports)
-                if names.setdefault(node, net) != net:
-                    raise BenchError(f"nets {names[node]} and {net} both become node {node}")
-                terminals.append(node)
-            else:
-                terminals.append(f"open_{node_name(instance)}_{pin}")
-        unknown = set(connections) - set(pins[cell])
-        if unknown:
-            raise BenchError(f"{instance} connects pins {' '.join(sorted(unknown))} that {cell} lacks")
-        lines.append(f"x{node_name(instance)} {' '.join(terminals)} {cell}")
-    if not instances:
-        raise BenchError("the mapped netlist holds no cells")
-    lines.append(".ends comtaf_logic_gates")
-    return "\n".join(lines) + "\n", nodes, len(instances)
+def verilog_nets(verilog):
+    """Verilog bit of every node of the written SPICE netlist."""
+    nets = {}
+    for high, low, name in re.findall(r"^\s*(?:wire|input|output)\s+(?:\[(\d+):(\d+)\]\s*)?(\\\S+|\w+)\s*;",
+                                      verilog, re.MULTILINE):
+        if high:
+            bits = [(f"{name}[{bit}]", f"{name}[{bit}]") for bit in range(int(low), int(high) + 1)]
+        else:
+            bits = [(name.lstrip("\\"), verilog_name(name.lstrip("\\")))]
+        for bit, reference in bits:
+            node = spice_name(bit)
+            if nets.setdefault(node, reference) != reference:
+                raise BenchError(f"nets {nets[node]} and {reference} both become node {node}")
+    return nets
 
 
 class Flop(NamedTuple):
-    instance: str
-    cell: str
+    name: str
+    clock_pin: str
     clock: str
-    output: str
-    inverted: str
+    outputs: list
 
 
 def flop_clock(cell, pins):
     """Clock pin of a flop whose state the bench can load, None for a cell without state."""
-    signals = set(pins) - set(SUPPLY_PINS)
+    signals = {pin.name for pin in pins} - set(RAILS)
     clocks = signals & {"CLK", "CLK_N"}
     if not clocks and not signals & {"GATE", "GATE_N"}:
         return None
@@ -243,22 +284,21 @@ def flop_clock(cell, pins):
     return clocks.pop()
 
 
-def flop_instances(verilog, pins):
-    """Instance, cell, clock pin and output nets (Q, then Q_N or None) of every flop in the mapped netlist."""
-    flops, clock_nets = [], []
-    for cell, instance, connections in cell_instances(verilog):
-        if cell not in pins:
-            raise BenchError(f"cell {cell} of {instance} is not in the kit's SPICE netlists")
-        clock = flop_clock(cell, pins[cell])
+def flops_of(found, cells):
+    """Every flop of the netlist with its clock node and its connected output nodes."""
+    flops = []
+    for item in found:
+        clock = flop_clock(item.cell, cells[item.cell])
         if clock:
-            flops.append(Flop(instance.lstrip("\\"), cell, clock, connections.get("Q"), connections.get("Q_N")))
-            clock_nets.append(connections.get(clock))
+            outputs = [item.nodes[pin] for pin in ("Q", "Q_N")
+                       if pin in item.nodes and not item.nodes[pin].startswith("_NC")]
+            flops.append(Flop(item.name, clock, item.nodes[clock], outputs))
     if not flops:
-        raise BenchError("the mapped netlist holds no flops")
-    outputs = {net for flop in flops for net in (flop.output, flop.inverted) if net}
-    for flop, net in zip(flops, clock_nets):
-        if net in outputs:
-            raise BenchError(f"flop {flop.instance} is clocked by a flop, so the flop outputs cannot be held")
+        raise BenchError("the netlist holds no flops")
+    held = {node for flop in flops for node in flop.outputs}
+    for flop in flops:
+        if flop.clock in held:
+            raise BenchError(f"flop {flop.name} is clocked by a flop, so the flop outputs cannot be held")
     return flops
 
 
@@ -268,66 +308,46 @@ class GateLevel(NamedTuple):
     code: np.ndarray
     trims: np.ndarray
     done: np.ndarray
-    state: dict
+    clocks_before: str
+    clocks_after: str
+    outputs: str
 
 
 def verilog_name(name):
     return name if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) else f"\\{name} "
 
 
-def gate_bench(ports, flops, cycles, state_cycle):
-    """Icarus testbench of the mapped netlist, one line of gate_stimulus.txt for each falling clock edge."""
-    widths = {}
-    for port in ports:
-        match = re.fullmatch(r"(\w+)\[(\d+)\]", port)
-        name, bit = (match.group(1), int(match.group(2))) if match else (port, 0)
-        widths[name] = max(widths.get(name, 0), bit + 1)
-    missing = {"clk", "rst_n", "therm", "code", "offset_trim", "tail_trim", "cal_done"} - set(widths)
-    if missing:
-        raise BenchError(f"the mapped logic lacks ports {' '.join(sorted(missing))}")
-    if widths["therm"] != len(THERM) or widths["offset_trim"] != OFFSET_BITS or widths["tail_trim"] != TAIL_BITS:
-        raise BenchError("the mapped logic's therm and trim widths differ from the bench's")
-
-    def declare(kind, name):
-        width = f"[{widths[name] - 1}:0] " if widths[name] > 1 else ""
-        return f"    {kind} {width}{name};"
-
-    lines = ["`timescale 1ns / 1ps", "module power_gate_bench;",
-             "    reg clk = 1'b1;", "    reg rst_n = 1'b0;", f"    reg [{len(THERM) - 1}:0] therm = 0;"]
-    lines += [declare("wire", name) for name in widths if name not in ("clk", "rst_n", "therm")]
-    lines += [f"    reg [{len(THERM)}:0] stimulus [0:{cycles - 1}];", "    integer k;", "",
-              "    comtaf_logic logic_gates ("]
-    connections = []
-    for port in ports:
-        match = re.fullmatch(r"(\w+)\[(\d+)\]", port)
-        connections.append(f"        .{verilog_name(port)}({match.group(1)}[{match.group(2)}])" if match
-                           else f"        .{port}({port})")
-    lines += [",\n".join(connections), "    );", ""]
+def gate_bench(clocks, outputs, cycles, state_cycle):
+    """Icarus testbench of the mapped netlist, one line of gate_stimulus.txt for each falling clock edge.
+    It prints the flops' clock nets on both sides of the falling edge that starts the logic window, and
+    their output nets before it."""
+    def nets(references):
+        return "{" + ", ".join(f"logic_gates.{reference}" for reference in references) + "}"
 
     # Inputs a unit after the rising edge, outputs two units after the falling edge. The kit's
-    # functional models give their flops a unit of delay and their gates none. Each flop's clock
-    # pin is read on both sides of the falling edge that starts the logic window.
-    paths = [(flop.instance, f"logic_gates.{verilog_name(flop.instance)}", flop.clock) for flop in flops]
-    lines += ["    initial begin",
-              "        $readmemb(\"gate_stimulus.txt\", stimulus);",
-              f"        for (k = 0; k < {cycles}; k = k + 1) begin",
-              "            #1 {rst_n, therm} = stimulus[k];",
-              f"            #2 if (k == {state_cycle}) begin"]
-    lines += [f"                $display(\"flop {name} %b %b\", {path}.{clock}, {path}.Q);"
-              for name, path, clock in paths]
-    lines += ["            end",
-              "            #1 clk = 1'b0;",
-              "            #2 $display(\"cycle %0d %b %b %b %b\", k, code, offset_trim, tail_trim, cal_done);",
-              f"            if (k == {state_cycle}) begin"]
-    lines += [f"                $display(\"clock {name} %b\", {path}.{clock});" for name, path, clock in paths]
-    lines += ["            end", "            #2 clk = 1'b1;", "        end",
-              "        $display(\"end\");", "        $finish;", "    end", "endmodule", ""]
-    return "\n".join(lines)
+    # functional models give their flops a unit of delay and their gates none.
+    return "\n".join([
+        "`timescale 1ns / 1ps", "module power_gate_bench;",
+        "    reg clk = 1'b1;", "    reg rst_n = 1'b0;", f"    reg [{len(THERM) - 1}:0] therm = 0;",
+        f"    wire [{len(CODE) - 1}:0] code;", f"    wire [{OFFSET_BITS - 1}:0] offset_trim;",
+        f"    wire [{TAIL_BITS - 1}:0] tail_trim;", "    wire cal_short, cal_ref, cal_done, cal_error;",
+        f"    reg [{len(THERM)}:0] stimulus [0:{cycles - 1}];", "    integer k;", "",
+        "    comtaf_logic logic_gates (.*);", "",
+        "    initial begin",
+        "        $readmemb(\"gate_stimulus.txt\", stimulus);",
+        f"        for (k = 0; k < {cycles}; k = k + 1) begin",
+        "            #1 {rst_n, therm} = stimulus[k];",
+        f"            #2 if (k == {state_cycle}) $display(\"before %b %b\", {nets(clocks)}, {nets(outputs)});",
+        "            #1 clk = 1'b0;",
+        "            #2 $display(\"cycle %0d %b %b %b %b\", k, code, offset_trim, tail_trim, cal_done);",
+        f"            if (k == {state_cycle}) $display(\"after %b\", {nets(clocks)});",
+        "            #2 clk = 1'b1;", "        end",
+        "        $display(\"end\");", "        $finish;", "    end", "endmodule", ""])
 
 
-def read_gate_level(text, cycles, flops):
-    """Outputs after every falling edge, and each flop's clock pin before and after one edge with its Q before."""
-    rows, before, after, ended = {}, {}, {}, False
+def read_gate_level(text, cycles, clock_count, output_count):
+    """Outputs after every falling edge, and the flops' clock nets around one edge with their outputs before."""
+    rows, state, ended = {}, {}, False
     try:
         for line in text.splitlines():
             words = line.split()
@@ -335,10 +355,10 @@ def read_gate_level(text, cycles, flops):
                 continue
             if words[0] == "cycle" and len(words) == 6 and not ended:
                 rows[int(words[1])] = [int(value, 2) for value in words[2:]]
-            elif words[0] == "flop" and len(words) == 4 and not ended:
-                before[words[1]] = (int(words[2], 2), int(words[3], 2))
-            elif words[0] == "clock" and len(words) == 3 and not ended:
-                after[words[1]] = int(words[2], 2)
+            elif words[0] == "before" and len(words) == 3 and not ended:
+                state["before"], state["outputs"] = words[1:]
+            elif words[0] == "after" and len(words) == 2 and not ended:
+                state["after"] = words[1]
             elif words == ["end"]:
                 ended = True
             else:
@@ -347,54 +367,32 @@ def read_gate_level(text, cycles, flops):
         raise BenchError(f"cannot read the gate-level line {line!r}") from None
     if not ended or sorted(rows) != list(range(cycles)):
         raise BenchError(f"the gate-level run gave {len(rows)} cycles of {cycles}")
-    names = {flop.instance for flop in flops}
-    if set(before) != names or set(after) != names:
-        raise BenchError(f"the gate-level run gave the state of {len(set(before) & set(after))} flops of {len(flops)}")
+    lengths = {"before": clock_count, "after": clock_count, "outputs": output_count}
+    if set(state) != set(lengths) or any(not re.fullmatch(f"[01]{{{lengths[key]}}}", state[key]) for key in lengths):
+        raise BenchError(f"the gate-level run gave no state of {clock_count} flop clocks and {output_count} outputs")
     code, offset, tail, done = np.array([rows[k] for k in range(cycles)]).T
-    state = {name: (before[name][0], after[name], before[name][1]) for name in names}
-    return GateLevel(code, offset | tail << OFFSET_BITS, done, state)
+    return GateLevel(code, offset | tail << OFFSET_BITS, done, state["before"], state["after"], state["outputs"])
 
 
-def gate_level(folder, verilog_path, ports, flops, stimulus, state_cycle):
+def gate_level(folder, verilog_path, clocks, outputs, stimulus, state_cycle):
     """Mapped netlist on the kit's functional cell models, one cycle for each word of stimulus."""
-    models = [Path(os.environ["PDK_ROOT"]) / name for name in KIT_VERILOG]
-    for model in models:
-        if not model.is_file():
-            raise BenchError(f"no kit Verilog models at {model}")
+    models = [kit_path(name) for name in KIT_VERILOG]
     folder.joinpath("gate_stimulus.txt").write_text("".join(f"{value:0{len(THERM) + 1}b}\n" for value in stimulus))
-    folder.joinpath("gate_bench.v").write_text(gate_bench(ports, flops, len(stimulus), state_cycle))
+    folder.joinpath("gate_bench.v").write_text(gate_bench(clocks, outputs, len(stimulus), state_cycle))
     _, compile_seconds = run_tool(folder, "gate_compile",
                                   ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "gate_bench.vvp",
-                                   "gate_bench.v", str(verilog_path), *map(str, models)])
+                                   "gate_bench.v", str(verilog_path), *map(str, models)], VVP_FAILURE)
     output, run_seconds = run_tool(folder, "gate_run", ["vvp", "-n", "gate_bench.vvp"], VVP_FAILURE)
-    return read_gate_level(output, len(stimulus), flops), compile_seconds + run_seconds
+    return read_gate_level(output, len(stimulus), len(clocks), len(outputs)), compile_seconds + run_seconds
 
 
-# flop state for the transistor-level window
-
-def clamps(flops, state, ports):
+def holds(flops, outputs, gate):
     """Node and level that each flop output is held at until the flops have taken their next state."""
-    held = []
-    for flop in flops:
-        before, after, bit = state[flop.instance]
-        if (before, after) != ((0, 1) if flop.clock == "CLK" else (1, 0)):
-            raise BenchError(f"flop {flop.instance} sees {flop.clock} go from {before} to {after} at the falling "
+    for flop, before, after in zip(flops, gate.clocks_before, gate.clocks_after):
+        if (before, after) != (("0", "1") if flop.clock_pin == "CLK" else ("1", "0")):
+            raise BenchError(f"flop {flop.name} sees {flop.clock_pin} go from {before} to {after} at the falling "
                              "edge of clk, not its active edge")
-        for net, level in ((flop.output, bit), (flop.inverted, 1 - bit)):
-            if net is not None:
-                held.append((net_node(net, ports), level))
-    return held
-
-
-def loaded_netlist(gates, held):
-    """comtaf_logic_gates with a switch from each held node to clamp_high or vss, closed while clamp_hold is high."""
-    lines = gates.rstrip("\n").split("\n")
-    if not lines[0].startswith(".subckt comtaf_logic_gates ") or lines[-1] != ".ends comtaf_logic_gates":
-        raise BenchError("the gate netlist is not the subcircuit comtaf_logic_gates")
-    header = lines[0].replace("comtaf_logic_gates", "comtaf_logic_loaded", 1) + " clamp_high clamp_hold"
-    switches = [f"sclamp{index} {node} {'clamp_high' if level else 'vss'} clamp_hold vss clamp"
-                for index, (node, level) in enumerate(held)]
-    return "\n".join([header, *lines[1:-1], *switches, ".ends comtaf_logic_loaded"]) + "\n"
+    return [(node, int(level)) for node, level in zip(outputs, gate.outputs)]
 
 
 # transistor-level logic window
@@ -443,14 +441,24 @@ def window_of(wave, name, begin, stop):
     return time - begin, values
 
 
-def logic_deck(header, loaded_file, nodes, record, begin, release, stop, vdd):
-    kit = [] if includes_kit(Path(header).read_text()) else [f".include {Path(os.environ['PDK_ROOT']) / KIT_SPICE}"]
+def recorded(port):
+    """The record's name of a logic input (therm0 for therm[0])."""
+    return re.sub(r"[\[\]]", "", port)
+
+
+CODE_NODES = [spice_name(port) for port in CODE]
+TRIM_NODES = [spice_name(port) for port in TRIMS]
+LOGIC_SIGNALS = ["supply", *CODE_NODES, *TRIM_NODES, "cal_done"]
+
+
+def logic_deck(header, netlist_file, held, record, begin, release, stop, vdd):
+    kit = [] if includes_kit(Path(header).read_text()) else [f".include {kit_path(KIT_SPICE)}"]
     deck = ["comtaf power: synthesised logic on its own supply", f".include {header}", *kit,
-            f".include {loaded_file}",
+            f".include {netlist_file}",
             "* KLU factors this many small cells about four times faster than Sparse. Gear because the",
             "* trapezoidal rule rang on the supply and once flipped a code flop in a 0.7 ns step.",
             ".option klu method=gear",
-            "vlogic vdd_logic 0 {vdd}",
+            f"vlogic {LOGIC_SUPPLY} 0 {{vdd}}",
             "vdrive vdd_drive 0 {vdd}"]
 
     # Inputs from the converter record, each through a kit buffer on the drive supply. The clock instead goes
@@ -458,16 +466,17 @@ def logic_deck(header, loaded_file, nodes, record, begin, release, stop, vdd):
     # Every input is rebuilt as clean 100 ps edges at its crossings on a 50 ps grid, because each PWL corner
     # is a breakpoint and the recorded edges, wiggles included, cut the time step to about 80 ps.
     # The record holds no reset, which stays released through the window.
-    for name in LOGIC_INPUTS:
-        if name == "rst_n":
-            deck.append(f"v{name} {name}_pwl 0 {vdd}")
+    for port in LOGIC_INPUTS:
+        node = spice_name(port)
+        if port == "rst_n":
+            deck.append(f"v{node} {node}_pwl 0 {vdd}")
         else:
-            time, values = window_of(record, name, begin, stop)
-            deck += pwl_source(f"v{name}", f"{name}_pwl", time, values, vdd)
-        if name == "clk":
-            deck.append("xclock clk_pwl 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__clkbuf_4")
+            time, values = window_of(record, recorded(port), begin, stop)
+            deck += pwl_source(f"v{node}", f"{node}_pwl", time, values, vdd)
+        if port == "clk":
+            deck.append(f"xclock clk_pwl 0 0 {LOGIC_SUPPLY} {LOGIC_SUPPLY} clk sky130_fd_sc_hd__clkbuf_4")
         else:
-            deck.append(f"xdrive_{name} {name}_pwl 0 0 vdd_drive vdd_drive {name} sky130_fd_sc_hd__buf_1")
+            deck.append(f"xdrive_{node} {node}_pwl 0 0 vdd_drive vdd_drive {node} sky130_fd_sc_hd__buf_1")
 
     # The run starts with clk high and every flop output held at its gate-level state, so the operating
     # point gives the flops their next state at D. The holds open after the falling edge has taken it.
@@ -476,17 +485,82 @@ def logic_deck(header, loaded_file, nodes, record, begin, release, stop, vdd):
     deck += ["vclamp clamp_high 0 {vdd}",
              f"vhold clamp_hold 0 pwl(0 {vdd} {release - begin:.6e} {vdd} {release - begin + EDGE_S:.6e} 0)",
              f".model clamp sw vt={vdd / 2} vh=0 ron=1 roff=1e12"]
+    deck += [f"sclamp{index} {node} {'clamp_high' if level else '0'} clamp_hold 0 clamp"
+             for index, (node, level) in enumerate(held)]
 
     # every output loaded by a buffer, as in comtaf_adc
-    deck.append(f"xlogic {' '.join(nodes)} vdd_logic 0 clamp_high clamp_hold comtaf_logic_loaded")
-    for name in LOGIC_OUTPUTS:
-        deck.append(f"xload_{name} {name} 0 0 vdd_drive vdd_drive load_{name} sky130_fd_sc_hd__buf_1")
+    for port in LOGIC_OUTPUTS:
+        node = spice_name(port)
+        deck.append(f"xload_{node} {node} 0 0 vdd_drive vdd_drive load_{node} sky130_fd_sc_hd__buf_1")
 
-    saved = [f"v({name})" for name in [*CODE, *TRIMS, "cal_done"]]
+    saved = [f"v({name})" for name in LOGIC_SIGNALS[1:]]
     deck += [".control", "set num_threads=1", "save i(vlogic) " + " ".join(saved), f"tran 1n {stop - begin:.6e}",
              "set wr_vecnames", "set wr_singlescale", "let supply = -i(vlogic)",
              "wrdata logic.txt supply " + " ".join(saved), ".endc", ".end"]
     return "\n".join(deck) + "\n"
+
+
+# OpenROAD's figure
+
+def input_vcd(record, begin, stop, vdd):
+    """VCD of the logic's inputs from begin to stop on the edges that drive the transistor-level window,
+    in picoseconds from begin, reset released."""
+    ids = {port: chr(ord("a") + index) for index, port in enumerate(LOGIC_INPUTS)}
+    changes = {}
+    start = {"rst_n": 1}
+    for port in LOGIC_INPUTS:
+        if port == "rst_n":
+            continue
+        time, values = window_of(record, recorded(port), begin, stop)
+        high, edges = clean_edges(time, values, vdd / 2)
+        start[port] = int(high)
+        for index, moment in enumerate(edges):
+            level = int(high) ^ (index + 1) % 2
+            changes.setdefault(round(moment * 1e12), []).append(f"{level}{ids[port]}")
+    end = round((stop - begin) * 1e12)
+    lines = ["$timescale 1ps $end", "$scope module comtaf_logic $end"]
+    for port in LOGIC_INPUTS:
+        name = re.sub(r"\[", " [", port)
+        lines.append(f"$var wire 1 {ids[port]} {name} $end")
+    lines += ["$upscope $end", "$enddefinitions $end", "#0", "$dumpvars",
+              *[f"{start[port]}{ids[port]}" for port in LOGIC_INPUTS], "$end"]
+    for moment in sorted(changes):
+        lines += [f"#{moment}", *changes[moment]]
+    lines.append(f"#{end}")
+    return "\n".join(lines) + "\n"
+
+
+def routed_block():
+    """The flow's routed block and its extraction, if build/flow holds them newer than the logic's sources."""
+    if not (ROUTED_ODB.is_file() and ROUTED_SPEF.is_file()):
+        return None
+    built = min(ROUTED_ODB.stat().st_mtime, ROUTED_SPEF.stat().st_mtime)
+    return None if any(source.stat().st_mtime > built for source in FLOW_SOURCES) else (ROUTED_ODB, ROUTED_SPEF)
+
+
+def flow_power(folder, vcd_path, netlist_path, routed):
+    """Total power of OpenROAD's report_power at tt with the inputs' activity from the VCD, on the routed
+    block (its database and extraction) or else on the synthesised netlist with bus ports."""
+    cell_lef = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    tech_lef = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    env = {"LIBERTY": str(kit_path(LIBERTY)), "SDC": str(FLOW_SDC), "VCD": str(vcd_path), "REPORT_DIR": str(folder)}
+    if routed:
+        env.update(DESIGN_ODB=str(routed[0]), DESIGN_SPEF=str(routed[1]))
+    else:
+        env.update(DESIGN_NETLIST=str(netlist_path), TECH_LEF=str(kit_path(tech_lef)), CELL_LEF=str(kit_path(cell_lef)))
+    output, seconds = run_tool(folder, "openroad", ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                                                    str(POWER_TCL)], r"^(\[ERROR|Error)|\[WARNING STA-14\d\d\]", env)
+    annotated = re.findall(r"^Annotated (\d+) pin activities", output, re.MULTILINE)
+    if annotated != [str(len(LOGIC_INPUTS))]:
+        raise BenchError(f"OpenROAD took the activity of {' '.join(annotated) or 'no'} pins from the VCD, not of the "
+                         f"{len(LOGIC_INPUTS)} inputs, see {folder / 'openroad.log'}")
+    total = re.findall(r"^logic_power_w = (\S+)$", output, re.MULTILINE)
+    if len(total) != 1:
+        raise BenchError(f"OpenROAD gave no power, see {folder / 'openroad.log'}")
+    watts = float(total[0])
+    if not 0 < watts < 1:
+        raise BenchError(f"OpenROAD gave a logic power of {watts} W")
+    return watts, seconds
 
 
 # gate-level stimulus
@@ -553,13 +627,13 @@ def check_window(logic, edges, level, trims, codes, values):
     """The transistor-level gates must hold cal_done and the gate-level trims, and code every word."""
     if np.any(logic["cal_done"] < level):
         raise BenchError("cal_done falls in the logic window")
-    held = word(logic, TRIMS, logic.scale, level)
+    held = word(logic, TRIM_NODES, logic.scale, level)
     if np.any(held != trims):
         moved = held[held != trims][0]
         raise BenchError(f"the trims move to {moved:#05x} in the logic window, away from {trims:#05x} of the "
                          "gate-level run")
 
-    gates = word(logic, CODE, edges, level)
+    gates = word(logic, CODE_NODES, edges, level)
     wrong = int(np.count_nonzero((gates != codes) | (gates != ones(values))))
     if wrong:
         raise BenchError(f"the transistor-level logic gives {wrong} codes of {edges.size} that differ from the "
@@ -586,11 +660,10 @@ def main():
     else:
         if not convert.COSIM_LIBRARY.is_file():
             raise BenchError(f"{convert.COSIM_LIBRARY} is missing, run make cosim")
-        before = cpu_seconds()
         title = "comtaf power: the converter with its logic, calibration and then the sine bench's conversion"
-        run(folder, "record", convert.calibrated_deck(title, header, netlist, PERIOD,
-                                                      convert.stimulus(KIND, PERIOD, SAMPLES), SAMPLES))
-        source, converter_seconds = folder, cpu_seconds() - before
+        _, converter_seconds = run(folder, "record", convert.calibrated_deck(
+            title, header, netlist, PERIOD, convert.stimulus(KIND, PERIOD, SAMPLES), SAMPLES))
+        source = folder
     _, record, (_, _, words, _) = convert.calibrated_samples(source, vdd, PERIOD, SAMPLES)
     values = packed(words)
     before = cpu_seconds()
@@ -606,24 +679,29 @@ def main():
 
     # The logic in the record is the fixture's sources, so we synthesise it to kit cells and run it on
     # the recorded words.
-    verilog, synthesis_seconds = synthesise(folder)
-    kit = kit_pins(Path(os.environ["PDK_ROOT"]) / KIT_SPICE)
-    gates, nodes, cells = gate_netlist(verilog, kit)
-    folder.joinpath("logic_gates.spice").write_text(gates)
-    flops = flop_instances(verilog, kit)
+    cells = kit_cells(kit_path(KIT_SPICE), kit_path(KIT_BLACKBOX))
+    verilog, spice, synthesis_seconds = synthesise(folder, cells)
+    found = spice_cells(spice, cells)
+    flops = flops_of(found, cells)
+    nets = verilog_nets(verilog)
+    outputs = list(dict.fromkeys(node for flop in flops for node in flop.outputs))
+    ports = {spice_name(port) for port in LOGIC_INPUTS + LOGIC_OUTPUTS}
+    missing = sorted(({flop.clock for flop in flops} | set(outputs) | ports) - set(nets))
+    if missing:
+        raise BenchError(f"the mapped Verilog lacks nets {' '.join(missing[:5])}")
 
     # Reset and calibration on the kit's functional models, because at transistor level they would cost
     # about eight times the window that we take the power from.
     stimulus, first_cycle = gate_stimulus(values)
     state_cycle = first_cycle + WINDOW_WORD
-    ports = module_ports(verilog)
-    gate, gate_seconds = gate_level(folder, folder / "logic.v", ports, flops, stimulus, state_cycle)
+    gate, gate_seconds = gate_level(folder, folder / "logic.v", [nets[flop.clock] for flop in flops],
+                                    [nets[node] for node in outputs], stimulus, state_cycle)
     check_gate_level(gate, values, codes, first_cycle, state_cycle)
+    held = holds(flops, outputs, gate)
 
     # Conversion window at transistor level, from the high clock phase before the falling edge that
     # registers the window's first word, with the flops held at the gate-level state until a nanosecond
     # after that edge.
-    folder.joinpath("logic_loaded.spice").write_text(loaded_netlist(gates, clamps(flops, gate.state, ports)))
     state_edge = falling[FIRST_SAMPLE + 1 + WINDOW_WORD]
     begin = state_edge - PERIOD / 4
     release = state_edge + 1e-9
@@ -632,7 +710,7 @@ def main():
                              for k in range(1, LOGIC_CYCLES + 1)])
     logic_finish = window_edges[-1]
     logic_stop = logic_finish + 0.5e-9
-    _, logic_seconds = run(folder, "logic", logic_deck(header, folder / "logic_loaded.spice", nodes, record,
+    _, logic_seconds = run(folder, "logic", logic_deck(header, folder / "logic.spice", held, record,
                                                       begin, release, logic_stop, vdd))
     logic = read_logic(folder / "logic.txt", LOGIC_SIGNALS, logic_stop - begin)
     logic = WrData(logic.names, logic.scale + begin, logic.values)
@@ -641,26 +719,42 @@ def main():
     window = slice(WINDOW_WORD, WINDOW_WORD + LOGIC_CYCLES)
     check_window(logic, window_edges, level, int(gate.trims[state_cycle]), codes[window], values[window])
 
+    # OpenROAD on the same window's inputs
+    folder.joinpath("inputs.vcd").write_text(input_vcd(record, logic_start, logic_finish, vdd))
+    routed = routed_block()
+    flow_watts, flow_seconds = flow_power(folder, folder / "inputs.vcd", folder / "logic.v", routed)
+
     analog = average_power(record.scale, record["supply"], vdd, start, finish)
     ibias = average_power(record.scale, record["ibias"], vdd, start, finish)
     logic_power = average_power(logic.scale, logic["supply"], vdd, logic_start, logic_finish)
     window_rate = toggle_rate(values[WINDOW_WORD:WINDOW_WORD + LOGIC_CYCLES + 1])
     record_rate = toggle_rate(values)
     total_seconds = cpu_seconds() + cpu_seconds(resource.RUSAGE_SELF) - start_seconds
+    flow_name = "logic_flow_mw" if routed else "logic_netlist_mw"
 
     # analog_mw holds the ibias branch too, because the fixture's 25 uA source draws from vdd
     print(f"analog_mw = {analog * 1e3:.4f}")
     print(f"ibias_mw = {ibias * 1e3:.4f}")
     print(f"logic_mw = {logic_power * 1e3:.4f}")
     print(f"power_mw = {(analog + logic_power) * 1e3:.4f}")
-    print(f"logic_cells = {cells}")
+    print(f"logic_cells = {len(found)}")
+    print(f"{flow_name} = {flow_watts * 1e3:.4f}")
+    print(f"# logic over the same window: {logic_power * 1e3:.4f} mW as kit cells at transistor level (logic_mw), "
+          f"{flow_watts * 1e3:.4f} mW from OpenROAD's report_power ({flow_name})")
+    if routed:
+        print(f"# {flow_name} is the flow's routed block in {FLOW_DIR}, tt Liberty and typical extraction, with "
+              "the inputs' activity from the window's VCD carried through the logic by OpenSTA")
+    else:
+        print(f"# {flow_name} is the bench's synthesised netlist with the tt Liberty, without wires or a clock "
+              f"tree, because {FLOW_DIR} holds no routed block built from the current sources (make flow); the "
+              "inputs' activity is from the window's VCD, carried through the logic by OpenSTA")
     print(f"# analog {start * 1e9:.3f} to {finish * 1e9:.3f} ns, {SAMPLES} samples; logic {logic_start * 1e9:.3f} "
           f"to {logic_finish * 1e9:.3f} ns, {LOGIC_CYCLES} samples")
     print(f"# thermometer bits that change a cycle: {window_rate:.2f} in the logic window, {record_rate:.2f} over the "
           "record")
     print(f"# CPU seconds: calibration and record {converter_seconds:.0f}, replay {replay_seconds:.0f}, "
           f"synthesis {synthesis_seconds:.0f}, gate level {gate_seconds:.0f}, logic window {logic_seconds:.0f}, "
-          f"total {total_seconds:.0f}")
+          f"OpenROAD {flow_seconds:.0f}, total {total_seconds:.0f}")
 
 
 if __name__ == "__main__":
