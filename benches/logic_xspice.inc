@@ -6,6 +6,9 @@
 * Hold rst_n low across at least one falling clk edge. Verilator starts with
 * every register at zero and sees no reset edge at time 0, so until that edge
 * the trims read 0 and cal_short is low.
+* code0 to code3 are digital nodes, so a deck that reads the code bridges them
+* itself. The converter decks code the thermometer words afterwards, and a
+* bridge edge on every sample would only cost time points.
 
 .subckt comtaf_logic_xspice
 + clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
@@ -26,15 +29,15 @@ abridge_in
 alogic
 + [d_clk d_rst_n d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7
 + d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0 ]
-+ [d_code3 d_code2 d_code1 d_code0 d_off5 d_off4 d_off3 d_off2 d_off1 d_off0
++ [code3 code2 code1 code0 d_off5 d_off4 d_off3 d_off2 d_off1 d_off0
 + d_tail4 d_tail3 d_tail2 d_tail1 d_tail0 d_cal_short d_cal_ref d_cal_done d_cal_error ]
 + comtaf_logic_lib
 
 * Outputs
 abridge_out
-+ [d_code3 d_code2 d_code1 d_code0 d_off5 d_off4 d_off3 d_off2 d_off1 d_off0
++ [d_off5 d_off4 d_off3 d_off2 d_off1 d_off0
 + d_tail4 d_tail3 d_tail2 d_tail1 d_tail0 d_cal_short d_cal_ref d_cal_done d_cal_error ]
-+ [%vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss) %vd(off5 vss) %vd(off4 vss)
++ [%vd(off5 vss) %vd(off4 vss)
 + %vd(off3 vss) %vd(off2 vss) %vd(off1 vss) %vd(off0 vss) %vd(tail4 vss) %vd(tail3 vss)
 + %vd(tail2 vss) %vd(tail1 vss) %vd(tail0 vss) %vd(cal_short vss) %vd(cal_ref vss) %vd(cal_done vss)
 + %vd(cal_error vss) ]

@@ -30,7 +30,9 @@ vrst rst_n 0 pwl(0 0 22n 0 22.1n {vdd})
 * Trim codes seen by the model
 bofcode offcode 0 v = (v(off0) + 2*v(off1) + 4*v(off2) + 8*v(off3) + 16*v(off4) + 32*v(off5)) / {vdd}
 btlcode tailcode 0 v = (v(tail0) + 2*v(tail1) + 4*v(tail2) + 8*v(tail3) + 16*v(tail4)) / {vdd}
-bcode outcode 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)) / {vdd}
+bcode outcode 0 v = (v(acode0) + 2*v(acode1) + 4*v(acode2) + 8*v(acode3)) / {vdd}
+abridge_code [code0 code1 code2 code3] [acode0 acode1 acode2 acode3] code_bridge
+.model code_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * Converter model
 b7 t7_raw 0 v = (v(offcode) - 0.4*(v(tailcode) - 16) > 39.5) ? {vdd} : 0
