@@ -15,10 +15,11 @@ module comtaf_logic_tb;
     localparam real TOP_LIMIT_MV    = 12.5;
 
     // Timeline of the logic, in falling edges after the release of rst_n
-    localparam int DONE_EDGE            = 84;
-    localparam int REFERENCE_OFF_EDGE   = 68;
-    localparam int DONE_EDGE_NO_GAIN    = 54;
-    localparam int REFERENCE_OFF_NO_GAIN = 38;
+    localparam int DONE_EDGE            = 94;
+    localparam int REFERENCE_ON_EDGE    = 28;
+    localparam int REFERENCE_OFF_EDGE   = 74;
+    localparam int DONE_EDGE_NO_GAIN    = 64;
+    localparam int REFERENCE_OFF_NO_GAIN = 44;
 
     // Tail bias kick, in tail codes 12 ns after a tail bit turns on, and its decay in ns
     localparam real TAIL_KICK_CODES = 3.0;
@@ -457,9 +458,9 @@ module comtaf_logic_tb;
         if (!cal_done) fail({case_name, ": cal_done never rose"});
         else if (done_edge != want_done)
             fail($sformatf("%s: cal_done at edge %0d, expected %0d", case_name, done_edge, want_done));
-        if (reference_on_edge != 22 || reference_off_edge != want_off)
-            fail($sformatf("%s: cal_ref high from edge %0d to %0d, expected 22 to %0d", case_name,
-                           reference_on_edge, reference_off_edge, want_off));
+        if (reference_on_edge != REFERENCE_ON_EDGE || reference_off_edge != want_off)
+            fail($sformatf("%s: cal_ref high from edge %0d to %0d, expected %0d to %0d", case_name,
+                           reference_on_edge, reference_off_edge, REFERENCE_ON_EDGE, want_off));
         if (!outcome_only && cal_error !== case_error)
             fail($sformatf("%s: cal_error %b, expected %b", case_name, cal_error, case_error));
         if (cal_short !== 1'b0 || cal_ref !== 1'b0)
@@ -545,14 +546,14 @@ module comtaf_logic_tb;
     // Every trial of every search and check, at the decision edges of the logic's timeline
     task automatic run_upsets(input string prefix, input real offset_mv, input real scale);
         for (int k = 0; k < 6; k++)
-            run_upset($sformatf("%soffset_%0d", prefix, k + 1), offset_mv, scale, 7 + 3 * k, 1'b1);
+            run_upset($sformatf("%soffset_%0d", prefix, k + 1), offset_mv, scale, 8 + 4 * k, 1'b1);
         for (int k = 0; k < 3; k++)
-            run_upset($sformatf("%sreference_%0d", prefix, k + 1), offset_mv, scale, 36 + k, 1'b0);
+            run_upset($sformatf("%sreference_%0d", prefix, k + 1), offset_mv, scale, 42 + k, 1'b0);
         for (int k = 0; k < 5; k++)
-            run_upset($sformatf("%sgain_%0d", prefix, k + 1), offset_mv, scale, 43 + 5 * k, 1'b1);
+            run_upset($sformatf("%sgain_%0d", prefix, k + 1), offset_mv, scale, 49 + 5 * k, 1'b1);
         run_upset({prefix, "tail_check"}, offset_mv, scale, REFERENCE_OFF_EDGE, 1'b1);
         for (int k = 0; k < 3; k++)
-            run_upset($sformatf("%stouch_up_%0d", prefix, k + 1), offset_mv, scale, 75 + 3 * k, 1'b1);
+            run_upset($sformatf("%stouch_up_%0d", prefix, k + 1), offset_mv, scale, 82 + 4 * k, 1'b1);
         run_upset({prefix, "offset_check"}, offset_mv, scale, DONE_EDGE, 1'b1);
     endtask
 
