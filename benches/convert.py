@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from linearity import CLOCK_FALL, MODEL_CHECK, BenchError, fixture, leaf_includes, run, strobe_edge  # noqa: E402
+from linearity import (CLOCK_FALL, MODEL_CHECK, BenchError, fixture, leaf_includes, printed_brackets, run,  # noqa: E402
+                       strobe_edge)
 from measure.errors import MeasureError  # noqa: E402
 from measure.linearity import linearity  # noqa: E402
 from measure.power import average_power  # noqa: E402
@@ -197,15 +198,6 @@ def bisection_deck(header, netlist, vdd, offset_code, tail_code, period):
     return "\n".join(lines) + "\n"
 
 
-def printed_brackets(text):
-    found = {}
-    for match in re.finditer(r"^transition (\d+) (\S+) (\S+)$", text, re.MULTILINE):
-        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
-    if sorted(found) != list(range(15)):
-        raise BenchError("the bisection printed no bracket for some transition")
-    return np.array([found[k] for k in range(15)])
-
-
 def round_samples(folder, vdd, rounds):
     """Held input, bench input and word of every sample of every round after the switch."""
     found = []
@@ -330,7 +322,7 @@ def convert_ramp(folder, header, netlist, vdd, period):
                                                    calibrated["tail_trim"], period))
     rounds = round_samples(folder, vdd, RAMP_ROUNDS)
     brackets = bisected(rounds)
-    if not np.allclose(brackets, printed_brackets(text), atol=1e-7):
+    if not np.allclose(brackets, np.column_stack(printed_brackets(text)), atol=1e-7):
         raise MeasureError("the words of the rounds do not give the brackets that the bisection printed")
     codes = replay(folder, np.concatenate([words for _, _, words in rounds]))
     found, notes = ramp_figures(rounds, codes, brackets)

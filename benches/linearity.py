@@ -364,6 +364,17 @@ def search_results(text):
     return first_offset, offset_code, tail_code, centres, slopes
 
 
+# Bisections of the clocked converter's transitions print each final bracket
+
+def printed_brackets(text):
+    found = {}
+    for match in re.finditer(r"^transition (\d+) (\S+) (\S+)$", text, re.MULTILINE):
+        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if sorted(found) != list(range(15)):
+        raise BenchError("the bisection printed no bracket for some transition")
+    return np.array([found[k][0] for k in range(15)]), np.array([found[k][1] for k in range(15)])
+
+
 def transitions_from(path, thresholds, gain, held_zero):
     """Input-referred transitions: where each comparator's DC differential meets its threshold."""
     wave = read_wrdata(path, 15, single_scale=True)

@@ -20,10 +20,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 import settling  # noqa: E402
 from linearity import (BISECTION_ROUNDS, BRACKET_V, CLOCK_FALL, DECISION_WAIT, INPUTS, MODEL_CHECK,  # noqa: E402
-                       SETTLING_STROBES,
-                       OFFSET_BITS, OFFSET_CODES_APART, PERIOD, TAIL_BITS, TAIL_CODES_APART, TYPICAL_HOLD_GAIN,
+                       SETTLING_STROBES, OFFSET_BITS, OFFSET_CODES_APART, PERIOD, TAIL_BITS, TAIL_CODES_APART, TYPICAL_HOLD_GAIN,
                        BenchError, adc_body, code_lines, comparator_thresholds, core_fixture, fixture, hold_control,
-                       hold_figures, hold_lines, leaf_includes, run, search_deck, search_results, strobe_edge)
+                       hold_figures, hold_lines, leaf_includes, printed_brackets, run, search_deck, search_results,
+                       strobe_edge)
 from measure.errors import MeasureError  # noqa: E402
 from measure.linearity import crossing, linearity  # noqa: E402
 from measure.quantizer import LSB_V, THRESHOLDS_V  # noqa: E402
@@ -493,15 +493,6 @@ def agreement_deck(header, netlist, vdd, offset_code, tail_code, centres, period
         lines += [f"echo \"transition {k} $&low{k} $&high{k}\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def printed_brackets(text):
-    found = {}
-    for match in re.finditer(r"^transition (\d+) (\S+) (\S+)$", text, re.MULTILINE):
-        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
-    if sorted(found) != list(range(15)):
-        raise BenchError("the converter's bisection printed no bracket for some transition")
-    return np.array([found[k][0] for k in range(15)]), np.array([found[k][1] for k in range(15)])
 
 
 def bracketed(low, high, centres, bracket):

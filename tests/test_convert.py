@@ -382,7 +382,8 @@ def test_ramp_figures_count_a_wrong_code():
 
 def test_printed_brackets():
     text = "".join(f"transition {k} {k * 1e-3:.6e} {(k + 0.5) * 1e-3:.6e}\n" for k in range(15))
-    assert convert.printed_brackets(text)[4] == pytest.approx([4e-3, 4.5e-3])
+    low, high = convert.printed_brackets(text)
+    assert (low[4], high[4]) == pytest.approx((4e-3, 4.5e-3))
     with pytest.raises(BenchError, match="no bracket for some transition"):
         convert.printed_brackets(text.replace("transition 9 ", "transition 90 "))
 
