@@ -20,7 +20,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 import settling  # noqa: E402
 from linearity import (BISECTION_ROUNDS, BRACKET_V, CLOCK_FALL, DECISION_WAIT, INPUTS, MODEL_CHECK,  # noqa: E402
-                       SETTLING_STROBES, OFFSET_BITS, OFFSET_CODES_APART, PERIOD, TAIL_BITS, TAIL_CODES_APART, TYPICAL_HOLD_GAIN,
+                       SETTLING_STROBES, OFFSET_BITS, OFFSET_CODES_APART, PERIOD, TAIL_BITS, TAIL_CODES_APART,
+                       TYPICAL_HOLD_GAIN,
                        BenchError, adc_body, code_lines, comparator_thresholds, core_fixture, fixture, hold_control,
                        hold_figures, hold_lines, leaf_includes, printed_brackets, run, search_deck, search_results,
                        strobe_edge)
