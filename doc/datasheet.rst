@@ -349,16 +349,16 @@ The sine and ramp code errors are taken against an ideal quantizer of the held i
 asks, and the clocked transitions against the bench input. The calibration figures are referred to the
 bench input, where the reference is applied, so the track-and-hold's gain is trimmed out with the rest.
 
-The sine, ramp and power benches run the trim search of the linearity bench at their own clock and then
-convert with the trims held at its codes, their comparators' words coded by the logic's RTL. The
-calibration itself runs with its logic in ngspice in the cal bench, and lands within one tail code of that
-search at every corner. The cal bench's offset and full-scale error come from slow ramps converted at the
-trims that its logic chose. The model calibrates itself with the same logic, and lands where the search does.
-
-The specification's stretch row for ENOB is judged on the 125 MS/s figure, which the model meets at every
-corner. At 200 MS/s, with the comparators' thresholds and the track-and-hold's samples from the clocked
-converter at a 5 ns clock and the drains' share of the previous sample from their time constant over the
-shorter half period, the model gives 3.77 bits at tt, short of 3.8.
+Every conversion figure is taken after the converter's own calibration. The sine, 200 MS/s, power, cal and
+levels benches run the whole converter with its logic through d_cosim from reset, and their stimulus starts at
+the first sample held after cal_done, so the switch to conversion is in their records and its first samples
+count like the rest. The ramp bench calibrates the same way and then bisects every clocked transition on
+held inputs in a second deck at the calibration's codes, which starts in calibration (short on, half steps off)
+and switches to conversion at its first falling edge as the logic does. The linearity and settling rows stand
+in for the calibration with the linearity bench's trim search, which follows the logic's rules on the core's
+DC operating points and the comparators' clocked thresholds; the cal bench runs that search beside the
+calibration, and a row holds their tail codes within one of each other at every corner and crossing. The model
+calibrates itself with the same logic.
 
 Power
 -----
@@ -445,10 +445,15 @@ changes, every threshold moves to its new value with the drain time constant. :m
    * - :math:`\Delta_k` at all 64 offset codes
      - operating points of the extracted core at zero input, tail code 16
      - about 1.3 mV a code at comparator 7
-   * - :math:`\theta_k`, :math:`G`, :math:`v_0`, :math:`v_s`
-     - the clocked converter without its logic (the linearity bench's fixture), each comparator's input
-       bisected at zero input, and four held samples
-     - :math:`G` = 1.0396
+   * - :math:`\theta_k`
+     - the fifteen comparators with the clock generator, each input on the core's Thevenin source for its
+       node (level from the core's operating point, resistance and capacitance from its admittance at
+       1 GHz, plus the wire load), eight comparators sharing each drain; each comparator's input bisected on
+       the third strobe of a held level
+     - within 2.2 mV
+   * - :math:`G`, :math:`v_0`, :math:`v_s`
+     - the track-and-hold with the core as its load, four held samples
+     - :math:`G` = 1.04
    * - track pole
      - AC run of the converter's operating point while it tracks, 50 ohm source
      - 455 MHz (349 ps)
@@ -465,15 +470,21 @@ nodes that are sampled, which gives what the switches freeze on the hold capacit
 gates. The latch's own noise while it regenerates is not in it.
 
 The model bench runs the model on a coherent sine of 1801 of 4096 clock periods (55.0 MHz at 125 MS/s) at
-0.199 V amplitude, 4096 samples with noise on, and takes ENOB from the FFT. It then finds every code
-transition of the model by bisection on held DC inputs, noise off. At tt it bisects the same transitions
-on the clocked converter as transistors (track-and-hold, extracted core, fifteen comparators and the clock
-generator at 125 MHz, flattened from ``comtaf_adc``) with its trims held at the model's own calibration
-codes: five rounds of sixteen samples, each sample at one transition's trial level after the level of the
-transition below it. The transistor side shares no data with the model beyond the model's transitions,
-which only centre its brackets of half an LSB either side. The agreement figure is the farther end of each
-final bracket (0.78 mV wide) from the model's transition, so it bounds the difference and cannot read
-below 0.031 LSB.
+0.199 V amplitude (-0.04 dBFS of the 400 mVpp full scale), 4096 samples with noise on. It prints the ENOB from
+the FFT and, beside it, the ENOB of IEEE 1241 from a four-parameter sine fit whose residue is referred to
+the full scale, because the FFT's figure rises as the converter loses gain (an ideal quantizer on this
+record gives 3.958 bits at 0.200 V and 4.036 at 0.193 V). It then finds every code transition of the model
+by bisection on held DC inputs, noise off. At tt the converter as transistors calibrates itself with its
+logic through d_cosim, and the same transitions are bisected on the clocked converter (track-and-hold,
+extracted core, fifteen comparators and the clock generator at 125 MHz, flattened from ``comtaf_adc``) at the
+codes that calibration chose: three rounds of sixteen samples, each sample at one transition's trial level
+after the level of the transition below it, from brackets of 0.1875 LSB either side of the model's
+transition. Both sets of calibration codes are printed, and so is the model at the transistors' codes. The
+transistor side shares no data with the model beyond the model's transitions, which only centre its brackets.
+The agreement figure is the farther end of each final bracket (1.17 mV wide) from the model's transition, so
+it bounds the difference and cannot read below 0.047 LSB; a transition outside its bracket reads at least
+0.1875 LSB. The model at 200 MS/s runs in a bench of its own (``model_fast``), with the track-and-hold and the
+comparators from block runs at a 5 ns clock.
 
 Model records
 -------------

@@ -422,3 +422,17 @@ switch phase, is common mode on both inputs and moves its transition by only abo
 reads 0.0625 LSB with it and does not catch it; it stays in as a listed miss. Swapping comparator 11's two
 phases moves its transition by 8 mV and is caught.
 
+The logic's power on cells without parasitics
+---------------------------------------------
+
+The power bench runs the synthesised logic as the kit's cells at transistor level, and the kit's standard-cell
+SPICE netlists carry no junction areas and no capacitance inside the cells. One dfrtn_1 clocked at 125 MHz
+draws 16.6 fJ a cycle from the kit's netlist, 42.7 fJ extracted from the kit's layout by Magic, and the Liberty
+gives 40.7 fJ for its clock pin. With every used cell extracted, the bench's logic window draws 0.68 mW instead
+of 0.35 mW with the same codes (power bench experiment at tt), which would put the row near 3.2 mW. The bench
+still uses the kit's netlists, because the sign-off header includes them under the same cell names, and the
+case is listed in ``signoff/pending``. The bench now writes the logic's SPICE with Yosys's write_spice, and
+prints OpenROAD's report_power of the routed logic on the same window's activity beside it; that figure
+includes the clock tree and the routing, and spreads the input activity as if the thermometer bits were
+independent.
+

@@ -60,7 +60,7 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - CI exceeds 30 minutes at the plan's own caps.
      - serious
      - Whole-converter deck at most 5 CPU-minutes, a linearity sample at most 1.5, faults aimed at cheap items.
-       The conversion benches now run without the co-simulated logic (F4).
+       The decks with the logic run at the trtol of every other deck (G1).
      - Timing table in ``doc/timing.rst``, from a clean-clone CI run. Missed: the cal bench (about 12
        CPU-minutes, with the logic in ngspice), the ramp (12.3) and the power bench (6.5) are still over 5
        CPU-minutes a run, though the whole run is within its 140.
@@ -75,16 +75,14 @@ of the runs themselves are in ``doc/review_runs.rst``.
    * - R8
      - Model agreement compared against the model's own source data measures only interpolation.
      - serious
-     - Transistor transitions from the clocked converter at the model's own calibration codes, bisected on
-       held DC inputs (five rounds of sixteen samples); the model bisected the same way. The model's
-       comparator thresholds come from the clocked converter at zero input, so a comparator's dynamic error
-       that is the same at every input is in the model as well.
-     - ``model_agreement`` row (at most 0.031 LSB at tt, CI run). The planted fault ``tail_bits_swapped``, a bus-order
-       slip in the top netlist that the model's core runs cannot see, fails it (0.50 LSB, nine transitions outside their brackets in its own run).
-       A dynamic-only fault on one comparator (comparator 11's charge return on its switch's own phase) was
-       run once instead of planted: the model and the transistors still agreed within
-       0.031 LSB, because the model takes comparator 11's threshold from the clocked converter, which
-       carries the same fault (``doc/review_runs.rst``).
+     - Transistor transitions from the clocked converter at the codes its own logic chose in ngspice,
+       bisected on held DC inputs (three rounds of sixteen samples); the model bisected the same way at its
+       own codes. The model's comparator thresholds come from a block run of the comparators on the core's
+       Thevenin networks (G4).
+     - ``model_agreement`` row. The planted fault ``comparator_phases_swapped`` (comparator 11's switch and
+       return phases exchanged) fails it; the review's own case, ``comparator_return_phase``, is common mode
+       and moves the transition by about 0.3 mV, so it is not caught and stays listed in ``signoff/pending``.
+       The tail-bit bus-order slip ``tail_bits_swapped`` fails it too.
    * - R9
      - The logic runs in d_cosim and draws nothing from vdd, so the power row leaves it out.
      - moderate

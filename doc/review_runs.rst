@@ -729,8 +729,159 @@ on the schematic core. The search's tail code is the linearity bench's at the sa
      - 0.247
 
 The first cut railed at tail code 31 with cal_error at ff_cold_high; it now ends at 27 with four codes to
-spare. At ss_hot_high the calibration picks two codes above the search and ends a quarter of an LSB high,
-the largest full-scale error of any run. The cause has not been separated (review finding A4).
+spare. At ss_hot_high the calibration picked two codes above the search and ended a quarter of an LSB high.
+These runs used the XSPICE decks' own trtol of 1 (next section). The calibration now runs at every crossing in
+CI (``signoff/crossings.toml``), and the cause of the two codes was found (below).
+
+Time points of the decks with the logic
+---------------------------------------
+
+The first 30 cycles of the tt calibration deck (the deck of the cal bench at commit c169d5d, on the schematic
+core of that commit) were run as variants by hand with ``ngspice -b`` and ``rusage all``, three or four at a
+time on this machine.
+
+.. list-table:: Thirty calibration cycles at tt
+   :header-rows: 1
+
+   * - Variant
+     - Accepted points
+     - Rejected points
+   * - as in the cal bench (logic through d_cosim, every bridge)
+     - 5382
+     - 1864
+   * - code outputs left digital
+     - 5356
+     - 1854
+   * - thermometer inputs not bridged
+     - 5373
+     - 1878
+   * - bridge and d_cosim delays of 1 ps
+     - 5381
+     - 1864
+   * - logic's outputs to unused nodes, trims from sources
+     - 5358
+     - 1916
+   * - one d_pulldown and one dac_bridge, no logic
+     - 5295
+     - 1910
+   * - no XSPICE instance, trims from sources
+     - 1900
+     - 261
+
+Ten cycles of the last variant gave 636 points at the default trtol of 7 and exactly the 1702 of the variant
+with a lone d_pulldown at trtol 1, and the lone d_pulldown with ``.option xtrtol=7`` gave the 636 again. The
+whole tt calibration (79 cycles) then ended on these codes:
+
+.. list-table:: Calibration at tt by simulator tolerance
+   :header-rows: 1
+
+   * - Options
+     - Tail codes tried
+     - Offset, tail
+   * - trtol 1 (XSPICE's own)
+     - 16, 0, 16, 8, 12, 14, 13
+     - 32, 13
+   * - xtrtol 7
+     - 16, 0, 16, 8, 12, 10, 11
+     - 32, 11
+   * - xtrtol 3
+     - 16, 0, 16, 8, 12, 10, 11
+     - 32, 11
+   * - trtol 1, reltol 2e-4
+     - 16, 0, 16, 8, 12, 10, 11
+     - 32, 11
+
+The decision at tail code 12 differs, and the tighter run sides with trtol 7. The decks with the logic run at
+xtrtol 7 since. The same deck with a PWL input source in place of a DC one ended on 13 at xtrtol 7, so a
+trial that lands within a fraction of a millivolt of the reference can go either way, and one tail code
+between two calibrations of one corner is within the simulation's own reach.
+
+The search two codes below the calibration
+------------------------------------------
+
+The crossings configuration's linearity bench was run at ss_hot_high and the comtaf configuration's at tt
+(``signoff sim signoff/crossings.toml linearity --corner ss_hot_high`` and ``signoff sim signoff/comtaf.toml
+linearity --corner tt --samples 0``) with the fixture deciding on its first, second and third strobe of each
+held input. The calibration's codes are the cal bench's at the same crossing (5 and 32 at ss_hot_high,
+13 at tt).
+
+.. list-table:: The trim search by the strobe its fixture decides on
+   :header-rows: 1
+
+   * - Corner
+     - Strobe
+     - Offset, tail
+     - Full-scale error (LSB)
+     - Worst comparator threshold (mV)
+   * - ss_hot_high
+     - first
+     - 30, 3
+     - -0.110
+     - 2.19
+   * - ss_hot_high
+     - second
+     - 30, 4
+     - -0.005
+     -
+   * - ss_hot_high
+     - third
+     - 32, 5
+     - +0.035
+     - 4.69
+   * - tt
+     - first
+     - 32, 14
+     - +0.022
+     -
+   * - tt
+     - third
+     - 30, 13
+     - -0.009
+     -
+
+The fixture now decides on the third strobe. The calibration itself at ss_hot_high, with the logic and the
+decks of this issue, ends at offset 32 and tail 5 with a full-scale error of -0.008 LSB and 0.97 mV of offset
+(cal bench, by hand), so the quarter LSB of the earlier run was the loose trtol's.
+
+Calibration at ff_hot
+---------------------
+
+At ff_hot the cal bench first ended with cal_error, offset code 29 and 3.0 mV of offset, where the search
+chose 32. Reading the thermometer word of every calibration sample from its record showed bit 7 changing
+between samples at a fixed shorted input and code: at offset code 32 and tail code 8 it read 1, 1, 0, 1, 0,
+0, 1, 0 over eight samples, and after the step from code 29 to the check trial's 31 it read 0, 0 and then 1.
+The check trial, decided on the second sample after its write, therefore read the code before it. Offset trials
+are now decided on the third sample (four cycles a trial, cal_done at edge 94), and the calibration at
+ff_hot ends without cal_error on tail code 8 (the search's), with offset code 29, 2.99 mV of offset and a
+full-scale error of +0.35 LSB (cal bench, by hand). Bit 7's changes at a fixed input show a memory of the
+previous decision at ff_hot of about a millivolt at the comparator, which the touch-up then resolves toward
+the lower code. The rows hold, with the least margin of any corner, and the cause is open.
+
+Calibration with mismatch
+-------------------------
+
+``make review-cal-mismatch`` ran the cal bench with four mismatch samples at tt (the calibration with the logic,
+the slow ramps after it and the trim search beside it, each sample's core and comparators drawn alike in every
+deck of the sample).
+
+.. list-table:: Calibration against the trim search, four mismatch samples at tt
+   :header-rows: 1
+
+   * - Figure
+     - Over the four samples
+   * - Offset code, calibration and search
+     - 27 to 30 in both, no difference in any sample
+   * - Tail code, calibration and search
+     - 11 to 16 in both, no difference in any sample
+   * - Offset after calibration
+     - -1.00 to 0.00 mV
+   * - Full-scale error after calibration
+     - -0.010 to +0.050 LSB
+   * - cal_error
+     - 0 in every sample
+
+The same command's nominal run at tt ended one tail code above its search (14 against 13) with a full-scale
+error of +0.17 LSB.
 
 Block runs at the crossings
 ---------------------------
