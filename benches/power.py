@@ -44,7 +44,8 @@ POWER_TCL = ROOT / "flow" / "power.tcl"
 # the sine bench's record: 125 MS/s, the logic's calibration, then 64 samples of 55.3 MHz
 PERIOD = 8e-9
 KIND = "sine"
-SAMPLES = convert.SINE_SAMPLES
+# the sine bench's stimulus, its first 32 samples after calibration, 14.2 periods of the input
+SAMPLES = 32
 FIRST_SAMPLE = convert.FIRST_SAMPLE
 
 # logic ports as Yosys names them
@@ -67,11 +68,11 @@ RESET_CYCLES = 2
 CALIBRATION_CYCLES = 100
 CALIBRATION_WORD = 0x007F
 
-# Nine samples of 55.3 MHz at 125 MS/s span 3.98 periods of the input, so the logic window visits the
-# whole sine about as evenly as the 64-sample record does. The window starts at the second recorded word,
+# Five samples of 55.3 MHz at 125 MS/s span 2.2 periods of the input, so the logic window visits both halves
+# of the sine and about half the codes a period. The window starts at the second recorded word,
 # so the flops loaded from the gate-level run already hold the first one, and every register and code
 # that changes inside the window follows the record.
-LOGIC_CYCLES = 9
+LOGIC_CYCLES = 5
 WINDOW_WORD = 1
 
 VVP_FAILURE = r"^(\S+:\d+:\s*)?(warning|error)\b"

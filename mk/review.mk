@@ -40,8 +40,12 @@ review-comparator:
 	$(call review_run,comparator,tt ss_cold ff_hot)
 	signoff sim $(REVIEW_CONFIG) comparator_offset --corner tt --samples 12
 
+# The calibration at the seven crossings of signoff/crossings.toml, side by side
 review-crossings:
-	$(call review_run,cal,ff_cold ss_hot ff_cold_high ss_hot_high)
+	@mkdir -p $(REVIEW_OUT)
+	signoff sim $(REVIEW_CONFIG) cal --corner ff_cold,ss_hot,ff_hot_low,ss_cold_high,ss_hot_high,ff_cold_high,ss_hot_hv \
+		--samples 0 --out build/signoff/review_crossings > $(REVIEW_OUT)/cal_crossings.txt 2>&1; status=$$?; \
+		cat $(REVIEW_OUT)/cal_crossings.txt; exit $$status
 
 # The calibration and the trim search with four mismatch samples at tt, each sample's core drawn alike in both
 review-cal-mismatch:

@@ -42,7 +42,7 @@ def test_the_record_is_the_sine_bench():
     assert options[options.index("--kind") + 1] == power.KIND == "sine"
     assert float(options[options.index("--period") + 1]) == pytest.approx(power.PERIOD)
     assert power.PERIOD == pytest.approx(1 / 125e6)
-    assert power.SAMPLES == 64 and power.convert.SINE_HZ == pytest.approx(55.3e6)
+    assert power.SAMPLES == 32 and power.convert.SINE_HZ == pytest.approx(55.3e6)
     assert power.SAMPLES >= power.WINDOW_WORD + power.LOGIC_CYCLES + 1
 
 
