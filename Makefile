@@ -23,12 +23,14 @@ unit: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, the locked one first. Each is run even when one before it fails, so a red
-# run still shows every result, and the target fails at the end.
+# run still shows every result, and the target fails at the end. Seven runs at a time leave a core for the
+# rest of the machine, because eight whole-converter decks side by side each ran about a tenth slower.
 SIGNOFF_CONFIGS := $(SIGNOFF_CONFIG) signoff/core.toml signoff/crossings.toml
+SIGNOFF_JOBS ?= 7
 
 signoff: cosim extracted
 	@failed=""; for config in $(SIGNOFF_CONFIGS); do \
-		signoff run $$config || failed="$$failed $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
