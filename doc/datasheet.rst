@@ -189,10 +189,9 @@ Performance
 The core is drawn (``layout/comtaf_core.py``, 91.1 x 306.4 um) and every transistor figure below simulates
 its extracted netlist with the rest of the converter as schematics with estimated wire loads (kind
 "extracted core"). Model figures come from the real-number model with parameters from the same corner's
-block runs (kind "model"). The figures are from the clean-clone CI run of commit e2b5049 recorded in ``doc/timing.rst`` at tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistors) and ff_hot (1.98 V, 125 C, fast resistors), except
-the ramp at ss_cold and ff_hot, which was run once outside CI (``signoff sim signoff/comtaf.toml ramp
---corner C``).
+block runs (kind "model"). The figures are from the clean-clone CI run of commit 0838607 recorded in
+``doc/timing.rst`` at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, slow resistors) and ff_hot (1.98 V, 125 C,
+fast resistors).
 
 .. list-table::
    :header-rows: 1
@@ -206,144 +205,144 @@ the ramp at ss_cold and ff_hot, which was run once outside CI (``signoff sim sig
      - Bench
    * - Calibration, cycles from reset release
      - at most 100
-     - 76
-     - 76
-     - 76
+     - 94
+     - 94
+     - 94
      - extracted core
      - cal
-   * - Tail code, calibration (trim search, model)
+   * - Offset and tail codes, calibration (trim search)
      -
-     - 13 (14, 14)
-     - 21 (20, 20)
-     - 8 (8, 8)
-     - extracted core; model
-     - cal, linearity, model
+     - 31, 13 (30, 13)
+     - 30, 21 (30, 20)
+     - 29, 8 (32, 8)
+     - extracted core
+     - cal
    * - Offset after calibration
      - +-6 mV
      - -1.00 mV
-     - 0.05 mV
-     - -1.01 mV
+     - 1.05 mV
+     - 2.99 mV
      - extracted core
      - cal
    * - Full-scale error after calibration
      - +-0.5 LSB
      - -0.070 LSB
-     - -0.007 LSB
-     - 0.050 LSB
+     - 0.173 LSB
+     - 0.349 LSB
      - extracted core
      - cal
-   * - Worst code error, 55.3 MHz sine at 125 MS/s
+   * - Worst code error, 55.3 MHz sine at 125 MS/s, after calibration
      - 1 LSB
      - 1 LSB
      - 1 LSB
      - 1 LSB
      - extracted core
      - sine
-   * - Worst code error, ramp, and missing codes
+   * - Worst code error and missing codes of the bisection levels, after calibration
      - 1 LSB, none
      - 1 LSB, none
-     - 1 LSB, none
-     - 1 LSB, none
+     -
+     -
      - extracted core
      - ramp
-   * - Clocked DNL and INL of the ramp
-     - 0.5 LSB (tt)
-     - 0.061, 0.088 LSB
-     - 0.048, 0.048 LSB
-     - 0.085, 0.126 LSB
+   * - Clocked DNL and INL, transitions bisected after calibration
+     - 0.5 LSB
+     - 0.050, 0.103 LSB
+     -
+     -
      - extracted core
      - ramp
    * - DNL and INL after the trim search
      - 0.5 LSB
-     - 0.046, 0.081 LSB
-     - 0.056, 0.066 LSB
-     - 0.080, 0.102 LSB
+     - 0.060, 0.075 LSB
+     - 0.043, 0.066 LSB
+     - 0.055, 0.086 LSB
      - extracted core
      - linearity
    * - DNL, worst over 12 mismatch samples
      - 0.5 LSB
-     - 0.27 LSB
-     - 0.13 LSB
+     - 0.17 LSB
      - 0.31 LSB
+     - 0.36 LSB
      - extracted core
      - linearity
    * - INL, worst over 12 mismatch samples
      - 0.5 LSB
-     - 0.33 LSB
-     - 0.16 LSB
-     - 0.24 LSB
+     - 0.20 LSB
+     - 0.31 LSB
+     - 0.45 LSB
      - extracted core
      - linearity
    * - Offset after the trim search, 12 mismatch samples
      - +-6 mV
-     - -0.63 to 0.86 mV
-     - -0.63 to 0.27 mV
-     - -0.84 to 0.87 mV
+     - -0.63 to 0.82 mV
+     - -0.63 to 0.47 mV
+     - -0.77 to 0.71 mV
      - extracted core
      - linearity
    * - Offset before trim, 12 mismatch samples
      - printed only
      - -6.4 to 3.6 mV
-     - -6.6 to 3.7 mV
-     - -5.9 to 3.0 mV
+     - -6.8 to 3.7 mV
+     - -6.2 to 3.2 mV
      - extracted core
      - linearity
    * - Residue of a full-scale step
      - 0.5 LSB
-     - 0.089 LSB
-     - 0.245 LSB
-     - 0.034 LSB
+     - 0.086 LSB
+     - 0.240 LSB
+     - 0.033 LSB
      - extracted core
      - settling
-   * - ENOB, 55.0 MHz at 125 MS/s
+   * - ENOB, 55.0 MHz at 125 MS/s, -0.04 dBFS: FFT, and sine fit against the full scale
      - at least 3.6 bits (stretch 3.8)
-     - 4.023
-     - 4.025
-     - 4.020
+     - 4.00, 4.03
+     - 3.98, 4.06
+     - 3.92, 3.94
      - model
      - model
    * - DNL and INL of the model after its own calibration
      -
-     - 0.052, 0.097 LSB
-     - 0.170, 0.170 LSB
-     - 0.045, 0.084 LSB
+     - 0.038, 0.065 LSB
+     - 0.067, 0.125 LSB
+     - 0.050, 0.050 LSB
      - model
      - model
-   * - Model against transistors, worst transition
+   * - Model against transistors, each at its own calibration's codes, worst transition
      - 0.15 LSB (tt)
-     - at most 0.031 LSB
+     - at most 0.094 LSB
      -
      -
      - model; extracted core
      - model
    * - Converter supply power at 125 MS/s, without the logic
      -
-     - 2.56 mW
-     - 2.33 mW
-     - 2.80 mW
+     - 2.51 mW
+     - 2.37 mW
+     - 2.75 mW
      - extracted core
      - sine
-   * - Supply power with the logic as 364 kit cells
+   * - Supply power with the logic as 474 kit cells
      - 4.5 mW
-     - 2.87 mW
+     - 2.83 mW
      -
      -
      - extracted core; logic as kit cells
      - power
-   * - Worst code error, 55.3 MHz sine at 200 MS/s (stretch)
+   * - Worst code error, 55.3 MHz sine at 200 MS/s, after calibration at 200 MS/s (stretch)
      - 1 LSB
      - 1 LSB
      -
      -
      - extracted core
      - sine_fast
-   * - ENOB, 55.0 MHz at 200 MS/s (stretch figure, printed only)
+   * - ENOB, 55.0 MHz at 200 MS/s: FFT, and sine fit (stretch figure, printed only)
      - 3.8 bits
-     - 3.77
+     - 3.77, 3.91
      -
      -
      - model
-     - model
+     - model_fast
 
 The sine and ramp code errors are taken against an ideal quantizer of the held input, as the specification
 asks, and the clocked transitions against the bench input. The calibration figures are referred to the
@@ -360,22 +359,34 @@ DC operating points and the comparators' clocked thresholds; the cal bench runs 
 calibration, and a row holds their tail codes within one of each other at every corner and crossing. The model
 calibrates itself with the same logic.
 
+The specification's stretch row for ENOB is judged on the 125 MS/s figure, which the model meets at every
+corner. At 200 MS/s, with the track-and-hold and the comparators from their block runs at a 5 ns clock and the
+drains' share of the previous sample from their time constant over the shorter half period, the model gives
+3.77 bits at tt by its FFT and 3.91 bits by the sine fit, short of 3.8 by the former.
+
 Power
 -----
 
-.. list-table:: Supply power at tt, 125 MS/s, 55.3 MHz sine (power bench, CI run)
+.. list-table:: Supply power at tt, 125 MS/s, 55.3 MHz sine, 32 samples after calibration (power bench, CI run)
    :header-rows: 1
 
    * - Part
      - Power
    * - Track-and-hold, core, comparators, clock generator and buffers (vdd)
-     - 2.51 mW
+     - 2.47 mW
    * - ibias branch (25 uA at the pin)
      - 0.05 mW
-   * - Logic, 364 kit cells driven by the run's thermometer words
-     - 0.31 mW
+   * - Logic, 474 kit cells driven by the run's thermometer words for five samples
+     - 0.32 mW
    * - Total
-     - 2.87 mW
+     - 2.83 mW
+
+The logic's share is simulated on the kit's standard-cell SPICE netlists, which carry no junction areas and no
+capacitance inside the cells. On cells extracted from the kit's layouts the same window drew 0.68 mW against
+0.35 mW in a power bench experiment at tt, which would put the total near 3.2 mW. The bench also prints
+OpenROAD's report_power of the logic on the same window's activity: 0.73 mW in the CI run, on the bench's own
+synthesised netlist with the tt Liberty, because the routed block of the flow bench is built in parallel and
+is not there when the power bench runs.
 
 Logic implementation
 --------------------
@@ -395,16 +406,17 @@ parasitics and a 5 % derate.
    * - Router violations
      - 0
    * - Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V
-     - 0.210 ns (slow corner)
+     - 0.178 ns (slow corner)
    * - Worst hold slack, same corners
-     - 0.103 ns (fast corner)
+     - 0.088 ns (fast corner)
    * - Cells and cell area (no taps, decaps or fill)
-     - 515 cells, 4616 um2
+     - 642 cells, 5544 um2
    * - Power at tt with an activity of 0.1 on the thermometer inputs
-     - 841 uW
+     - 938 uW
 
-The power bench's 0.31 mW comes from the kit cells driven by a real conversion record, and is the figure
-the power row uses. The flow's figure rests on an activity set by hand and is printed only.
+The power bench's 0.32 mW comes from the kit cells driven by a real conversion record, and is the figure
+the power row uses. The flow's figure rests on an activity set by hand and is printed only. The logic grew
+from 515 to 642 cells with the checks that follow each search.
 
 Real-number model
 -----------------

@@ -203,8 +203,8 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - The fixture holds each round's input for two strobes and decides on the third, and so does the model's
        comparator block. At ss, 125 C, 1.62 V with passives high the search moved from tail code 3 and offset
        30 to 5 and 32, the calibration's codes there.
-     - ``cal_tail_code_difference`` rows at every corner and at the seven crossings of
-       ``signoff/crossings.toml``. Held.
+     - ``cal_tail_code_difference`` rows at every corner, and ``make review-crossings`` at the seven crossings
+       of ``signoff/crossings.toml`` (``doc/review_runs.rst``).
    * - G1
      - A clean clone on a slower host ran 58 minutes and failed, because the ramp bench passed its 25-minute
        time-out and ``make signoff`` stopped before the core and the crossings.
@@ -222,8 +222,8 @@ of the runs themselves are in ``doc/review_runs.rst``.
        convert after cal_done in the same run; the ramp's bisection runs in a second deck that starts in
        calibration at its codes and switches as the logic does. The cal bench runs the trim search beside the
        calibration and prints both codes.
-     - The conversion rows; ``cal_tail_code_difference`` at the three corners and seven crossings;
-       ``make review-cal-mismatch`` (four mismatch samples at tt, ``doc/review_runs.rst``).
+     - The conversion rows; ``cal_tail_code_difference`` at the three corners; ``make review-crossings`` at the
+       seven crossings and ``make review-cal-mismatch`` with four mismatch samples at tt (``doc/review_runs.rst``).
    * - G3
      - The transistors were bisected at the model's calibration codes, not at their own.
      - serious
@@ -244,8 +244,8 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - A check trial two DAC steps beyond each search's result, whose decision must differ from the last
        trial's; cal_error on a failed check or a touch-up on its window's edge. Offset trials are decided on
        the third sample after the write, because the offset DAC settles slower than a cycle at ff_hot.
-     - Logic bench: one wrong decision at each trial, none silent; ``cal_error`` rows at every corner and
-       crossing.
+     - Logic bench: one wrong decision at each trial, none silent; ``cal_error`` rows at every corner and in the
+       review run at the crossings.
    * - G6
      - The centre switch's gate broke Magic's antenna rule (ratio 491 on metal2), and the checks the sign-off
        leaves out were not stated.
