@@ -442,9 +442,9 @@ Runs over the time budget once every conversion bench calibrated
 The first clean-clone run after the conversion benches took their own calibration was stopped after 26
 minutes, because four of its runs were already past 40 % of their 30-minute time-outs (power 14.0 minutes,
 sine at ss_cold 12.2, cal at ss_cold 11.4, ramp 11.4), and the calibration at seven crossings, then part of the
-crossings configuration, would have carried the whole run past 60 minutes. Under eight whole-converter decks
-side by side a cycle of the converter costs about 4.6 s at ss_cold, against about 4.2 s with five to seven
-beside it, so the 94 calibration cycles alone take seven minutes there. The power bench now converts the
+crossings configuration, would have carried the whole run past 60 minutes. In that run a cycle of the converter
+cost about 4.6 s at ss_cold, so the 94 calibration cycles alone took seven minutes there; the recorded run,
+with seven runs at a time, took 3.1 s (``doc/timing.rst``). The power bench now converts the
 first 32 samples of the sine bench's stimulus and runs its logic window for five samples, the calibration at
 the crossings is a review run beside CI (``make review-crossings``), and the sign-off runs seven benches at a
 time.

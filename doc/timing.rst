@@ -101,9 +101,9 @@ fault) takes the remaining few CPU-minutes.
 
 A deck with any XSPICE instance runs at trtol 1 unless told otherwise, which tripled its time points; the decks
 with the logic set xtrtol back to 7, which every other deck uses (``doc/design_notes.rst``). A cycle of the
-whole converter then costs about the same with the logic as without it, about 3 s at tt and 4.5 s at ss_cold
-with seven or eight such runs side by side, and every conversion bench spends its first 94 cycles in the
-logic's calibration. The calibration at the seven crossings (seven runs of about 8 minutes) is a review run
+whole converter then costs about the same with the logic as without it: 2.5 s at tt and 3.1 s at ss_cold in
+this run's sine bench, against 4.6 s at ss_cold in the stopped run below, with eight runs at a time. Every
+conversion bench spends its first 94 cycles in the logic's calibration. The calibration at the seven crossings (seven runs of about 8 minutes) is a review run
 beside CI (``make review-crossings``).
 
 An earlier clean-clone run of the same benches with eight runs at a time, the power bench on 64 samples and
