@@ -24,7 +24,7 @@ unit: cosim
 
 # Every configuration in signoff/, the locked one first. Each is run even when one before it fails, so a red
 # run still shows every result, and the target fails at the end. Seven runs at a time leave a core for the
-# rest of the machine, because eight whole-converter decks side by side each ran about a tenth slower.
+# rest of the machine.
 SIGNOFF_CONFIGS := $(SIGNOFF_CONFIG) signoff/core.toml signoff/crossings.toml
 SIGNOFF_JOBS ?= 7
 
