@@ -61,9 +61,9 @@ of the runs themselves are in ``doc/review_runs.rst``.
      - serious
      - Whole-converter deck at most 5 CPU-minutes, a linearity sample at most 1.5, faults aimed at cheap items.
        The decks with the logic run at the trtol of every other deck (G1).
-     - Timing table in ``doc/timing.rst``, from a clean-clone CI run. Missed: the cal bench (about 12
-       CPU-minutes, with the logic in ngspice), the ramp (12.3) and the power bench (6.5) are still over 5
-       CPU-minutes a run, though the whole run is within its 140.
+     - Timing table in ``doc/timing.rst``, from a clean-clone CI run. Missed: every conversion bench now
+       calibrates first, so the whole-converter runs take 6.8 to 8.3 minutes and the model bench at tt 11.4;
+       the whole run took 47.6 minutes and 240 CPU-minutes (commit 0838607), within its 60 minutes.
    * - R7
      - The drain time constant with taps is 0.75 to 0.94 ns, and the reset kick leaves 2 to 6 mV at the next
        strobe.
@@ -158,10 +158,12 @@ of the runs themselves are in ``doc/review_runs.rst``.
    * - F4
      - A clean-clone CI costs 167 CPU-minutes, with the core, the model and the flow still to come.
      - serious
-     - Conversion benches without the co-simulated logic and with a windowed ramp, a shorter cal record, a
-       power bench whose logic runs for nine samples.
-     - ``doc/timing.rst`` from a clean-clone CI run. Held: 119 CPU-minutes before the model and the flow
-       (commit 820d44d), 143 with them (commit e2b5049) against 180, no run above 11.4.
+     - Shorter records: a bisected ramp, 32 samples of the cal bench's slow ramps and of the power bench's
+       sine, a power bench whose logic runs for five samples. The conversion benches first ran without the
+       co-simulated logic; they calibrate with it again since its decks run at trtol 7 (G1, G2).
+     - ``doc/timing.rst`` from a clean-clone CI run. Held in that run: 119 CPU-minutes before the model and the
+       flow (commit 820d44d), 143 with them (commit e2b5049) against 180. With every conversion bench
+       calibrating first: 240 CPU-minutes and 47.6 minutes on 8 cores (commit 0838607).
    * - F5
      - Review decks with trim codes written in, a wave record without a header or cut short that still gives
        figures, logic benches that fail only through make's ordering.
