@@ -733,6 +733,61 @@ spare. At ss_hot_high the calibration picked two codes above the search and ende
 These runs used the XSPICE decks' own trtol of 1 (next section). The calibration now runs at every crossing in
 CI (``signoff/crossings.toml``), and the cause of the two codes was found (below).
 
+Calibration at the seven crossings
+----------------------------------
+
+``make review-crossings`` ran the cal bench of commit 0838607's sources (the calibration with the logic
+through d_cosim, the slow ramps after it in the same run and the trim search beside it) at the seven crossings
+of ``signoff/crossings.toml`` on the extracted core, side by side. Every row of ``benches/review.toml`` for it
+is met: 94 cycles, no cal_error, and the tail codes of calibration and search within one of each other.
+
+.. list-table:: Calibration and trim search at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Offset, tail (calibration)
+     - Offset, tail (search)
+     - Offset (mV)
+     - Full-scale error (LSB)
+   * - ff_cold (ff, -40 C, 1.62 V, passives high)
+     - 32, 24
+     - 32, 24
+     - +0.007
+     - +0.050
+   * - ss_hot (ss, 125 C, 1.62 V, passives low)
+     - 32, 5
+     - 30, 4
+     - -0.963
+     - -0.068
+   * - ff_hot_low (ff, 125 C, 1.62 V, passives low)
+     - 32, 7
+     - 32, 6
+     - -0.990
+     - +0.111
+   * - ss_cold_high (ss, -40 C, 1.98 V, passives low)
+     - 31, 25
+     - 32, 25
+     - -0.007
+     - -0.010
+   * - ss_hot_high (ss, 125 C, 1.62 V, passives high)
+     - 31, 5
+     - 32, 5
+     - -0.966
+     - +0.052
+   * - ff_cold_high (ff, -40 C, 1.98 V, passives high)
+     - 31, 27
+     - 32, 27
+     - -0.022
+     - -0.011
+   * - ss_hot_hv (ss, 125 C, 1.98 V, passives low)
+     - 32, 5
+     - 30, 6
+     - -0.003
+     - -0.310
+
+The largest full-scale error is -0.31 LSB at ss, 125 C, 1.98 V, where the calibration ends one tail code below
+the search (T14 at 167.3 mV).
+
 Time points of the decks with the logic
 ---------------------------------------
 
