@@ -419,8 +419,8 @@ from its admittance at 1 GHz, plus the top level's wire load), eight comparators
 clock generator is the drawn schematic. The track-and-hold runs with the core as its load. Each side is then
 compared at its own calibration's codes. The review's planted fault, comparator 11's return devices on its own
 switch phase, is common mode on both inputs and moves its transition by only about 0.3 mV, so model_agreement
-reads 0.0625 LSB with it and does not catch it; it stays in as a listed miss. Swapping comparator 11's two
-phases moves its transition by 8 mV and is caught.
+reads 0.094 LSB with it as without it (CI run) and does not catch it; it stays in as a listed miss. Swapping
+comparator 11's two phases moves its transition by 8 mV and is caught (0.1875 LSB, outside its bracket).
 
 The logic's power on cells without parasitics
 ---------------------------------------------
