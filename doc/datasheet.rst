@@ -503,6 +503,39 @@ Model records
 
 Records too long for CI run on the model (``mk/records.mk``). Each names its run.
 
+The model's ENOB is a claim about the transistors, and ``make model-record-enob`` tests it: a coherent sine
+of 113 cycles in 256 samples (55.17 MHz at 125 MS/s, 195 mV) converted by the transistors after their own
+calibration through d_cosim, and by the model from the same corner's block runs after its own, at commit
+0838607's sources.
+
+.. list-table:: ENOB of the same coherent sine, transistors and model (FFT; sine fit against the full scale)
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - Model less transistors (FFT)
+     - Calibration codes, transistors and model
+   * - tt
+     - 3.995; 4.066
+     - 4.034; 4.089
+     - +0.039 bit
+     - 30/13, 31/13
+   * - ss_cold
+     - 3.867; 3.983
+     - 3.909; 4.018
+     - +0.041 bit
+     - 30/21, 32/22
+   * - ff_hot
+     - 3.951; 4.035
+     - 3.994; 4.028
+     - +0.044 bit
+     - 33/8, 31/7
+
+The model reads about 0.04 bit high at every corner, within the 0.05 bit that the record's row allows. A
+record of this length holds few samples near each transition, so one code more or less on a handful of
+samples moves it by a few hundredths of a bit.
+
 ENOB against input frequency, at tt and 125 MS/s, 0.199 V amplitude, 4096 samples
 (``make model-record-frequency`` on ``tests/cases/model_parameters_tt.txt``):
 
