@@ -532,9 +532,9 @@ calibration through d_cosim, and by the model from the same corner's block runs 
      - +0.044 bit
      - 33/8, 31/7
 
-The model reads about 0.04 bit high at every corner, within the 0.05 bit that the record's row allows. A
-record of this length holds few samples near each transition, so one code more or less on a handful of
-samples moves it by a few hundredths of a bit.
+The model reads about 0.04 bit high at every corner, within the 0.05 bit that the record's row allows. On a
+record of 256 samples one sample a code off adds about 0.03 bit of loss (its error power against the
+quantization noise of the whole record), so the difference is about one sample's worth.
 
 ENOB against input frequency, at tt and 125 MS/s, 0.199 V amplitude, 4096 samples
 (``make model-record-frequency`` on ``tests/cases/model_parameters_tt.txt``):
