@@ -66,7 +66,10 @@ transitions are bisected on held inputs in a second deck at the calibration's co
 calibration and switches as the logic does. The linearity and settling rows use the trim search as a stand-in
 for the calibration; the cal bench runs it beside the calibration, and their tail codes agree within one at
 every corner (0 at tt, 1 at ss_cold, 0 at ff_hot). The calibration at the seven crossings and with four
-mismatch samples at tt are review runs (`doc/review_runs.rst`).
+mismatch samples at tt are review runs (`doc/review_runs.rst`): every row holds at all seven crossings, and the
+four samples' calibration and search land on the same codes. A coherent 256-sample sine through the transistors
+after their own calibration, against the model on the same sine (`make model-record-enob`), puts the model's
+ENOB 0.039 to 0.044 bit above the transistors' at tt, ss_cold and ff_hot (`doc/datasheet.rst`).
 
 Known misses and weak points beside the rows:
 
