@@ -378,9 +378,10 @@ DAC steps beyond the result, on the side its last trial did not decide, and the 
 touch-up that ends on its window's edge also raises cal_error. The exact bracket (the code next to the result)
 gave false errors in 10 of 100 runs at the measured comparator noise, and in the noiseless case whose first
 gain trial decides while the tail line still kicks; the two-step check gives none in 100. A result may then
-stay one step off without an error, which near the top of the tail range can exceed 0.5 LSB (the logic bench's
-listed sweep across the trim ranges, one run of 580). Calibration now ends at falling edge 84 after reset
-release.
+stay one step off without an error, which near the top of the tail range can exceed 0.5 LSB: the logic bench's
+sweep across the trim ranges found one such run of 580 on the parameters of the time, and none on the
+parameters regenerated since. The checks moved cal_done to falling edge 84, and the four-cycle offset trials
+of the entry on ff_hot's calibration to 94.
 
 Offset codes 31 and 32 give the same current
 --------------------------------------------
