@@ -381,7 +381,20 @@ gain trial decides while the tail line still kicks; the two-step check gives non
 stay one step off without an error, which near the top of the tail range can exceed 0.5 LSB: the logic bench's
 sweep across the trim ranges found one such run of 580 on the parameters of the time, and none on the
 parameters regenerated since. The checks moved cal_done to falling edge 84, and the four-cycle offset trials
-of the entry on ff_hot's calibration to 94.
+of the next entry but one to 94.
+
+Calibration at ff_hot ended with cal_error
+------------------------------------------
+
+With the checks in place, the cal bench at ff_hot ended with cal_error, offset code 29 and 3.0 mV of offset.
+Its record showed comparator 7 at a fixed shorted input still reading the previous code's decision on the
+second sample after a trim change (0, 0 and then 1 after a step from code 29 to 31), and changing between
+samples at the code it settles on, a memory of about a millivolt. An offset trial was decided on that second
+sample, so the check trial read the code before it. Offset trials now last four cycles and are decided on the
+third sample, which moves cal_done to edge 94, within the 100 allowed. The calibration at ff_hot then ends
+without cal_error on the search's tail code, but still at offset code 29 with 2.99 mV of offset and a
+full-scale error of +0.35 LSB (cal bench, CI run), three codes below the search's 32; the memory itself is
+not cured (``doc/review_runs.rst``).
 
 Offset codes 31 and 32 give the same current
 --------------------------------------------
