@@ -381,7 +381,7 @@ gain trial decides while the tail line still kicks; the two-step check gives non
 stay one step off without an error, which near the top of the tail range can exceed 0.5 LSB: the logic bench's
 sweep across the trim ranges found one such run of 580 on the parameters of the time, and none on the
 parameters regenerated since. The checks moved cal_done to falling edge 84, and the four-cycle offset trials
-of the next entry but one to 94.
+of the next entry to 94.
 
 Calibration at ff_hot ended with cal_error
 ------------------------------------------
