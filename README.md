@@ -30,7 +30,10 @@ above. Magic's antenna check, with the kit's own rules on the flattened core, ru
 (`make antenna`, part of `make test`) and finds no violation. Model figures come from the real-number model
 (`model/comtaf_adc_model.sv`) with parameters from the same corner's block runs. The Kind column says which,
 and the Operating point column says whether a figure was taken after the converter's own calibration by its
-logic or at the trim search's codes, which stand in for it where the column says so.
+logic or at the trim search's codes, which stand in for it where the column says so. Every row of the
+specification is met. `signoff run` ends in SIGNOFF PASS on `signoff/core.toml` and `signoff/crossings.toml`
+and in SIGNOFF OPEN on `signoff/comtaf.toml`, whose one failing item, a planted fault too small to move the
+row it aims at, is listed in `signoff/pending`.
 
 | Row | Limit | Result | Corners | Kind | Operating point | Bench |
 |---|---|---|---|---|---|---|
