@@ -178,10 +178,19 @@ The system must give the converter the following. Every bench feeds it this way.
    * - vdd
      - 1.62 to 1.98 V, -40 to 125 C
 
-After calibration the full scale drifts with temperature by about 0.017 LSB a degree (below), so the
-system should reset the converter, and let it recalibrate, whenever the die temperature has moved by 25 C
-since the last calibration. Supply changes within the range move no transition by more than 0.21 LSB and
-need no recalibration.
+Calibration holds for the temperature and supply at which it ran. The system should reset the converter,
+and let it recalibrate, whenever the die temperature or the supply has moved since the last calibration,
+because the drift adds to the full-scale error that calibration leaves. After calibration the top
+transition moves with temperature by about 0.017 LSB a degree, and by 0.30 LSB for a supply move from
+1.98 V to 1.62 V (+0.145 and -0.156 LSB from 1.8 V, model drift record at tt, below). A change of 25 C
+(about 0.43 LSB), or that supply move, therefore puts the full-scale error beyond half an LSB wherever
+calibration left a residual of the same sign. The nominal tt calibration of ``make review-cal-mismatch``
+ended at +0.17 LSB, for example, and 25 C of warming takes it to about +0.6 LSB.
+
+With the supply held, the die temperature may move by at most 8 C between calibrations. That is half an LSB,
+less the largest full-scale error after calibration (0.349 LSB at ff_hot, below), divided by 0.017 LSB a
+degree, which gives 8.9 C. From 1.8 V to either end of the range the supply moves no transition by more
+than 0.21 LSB (model drift record, tt).
 
 Performance
 -----------
@@ -610,8 +619,8 @@ and then converts with the others. Transitions are bisected to 0.1 mV.
      - 0.048, 0.089 LSB
 
 The top transition moves with the pair's overdrive, so the full scale follows temperature at about
-0.017 LSB a degree while the offset stays within the record's 0.1 mV step. A recalibration every 25 C of change keeps the
-full-scale error within half an LSB.
+0.017 LSB a degree while the offset stays within the record's 0.1 mV step. A change of 25 C after calibration
+puts the full-scale error beyond half an LSB (Conditions).
 
 Mismatch (``make model-record-mismatch``, 16 samples at tt, each with its own block runs and its own
 calibration): DNL 0.064 to 0.278 LSB, INL 0.074 to 0.244 LSB and ENOB 3.89 to 4.02 bits, the worst in sample

@@ -92,8 +92,10 @@ Known misses and weak points beside the rows:
   the input pair 0.076 V (ss_cold) and 0.046 V (ff_cold) above saturation against 0.1 V (`make review-r5`).
   Both are open in `signoff/pending`; the rows they bear on are met.
 - At 200 MS/s the model gives 3.77 bits at tt by its FFT, short of the stretch goal's 3.8.
-- After calibration the full scale follows temperature at about 0.017 LSB a degree (model drift record), so
-  the system must recalibrate after 25 C of change.
+- After calibration the full scale follows temperature at about 0.017 LSB a degree and moves 0.30 LSB from
+  1.98 V to 1.62 V (model drift record). Added to the residual of calibration, 25 C or that supply move
+  puts the full-scale error beyond half an LSB, so the system must recalibrate whenever temperature or
+  supply moves, and with the supply held after at most 8 C (datasheet, Conditions).
 
 ![Drawn core](doc/comtaf_core_layout.png)
 
