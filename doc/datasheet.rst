@@ -182,15 +182,16 @@ Calibration holds for the temperature and supply at which it ran. The system sho
 and let it recalibrate, whenever the die temperature or the supply has moved since the last calibration,
 because the drift adds to the full-scale error that calibration leaves. After calibration the top
 transition moves with temperature by about 0.017 LSB a degree, and by 0.30 LSB for a supply move from
-1.98 V to 1.62 V (+0.145 and -0.156 LSB from 1.8 V, model drift record at tt, below). A change of 25 C
-(about 0.43 LSB), or that supply move, therefore puts the full-scale error beyond half an LSB wherever
-calibration left a residual of the same sign. The nominal tt calibration of ``make review-cal-mismatch``
-ended at +0.17 LSB, for example, and 25 C of warming takes it to about +0.6 LSB.
+1.98 V to 1.62 V (+0.145 and -0.156 LSB from 1.8 V). A move from 1.8 V to either end of the range shifts no
+transition by more than 0.21 LSB. These drifts are from the model drift record at tt (below). A change of
+25 C (about 0.43 LSB), or the supply move from 1.98 V to 1.62 V, therefore puts the full-scale error beyond
+half an LSB wherever calibration left a residual of the same sign. The nominal tt calibration of ``make
+review-cal-mismatch`` (schematic core) ended at +0.17 LSB, for example, and 25 C of warming takes it to
+about +0.6 LSB.
 
 With the supply held, the die temperature may move by at most 8 C between calibrations. That is half an LSB,
-less the largest full-scale error after calibration (0.349 LSB at ff_hot, below), divided by 0.017 LSB a
-degree, which gives 8.9 C. From 1.8 V to either end of the range the supply moves no transition by more
-than 0.21 LSB (model drift record, tt).
+less the largest full-scale error after calibration (0.349 LSB at ff_hot, extracted core, in the table
+below), divided by 0.017 LSB a degree, which gives 8.9 C.
 
 Performance
 -----------
