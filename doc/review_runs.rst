@@ -738,8 +738,9 @@ Calibration at the seven crossings
 
 ``make review-crossings`` ran the cal bench of commit 0838607's sources (the calibration with the logic
 through d_cosim, the slow ramps after it in the same run and the trim search beside it) at the seven crossings
-of ``signoff/crossings.toml`` on the extracted core, side by side. Every row of ``benches/review.toml`` for it
-is met: 94 cycles, no cal_error, and the tail codes of calibration and search within one of each other.
+of ``signoff/crossings.toml`` on the schematic core, side by side, because ``benches/review.toml`` lists no
+drawn core. Every row of ``benches/review.toml`` for it is met: 94 cycles, no cal_error, and the tail codes
+of calibration and search within one of each other.
 
 .. list-table:: Calibration and trim search at the crossings
    :header-rows: 1
